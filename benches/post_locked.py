@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+import numpy as np
+
+from mbasp import MeasureError
+from mbasp.edges import codes, crossings, first_in_periods, launches, pulses
+from mbasp.metrics import dnl, duty_error_pct, lsb, max_abs, mean_current_ua, pp_lsb
+from mbasp.report import Report, number, run
+from mbasp.waves import read_wrdata
+
+LISTED = (0, 3, 4, 15, 16, 63, 64, 127, 128, 191, 192, 255)
+STEPS = ((3, 4), (15, 16), (63, 64), (127, 128), (191, 192))
+CARRIES = ((15, 16), (63, 64), (127, 128), (191, 192))
+RIPPLE_CODE = 128
+RIPPLE_PERIODS = 8
+PINS = [f"d{bit}" for bit in range(8)]
+
+
+def measure(path, settle, vdd):
+    waves = read_wrdata(path, need=["pwm", "phi", *PINS, "i(vdd)", "start", "end"])
+    t = waves["time"]
+    launch = launches(t, waves["phi"], vdd)
+    count = len(launch) - 1
+    if count < settle + RIPPLE_PERIODS:
+        raise MeasureError(f"{path}: {max(count, 0)} complete periods, {settle} to settle and {RIPPLE_PERIODS} of ripple need more")
+    pulse = pulses(t, waves["pwm"], launch, vdd)
+    # codes of the settling periods are not sampled, their pins may still move
+    code = [None] * settle + codes(t, [waves[pin] for pin in PINS], waves["phi"], launch[settle:-1], vdd)
+    start = first_in_periods(crossings(t, waves["start"], vdd / 2), launch)
+    end = first_in_periods(crossings(t, waves["end"], vdd / 2), launch)
+    durations = np.diff(launch)
+
+    # every measured period must be whole
+    measured = range(settle, count)
+    ripple = range(settle, settle + RIPPLE_PERIODS)
+    later = range(settle + RIPPLE_PERIODS, count)
+    for n in measured:
+        if not pulse[n].good:
+            raise MeasureError(f"period {n + 1}: {pulse[n].fault}")
+        if np.isnan(start[n]) or np.isnan(end[n]):
+            raise MeasureError(f"period {n + 1}: no rise of {'start' if np.isnan(start[n]) else 'end'}")
+    for n in ripple:
+        if code[n] != RIPPLE_CODE:
+            raise MeasureError(f"period {n + 1}: code {code[n]} in the ripple block, {RIPPLE_CODE} expected")
+    for n in later:
+        if code[n] not in LISTED:
+            raise MeasureError(f"period {n + 1}: code {code[n]} is not one of {', '.join(map(str, LISTED))}")
+
+    # period and lsb
+    period = durations[settle:].mean()
+    step = lsb(period)
+    dead = np.mean([durations[n] - (end[n] - start[n]) for n in measured])
+
+    # ripple and supply current at code 128
+    ripple_widths = [pulse[n].width for n in ripple]
+    ripple_pp = pp_lsb(ripple_widths, step)
+    idd = mean_current_ua(t, waves["i(vdd)"], launch[ripple[0]], launch[ripple[-1] + 1])
+
+    # mean width per code
+    width = {}
+    for listed in LISTED:
+        found = [pulse[n].width for n in later if code[n] == listed]
+        if not found and listed == RIPPLE_CODE:
+            found = ripple_widths
+        if not found:
+            raise MeasureError(f"code {listed} has no period after the ripple block")
+        width[listed] = np.mean(found)
+    steps = {pair: dnl(width[pair[0]], width[pair[1]], step) for pair in STEPS}
+    errors = [duty_error_pct(width[listed], period, listed) for listed in LISTED]
+
+    report = Report()
+    for (low, high), value in steps.items():
+        report.figure(f"dnl_{low}_{high}", value)
+    report.figure("dnl_seg3_max_abs", max_abs([steps[pair] for pair in CARRIES]))
+    report.figure("duty_error_pct", max(errors))
+    report.figure("pw_pp_lsb", ripple_pp)
+    report.figure("idd_ua", idd)
+    report.figure("period_ns", period * 1e9)
+    report.figure("lsb_ps", step * 1e12)
+    report.figure("t_dead_ns", dead * 1e9)
+    report.figure("t_off_ns", width[0] * 1e9)
+    for n in measured:
+        report.table("period", n + 1, "code", code[n], "pw_ns", number(pulse[n].width), "t_ns", number(durations[n]))
+    return report
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Linearity, ripple and supply current of the locked bench.")
+    parser.add_argument("--file", default="locked.txt", help="wrdata file of the locked bench")
+    parser.add_argument("--settle", type=int, default=10, help="whole periods to skip at the start")
+    parser.add_argument("--vdd", type=float, default=1.2, help="supply in V, the threshold is half of it")
+    args = parser.parse_args()
+    if args.settle < 0:
+        parser.error("--settle must not be negative")
+    run(lambda: measure(args.file, args.settle, args.vdd), "post_locked")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,86 @@
+import numpy as np
+
+from mbasp import MeasureError
+
+CODES = 256
+
+
+def lsb(period):
+    """One code step of the pulse width, a 256th of the period."""
+    return period / CODES
+
+
+def dnl(width, width_next, step):
+    """DNL in LSB between a code of pulse width width and the next code."""
+    return (width_next - width) / step - 1
+
+
+def inl_endpoint(widths, codes=None):
+    """INL in LSB of each code against the line through the lowest and highest code."""
+    widths = np.asarray(widths, dtype=float)
+    codes = np.arange(len(widths)) if codes is None else np.asarray(codes)
+    low, high = np.argmin(codes), np.argmax(codes)
+    if codes[high] == codes[low]:
+        raise MeasureError("INL needs at least two different codes")
+    step = (widths[high] - widths[low]) / (codes[high] - codes[low])
+    return (widths - widths[low]) / step - (codes - codes[low])
+
+
+def duty_error_pct(width, period, code):
+    """|width / period - code / 256| in percent."""
+    return np.abs(np.asarray(width) / period - np.asarray(code) / CODES) * 100
+
+
+def max_abs(values):
+    """Largest magnitude of the values."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to take the worst of")
+    return float(np.max(np.abs(values)))
+
+
+def pp_lsb(widths, step):
+    """Peak-to-peak spread of the pulse widths in LSB."""
+    widths = np.asarray(widths, dtype=float)
+    if widths.size == 0:
+        raise MeasureError("no pulse widths for the ripple")
+    return float((widths.max() - widths.min()) / step)
+
+
+def mean_current_ua(t, current, start, stop):
+    """Mean supply current in uA between two times, from a source current that is negative while it delivers."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"current window {start * 1e9:.3f} to {stop * 1e9:.3f} ns is not inside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    drawn = -np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
+    charge = np.sum((drawn[1:] + drawn[:-1]) * np.diff(times)) / 2
+    return float(charge / (stop - start) * 1e6)
+
+
+NOT_LOCKED = 81
+
+
+def lock_periods(errors, e_final, step, tolerance=0.1, tail=8, minimum=64):
+    """First period, counted from 1, from which every error stays within tolerance LSB of e_final.
+
+    Gives NOT_LOCKED when the run is shorter than minimum periods or its last tail periods
+    are not all within tolerance. A nan error, a period without the edges, counts as outside.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < minimum:
+        return NOT_LOCKED
+    inside = np.abs(errors - e_final) <= tolerance * step
+    if not inside[-tail:].all():
+        return NOT_LOCKED
+    outside = np.flatnonzero(~inside)
+    return int(outside[-1]) + 2 if len(outside) else 1
+
+
+def loop_gain(e1, e2, e3):
+    """Gain per period of a first-order sampled loop from three successive errors."""
+    if e2 == e1:
+        raise MeasureError(f"the first two errors are both {e1}, the loop made no correction")
+    return 1 - (e3 - e2) / (e2 - e1)

@@ -1,0 +1,200 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mbasp.waves import write_wrdata
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+NS = 1e-9
+T = 100 * NS
+LSB = T / 256
+PINS = [f"d{bit}" for bit in range(8)]
+
+
+def post(script, folder, *arguments):
+    done = subprocess.run([sys.executable, str(BENCHES / script), *arguments], cwd=folder,
+                          capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        if "=" in line:
+            name, value = line.split("=")
+            figures[name.strip()] = float(value)
+    return done, figures
+
+
+def code_pins(logic, launch, lengths, sent):
+    """d0..d7 holding sent[n] at the phi rise before launch n and moving between that rise and the launch."""
+    value = sent[1]
+    edges = {bit: [] for bit in range(8)}
+    for n in range(len(lengths) - 1):
+        following = sent[n + 2] if n + 2 < len(sent) else 0
+        for bit in range(8):
+            if (value ^ following) >> bit & 1:
+                edges[bit].append(launch[n] + lengths[n] - 0.05 * NS)
+        value = following
+    return {f"d{bit}": logic(edges[bit], high=bool(sent[1] >> bit & 1)) for bit in range(8)}
+
+
+def phi_edges(launch, lengths):
+    """phi falling at every launch and rising 0.1 ns before the next."""
+    return [edge for start, length in zip(launch, lengths) for edge in (start, start + length - 0.1 * NS)] + [launch[-1]]
+
+
+# locked bench: 2 settle periods of 80 ns, 8 ripple periods at 128, then the listed codes
+SETTLE = [(128, 20 * NS, 80 * NS)] * 2
+RIPPLE = [(128, 0.02), (128, -0.03), (128, 0.05), (128, 0.0), (128, 0.01), (128, -0.01), (128, 0.04), (128, -0.02)]
+STEPS = [(0, 0.0), (3, 0.1), (4, 0.15), (3, -0.1), (15, 0.0), (16, -0.2), (63, 0.0), (64, 0.3), (127, 0.0),
+         (128, -0.4), (191, 0.05), (192, 0.0), (255, 0.0)]
+T_OFF = 0.1 * NS
+
+
+def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None):
+    plan = SETTLE + [(code, T_OFF + (code + offset) * LSB, T) for code, offset in RIPPLE + steps]
+    sent = [code for code, _, _ in plan]
+    widths = [width for _, width, _ in plan]
+    lengths = [length for _, _, length in plan]
+    launch = 10 * NS + np.concatenate([[0.0], np.cumsum(lengths)])
+    pwm, start, end = [], [], []
+    current_t, current_i = [0.0], [-50e-6]
+    for n, width in enumerate(widths):
+        if n != drop_pulse:
+            pwm += [launch[n] + 0.05 * NS, launch[n] + 0.05 * NS + width]
+        start += [launch[n] + 0.3 * NS, launch[n] + lengths[n] - 0.08 * NS]
+        end += [launch[n] + 97.3 * NS - (T - lengths[n]), launch[n] + lengths[n] - 0.07 * NS]
+        peak = 1e-3 if len(SETTLE) <= n < len(SETTLE) + len(RIPPLE) else 3e-3
+        current_t += [launch[n] + 9.5 * NS, launch[n] + 10 * NS, launch[n] + 10.5 * NS]
+        current_i += [-50e-6, -50e-6 - peak, -50e-6]
+    signals = {"v(pwm)": logic(pwm), "v(phi)": logic(phi_edges(launch, lengths), high=True),
+               "v(start)": logic(start), "v(end)": logic(end), "vdd#branch": (np.array(current_t), np.array(current_i))}
+    signals.update({f"v({pin})": edges for pin, edges in code_pins(logic, launch, lengths, sent).items()})
+    write_wrdata(folder / "locked.txt", record(launch[-1] + 5 * NS, signals))
+
+
+def test_post_locked(tmp_path, logic, record):
+    locked_file(tmp_path, logic, record)
+    done, figures = post("post_locked.py", tmp_path, "--settle", "2")
+    assert done.returncode == 0, done.stderr
+    expected = {"dnl_3_4": 0.15, "dnl_15_16": -0.2, "dnl_63_64": 0.3, "dnl_127_128": -0.4, "dnl_191_192": -0.05,
+                "dnl_seg3_max_abs": 0.4, "duty_error_pct": 0.1 + 0.3 * 100 / 256, "pw_pp_lsb": 0.08,
+                "idd_ua": 55.0, "period_ns": 100.0, "lsb_ps": 390.625, "t_dead_ns": 3.0, "t_off_ns": 0.1}
+    assert figures.keys() == expected.keys()
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
+    table = [line for line in done.stdout.splitlines() if line.startswith("period ")]
+    assert len(table) == len(RIPPLE) + len(STEPS)
+    assert table[0].split()[:4] == ["period", "3", "code", "128"]
+    assert table[-1].split()[3] == "255"
+
+
+@pytest.mark.parametrize("fault", ["no code 192", "no pulse", "no file"])
+def test_post_locked_fails(tmp_path, logic, record, fault):
+    if fault == "no code 192":
+        locked_file(tmp_path, logic, record, steps=[step for step in STEPS if step[0] != 192])
+    elif fault == "no pulse":
+        locked_file(tmp_path, logic, record, drop_pulse=len(SETTLE) + len(RIPPLE) + 4)
+    done, figures = post("post_locked.py", tmp_path, "--settle", "2")
+    assert done.returncode != 0
+    assert figures == {}
+    assert done.stderr.startswith("post_locked: ")
+
+
+def lock_file(folder, logic, record, e_final):
+    # a 200 ns period before the loop settles to 100 ns, and one launch before enable that is not counted
+    lengths = [200 * NS] * 30 + [T] * 40
+    launch = 20 * NS + np.concatenate([[0.0], np.cumsum(lengths)])
+    errors = e_final + 4 * 0.8 ** np.arange(1, 71) * LSB
+    phi = [1 * NS, 3 * NS] + phi_edges(launch, lengths)
+    row, cal = [], []
+    for n, error in enumerate(errors):
+        row += [launch[n] + 40 * NS, launch[n] + 60 * NS]
+        cal += [launch[n] + 40 * NS + error, launch[n] + 61 * NS]
+    signals = {"en": logic([5 * NS]), "phi": logic(phi, high=True), "row": logic(row), "cal": logic(cal)}
+    write_wrdata(folder / "lock.txt", record(launch[-1] + 5 * NS, signals))
+
+
+def test_post_lock(tmp_path, logic, record):
+    lock_file(tmp_path, logic, record, 0.5 * NS)
+    (tmp_path / "lock_ref.txt").write_text("corner tt\ne_zero_ns = 0.5\n")
+    done, figures = post("post_lock.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures == pytest.approx({"lock_periods": 17, "first_period_ns": 214.9, "e_final_ns": 0.5}, abs=1e-6)
+    table = [line.split() for line in done.stdout.splitlines() if line.startswith("period ")]
+    assert len(table) == 70
+    assert table[0][:3] == ["period", "1", "e_ns"]
+    assert float(table[0][3]) == pytest.approx(0.5 + 3.2 * 0.390625, abs=1e-6)
+
+
+def test_post_lock_needs_reference(tmp_path, logic, record):
+    lock_file(tmp_path, logic, record, 0.5 * NS)
+    (tmp_path / "lock_ref.txt").write_text("e_zero = 0.5\n")
+    done, figures = post("post_lock.py", tmp_path)
+    assert done.returncode != 0 and figures == {}
+    assert "e_zero_ns" in done.stderr
+
+
+# function bench: enable, two periods to lock, six judged, disable
+FUNCTION = [(128, None, T), (128, 0.0, T), (128, 0.2 * NS, T), (64, -0.4 * NS, 80 * NS), (200, 0.1 * NS, T),
+            (10, -0.3 * NS, T), (255, 0.0, T), (1, 0.1 * NS, T), (128, None, T)]
+
+
+def function_file(folder, logic, record, glitch=0.5 * NS, plan=FUNCTION):
+    sent = [code for code, _, _ in plan]
+    lengths = [length for _, _, length in plan]
+    launch = 20 * NS + np.concatenate([[0.0], np.cumsum(lengths)])
+    pwm, sync = [], []
+    for n, (code, offset, length) in enumerate(plan):
+        if offset is not None:
+            rise = launch[n] + 0.05 * NS
+            pwm += [rise, rise + code / 256 * length + offset]
+        sync += [launch[n] + 50 * NS] if n != 4 else [launch[n] + 50 * NS, launch[n] + 60 * NS, launch[n] + 70 * NS]
+    disabled = launch[8] + 5 * NS
+    pwm += [disabled + 20 * NS, disabled + 20 * NS + glitch]
+    signals = {"en": logic([5 * NS, disabled]), "pwm": logic(pwm), "sync": logic(sync),
+               "phi": logic([10 * NS] + phi_edges(launch, lengths))}
+    signals.update(code_pins(logic, launch, lengths, sent))
+    write_wrdata(folder / "function.txt", record(launch[-1] + 5 * NS, signals))
+
+
+@pytest.mark.parametrize("glitch, worst", [(0.5 * NS, 0.5), (2 * NS, 100.0)])
+def test_post_function(tmp_path, logic, record, glitch, worst):
+    function_file(tmp_path, logic, record, glitch)
+    done, figures = post("post_function.py", tmp_path, "--lock-after", "2")
+    assert done.returncode == 0, done.stderr
+    assert figures == pytest.approx({"duty_error_pct": worst, "sync_errors": 1, "periods_judged": 6}, abs=1e-6)
+    table = [line.split() for line in done.stdout.splitlines() if line.startswith("period ")]
+    assert [row[3] for row in table] == [str(k) for k in range(1, 9)]
+    assert table[0][-1] == "not_judged" and table[3][-1] == "0.5000"
+
+
+def test_post_function_counts_a_missing_pulse(tmp_path, logic, record):
+    plan = list(FUNCTION)
+    plan[6] = (255, None, T)
+    function_file(tmp_path, logic, record, plan=plan)
+    done, figures = post("post_function.py", tmp_path, "--lock-after", "2")
+    assert done.returncode == 0, done.stderr
+    assert figures["duty_error_pct"] == 100.0
+
+
+def loop_file(folder, logic, record, errors):
+    launch = 10 * NS + T * np.arange(4)
+    row = [edge for start in launch[:3] for edge in (start + 40 * NS, start + 60 * NS)]
+    cal = [edge for start, error in zip(launch, errors) for edge in (start + 40 * NS + error, start + 61 * NS)]
+    signals = {"phi": logic(phi_edges(launch, [T] * 3), high=True), "row": logic(row), "cal": logic(cal)}
+    write_wrdata(folder / "loop.txt", record(launch[-1] + 5 * NS, signals))
+
+
+def test_post_loop(tmp_path, logic, record):
+    loop_file(tmp_path, logic, record, [40e-12, 30e-12, 22e-12])
+    done, figures = post("post_loop.py", tmp_path, "--file", str(tmp_path / "loop.txt"))
+    assert done.returncode == 0, done.stderr
+    assert figures == pytest.approx({"e1_ps": 40, "e2_ps": 30, "e3_ps": 22, "gain_per_period": 0.2}, abs=1e-6)
+
+
+def test_post_loop_fails_on_garbled_file(tmp_path):
+    (tmp_path / "loop.txt").write_text("time v(phi) v(cal) v(row)\n0 1.2 0 0\n1e-9 0.6 0 zero\n")
+    done, figures = post("post_loop.py", tmp_path)
+    assert done.returncode != 0 and figures == {}
+    assert "zero" in done.stderr

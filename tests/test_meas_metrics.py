@@ -1,0 +1,119 @@
+import numpy as np
+import pytest
+
+from mbasp import MeasureError
+from mbasp.metrics import (NOT_LOCKED, dnl, duty_error_pct, inl_endpoint, lock_periods, loop_gain, lsb, max_abs,
+                           mean_current_ua, pp_lsb)
+
+NS = 1e-9
+T = 100 * NS
+LSB = T / 256
+
+
+def test_lsb_and_dnl():
+    assert lsb(T) == pytest.approx(0.390625 * NS)
+    assert dnl(10 * LSB, 11.3 * LSB, LSB) == pytest.approx(0.3)
+    assert dnl(11.3 * LSB, 10 * LSB, LSB) == pytest.approx(-2.3)
+
+
+def test_inl_endpoint():
+    codes = np.arange(256)
+    bow = 0.5 * np.sin(np.pi * codes / 255)
+    widths = 0.2 * NS + 1.01 * LSB * (codes + bow)
+    inl = inl_endpoint(widths)
+    assert np.allclose(inl, bow, atol=1e-9)
+    sparse = [0, 64, 128, 255]
+    assert np.allclose(inl_endpoint(widths[sparse], sparse), bow[sparse], atol=1e-9)
+    with pytest.raises(MeasureError):
+        inl_endpoint([1.0, 2.0], [3, 3])
+
+
+def test_duty_error():
+    assert duty_error_pct(50.5 * NS, T, 128) == pytest.approx(0.5)
+    assert duty_error_pct(49.5 * NS, T, 128) == pytest.approx(0.5)
+    assert duty_error_pct(26 * NS, T, 64) == pytest.approx(1.0)
+    assert np.allclose(duty_error_pct([26 * NS, 50 * NS], T, [64, 128]), [1.0, 0.0])
+
+
+@pytest.mark.parametrize("values", [[0.2, -0.4], [-0.4, 0.2], [0.4, -0.2], [-0.2, 0.4]])
+def test_max_abs_either_order(values):
+    assert max_abs(values) == pytest.approx(0.4)
+
+
+def test_max_abs_empty_raises():
+    with pytest.raises(MeasureError):
+        max_abs([])
+
+
+def test_pp_lsb():
+    widths = 50 * NS + LSB * np.array([0.02, -0.03, 0.05, 0.0])
+    assert pp_lsb(widths, LSB) == pytest.approx(0.08)
+
+
+def test_mean_current():
+    # 50 uA drawn, plus a 1 mA triangle of 1 ns base at 10 ns into each 100 ns period
+    t = [0.0]
+    i = [-50e-6]
+    for n in range(3):
+        t += [n * T + 9.5 * NS, n * T + 10 * NS, n * T + 10.5 * NS]
+        i += [-50e-6, -1.05e-3, -50e-6]
+    t += [3 * T + 7 * NS]
+    i += [-50e-6]
+    assert mean_current_ua(t, i, 0.0, 3 * T) == pytest.approx(55.0)
+    assert mean_current_ua(t, i, 5 * NS, T + 5 * NS) == pytest.approx(55.0)
+    # a window that cuts the triangle in half keeps half its charge
+    assert mean_current_ua(t, i, 10 * NS, T) == pytest.approx(50 + 2.5 * T / (T - 10 * NS))
+    with pytest.raises(MeasureError):
+        mean_current_ua(t, i, 0.0, 4 * T)
+
+
+def settling(amplitude, ratio, count=64, floor=0.0):
+    e_final = 0.7 * NS
+    n = np.arange(1, count + 1)
+    return e_final, e_final + (floor + amplitude * ratio**n) * LSB
+
+
+def test_lock_slow_loop_is_not_locked():
+    # gain 0.03 from a 2 LSB preset, the old definition with e_final from the run's own end gave 52
+    e_final, errors = settling(2, 0.97)
+    assert lock_periods(errors, e_final, LSB) == NOT_LOCKED == 81
+
+
+def test_lock_with_constant_error_is_not_locked():
+    e_final, errors = settling(3, 0.5, floor=1.0)
+    assert lock_periods(errors, e_final, LSB) == 81
+
+
+def test_lock_fast_loop():
+    e_final, errors = settling(4, 0.8)
+    assert lock_periods(errors, e_final, LSB) == 17
+    assert lock_periods(-errors + 2 * e_final, e_final, LSB) == 17
+    assert lock_periods(errors, e_final, 2 * LSB) == 14
+
+
+def test_lock_needs_every_later_period():
+    e_final, errors = settling(4, 0.8)
+    errors[39] = e_final + 0.15 * LSB
+    assert lock_periods(errors, e_final, LSB) == 41
+    errors[39] = np.nan
+    assert lock_periods(errors, e_final, LSB) == 41
+
+
+def test_lock_short_or_late_run():
+    e_final, errors = settling(4, 0.8, count=63)
+    assert lock_periods(errors, e_final, LSB) == 81
+    e_final, errors = settling(4, 0.8, count=80)
+    errors[-8] = e_final - 0.2 * LSB
+    assert lock_periods(errors, e_final, LSB) == 81
+    errors[-8] = e_final
+    errors[-9] = e_final - 0.2 * LSB
+    assert lock_periods(errors, e_final, LSB) == 73
+
+
+def test_loop_gain():
+    assert loop_gain(40.0, 30.0, 22.0) == pytest.approx(0.2)
+    assert loop_gain(-40.0, -30.0, -22.0) == pytest.approx(0.2)
+    assert loop_gain(40.0, 0.0, 0.0) == pytest.approx(1.0)
+    assert loop_gain(40.0, -20.0, 10.0) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        loop_gain(30.0, 30.0, 20.0)
