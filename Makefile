@@ -2,7 +2,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist test sim clean
+.PHONY: all netlist pytest test sim clean
 
 all: netlist
 
@@ -14,8 +14,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@test -s $@
 
-test:
+pytest:
 	python3 -m pytest -q tests
+
+# the last line of signoff is the verdict, only SIGNOFF PASS is signed off
+test: netlist pytest
+	signoff run signoff/mbasp.toml
+
+sim: netlist
+	signoff sim signoff/mbasp.toml locked --corner tt
 
 clean:
 	rm -rf build

@@ -24,9 +24,13 @@ xb1 phi clk vdd 0 sg13g2_buf_4
 xb2 phib clk vdd 0 sg13g2_inv_8
 xwirephib phib 0 cparasitic c=60f
 
-* launch, segment 3 at tap 3 so taps 0 to 2 carry equal loads, segments 2 and 1
+* launch, segment 3 at tap 0 for the search and at tap 3 for the intervals, so taps 0 to 2 carry equal loads
 xlaunch vdd 0 phib phib vfine start tap0 mbasp_cell
-xseg3 vdd 0 start tap0 phi phib vctrl 0 0 0 vdd vdd vdd vdd 0 vdd 0 0 0 0 vdd vdd vdd end m3 mbasp_seg3
+vs0 s0 0 {vdd}
+vs3 s3 0 0
+vsb0 sb0 0 0
+vsb3 sb3 0 {vdd}
+xseg3 vdd 0 start tap0 phi phib vctrl s0 0 0 s3 sb0 vdd vdd sb3 vdd 0 0 0 0 vdd vdd vdd end m3 mbasp_seg3
 xseg2 vdd 0 m3 phi phib vctrl vdd 0 0 0 0 vdd vdd vdd cal m2 mbasp_seg2
 xseg1 vdd 0 m3 phib vfine row mbasp_seg1
 xload m2 0 cparasitic c=10f
@@ -40,6 +44,8 @@ let hv = v(vdd) - 0.25
 let hl = v(vdd) * 0.2
 let hh = v(vdd) * 0.8
 set half = "$&h"
+let vr = v(vdd)
+set vddv = "$&vr"
 set low = "$&hl"
 set high = "$&hh"
 set hi = "$&hv"
@@ -50,7 +56,7 @@ repeat 12
   let m = ($lo + $hi) / 2
   set mid = "$&m"
   alter vctrl $mid
-  tran 50p 45n
+  tran 50p 20n
   meas tran trow when v(row)=$half rise=1
   meas tran calatrow find v(cal) at=trow
   if calatrow < $half
@@ -62,7 +68,11 @@ end
 let m = ($lo + $hi) / 2
 set vlock = "$&m"
 alter vctrl $vlock
-tran 50p 120n
+alter vs0 dc = 0
+alter vsb0 dc = $vddv
+alter vs3 dc = $vddv
+alter vsb3 dc = 0
+tran 50p 130n
 meas tran tm3 when v(m3)=$half rise=1
 meas tran tcal when v(cal)=$half rise=1
 meas tran trow when v(row)=$half rise=1
@@ -98,7 +108,6 @@ meas tran out13 when v(xseg3.c13)=$half rise=1
 meas tran out14 when v(xseg3.c14)=$half rise=1
 meas tran out15 when v(xseg3.c15)=$half rise=1
 meas tran out16 when v(end)=$half rise=1
-meas tran edge0 trig v(tap0) val=$low rise=1 targ v(tap0) val=$high rise=1
 meas tran edge1 trig v(xseg3.tap1) val=$low rise=1 targ v(xseg3.tap1) val=$high rise=1
 meas tran edge2 trig v(xseg3.tap2) val=$low rise=1 targ v(xseg3.tap2) val=$high rise=1
 let t2x4 = (tcal - tm3) * 1e9
@@ -107,7 +116,7 @@ echo "vctrl_v = $vlock"
 echo "seg2_4cells_ns = $&t2x4"
 echo "seg1_16cells_ns = $&t1x16"
 
-* coarse intervals, chain side, over four segment 2 cells
+* coarse intervals, chain side, over four segment 2 cells; the last cell only ends the period
 let chain = vector(16)
 let chain[0] = out1
 let chain[1] = out2
@@ -125,7 +134,7 @@ let chain[12] = out13
 let chain[13] = out14
 let chain[14] = out15
 let chain[15] = out16
-let steps = chain[1,15] - chain[0,14]
+let steps = chain[1,14] - chain[0,13]
 let ratio = steps / t2x4 * 1e9
 let ratio_err = abs(ratio - 1) * 100
 let ratio_min = vecmin(ratio)
@@ -135,7 +144,6 @@ let lsb = t1x16 / 16
 let step01 = (tap1 - tap0) * 1e12
 let step12 = (tap2 - tap1) * 1e12
 let tap0_lsb = (step01 - step12) / (lsb * 1e3)
-let rise0 = edge0 * 1e12
 let rise1 = edge1 * 1e12
 let rise2 = edge2 * 1e12
 echo "ratio_min = $&ratio_min"
@@ -144,7 +152,7 @@ echo "ratio_err_max_pct = $&ratio_err_max"
 echo "step01_ps = $&step01"
 echo "step12_ps = $&step12"
 echo "tap0_step_error_lsb = $&tap0_lsb"
-echo "edge times, 20 to 80 percent, ps: tap0 $&rise0 tap1 $&rise1 tap2 $&rise2"
+echo "edge times, 20 to 80 percent, ps: tap1 $&rise1 tap2 $&rise2"
 print ratio
 .endc
 .end

@@ -1,13 +1,7 @@
-trim dac block bench
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2
+mbasp trim dac over its 32 codes
 
-.include ../build/xschem/mbasp_trim.spice
-
-vdd vdd 0 {vsup}
-vext ext 0 1.2
+vdd vdd 0 {vdd}
+vext ext 0 {vdd}
 iref ext iref dc 10u pwl(0 0 100n 0 110n 10u)
 vt0 t0 0 0
 vt1 t1 0 0
@@ -17,26 +11,26 @@ vt4 t4 0 0
 x1 vdd 0 iref t0 t1 t2 t3 t4 vfine vpreset icp mbasp_trim
 
 * twenty fine starving gates
-xload1 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload2 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload3 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload4 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload5 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload6 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload7 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload8 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload9 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload10 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload11 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload12 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload13 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload14 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload15 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload16 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload17 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload18 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload19 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
-xload20 0 vfine 0 0 sg13_lv_nmos w=2u l=5u
+xload1 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload2 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload3 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload4 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload5 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload6 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload7 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload8 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload9 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload10 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload11 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload12 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload13 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload14 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload15 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload16 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload17 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload18 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload19 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
+xload20 0 vfine 0 0 sg13_lv_nmos w=2u l=2u
 
 * loop filter, 1.8 pf
 xfilter vpreset 0 cap_cmim w=34u l=34u

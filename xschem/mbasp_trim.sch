@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 480 -360 0 0 {name=l22 lab=vfine}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 520 -360 0 1 {name=l24 lab=vss}
 T {quarter-width starving nmos, 40 ua density at code 16} 440 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -360 0 0 {name=Mpresetreplica l=2u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -360 0 0 {name=Mpresetreplica l=2u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -390 0 1 {name=l25 lab=vpreset}
 C {devices/lab_pin.sym} 780 -360 0 0 {name=l26 lab=vpreset}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l27 lab=vss}
@@ -269,7 +269,3 @@ C {devices/lab_pin.sym} 1720 670 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 1720 640 0 1 {name=l168 lab=vss}
 T {13 fingers for 0.63 ua, 4 of 4} 1640 680 0 0 0.2 0.2 {}
 T {unit finger 0.15u x 5u, an lsb is four in series (3 um2 of gate, sigma about 2%)} -420 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=Cfine model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -230 0 0 {name=l900 lab=vfine}
-C {devices/lab_pin.sym} 500 -170 0 0 {name=l901 lab=vss}
-T {about 2 pf, holds vfine while twenty n1 nodes kick it through their gates} 520 -220 0 0 0.2 0.2 {}
