@@ -1,4 +1,4 @@
-.subckt calloop vdd vss clk t0 t1 t2 t3 t4 vctrl cal row up dn
+.subckt calloop vdd vss clk t0 t1 t2 t3 t4 vctrl cal row
 
 * bias at the macro's trim code
 iref vdd iref 10u
@@ -13,10 +13,7 @@ xlaunch vdd vss phib phib vfine start tap0 mbasp_cell
 xgroup vdd vss tap0 vss vss vss vdd vss vss vss vss vdd vdd vdd phi group0 mbasp_mux4
 xtop vdd vss group0 vss vss vss vdd vss vss vss vss vdd vdd vdd phi m3 mbasp_mux4
 
-* segments 2 and 1, detector and pump
-xseg2 vdd vss m3 phi phib vctrl vdd vss vss vss vss vdd vdd vdd cal m2 mbasp_seg2
-xseg1 vdd vss m3 phib vfine row mbasp_seg1
-xpfd vdd vss row cal phi up upb dn dnb mbasp_pfd
-xcp vdd vss up upb dn dnb vdd vss icp vpreset vctrl mbasp_cp
+* segments 2 and 1, detector and pump, enabled
+xloop vdd vss m3 phi phib vfine vpreset icp vdd vss vdd vss vss vss vss vdd vdd vdd vctrl cal row m2 mbasp_loop
 xloadm2 m2 vss cparasitic c=10f
 .ends

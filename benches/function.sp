@@ -4,6 +4,7 @@ mbasp power-up, disable, lock, code steps and disable mid-pulse
 .include $ROOT/spice/mbasp_seg2.sp
 .include $ROOT/spice/mbasp_seg1.sp
 .include $ROOT/spice/mbasp_seg0.sp
+.include $ROOT/spice/mbasp_loop.sp
 .include $ROOT/spice/mbasp_reset.sp
 .include $ROOT/spice/mbasp_out.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -21,7 +22,7 @@ set vddv = "$&vr"
 
 * supply ramps with en high and the code at 255
 stop when time > 150n
-tran 50p 20u
+tran 100p 20u
 let sync = v(sync)
 let now = sync[length(sync) - 1]
 if now > $half

@@ -3,6 +3,7 @@ mbasp locked linearity, ripple and supply current
 .include $ROOT/spice/mbasp_seg3.sp
 .include $ROOT/spice/mbasp_seg2.sp
 .include $ROOT/spice/mbasp_seg1.sp
+.include $ROOT/spice/mbasp_loop.sp
 .include $ROOT/spice/mbasp_seg0.sp
 .include $ROOT/spice/mbasp_reset.sp
 .include $ROOT/spice/mbasp_out.sp
@@ -11,44 +12,54 @@ mbasp locked linearity, ripple and supply current
 .param code=128 trim=16 enable=0 supply0=1 tramp=1n
 .include $ROOT/benches/macro.sp
 
-* calibration loop replica for the locked start, its pump held at vhold
-vclkr clkr 0 pulse(0 {vdd} 2n 100p 100p 1n 12n)
+* calibration loop replica for the locked start, its pump held at vhold; two events,
+* then its clock stays low so that it costs no time steps in the long run
+vclkr clkr 0 pwl(0 0 2n 0 2.1n {vdd} 3.1n {vdd} 3.2n 0 14n 0 14.1n {vdd} 15.1n {vdd} 15.2n 0)
 vhold vhold 0 0.45
-xloop vdd 0 clkr t0 t1 t2 t3 t4 vhold calr rowr upr dnr calloop
+xrep vdd 0 clkr t0 t1 t2 t3 t4 vhold calr rowr calloop
 
 .control
 set num_threads=1
-save v(ref) v(xdut.phi) v(xdut.start) v(xdut.end) v(pwm) v(sync) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd) v(calr) v(rowr) i(vhold) v(xdut.vctrl)
+save v(ref) v(xrep.vpreset) v(xdut.phi) v(xdut.start) v(xdut.end) v(pwm) v(sync) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd) v(calr) v(rowr) i(vhold) v(xdut.vctrl)
 op
 let h = v(ref) / 2
-let top = v(ref) - 0.25
 let vr = v(ref)
 set vddv = "$&vr"
 set half = "$&h"
-set lo = 0.25
-set hi = "$&top"
-
-* net pump charge per period is zero at the locked vctrl
-repeat 14
+* net pump charge per period is zero at the locked vctrl; a bracket of 160 mV around
+* the preset, halved eight times, then the zero and its error taken on the last bracket
+let vp = v(xrep.vpreset)
+let lov = vp - 0.08
+let hiv = vp + 0.08
+set lo = "$&lov"
+set hi = "$&hiv"
+set qlo = 0
+set qhi = 0
+set elo = 0
+set ehi = 0
+repeat 8
   let m = ($lo + $hi) / 2
   set mid = "$&m"
   alter vhold dc = $mid
   tran 50p 16n
   meas tran charge integ i(vhold) from=3.1n to=15.6n
+  meas tran tcal when v(calr)=$half rise=1
+  meas tran trow when v(rowr)=$half rise=1
+  let err = (tcal - trow) * 1e9
   if charge > 0
     set lo = $mid
+    set qlo = "$&charge"
+    set elo = "$&err"
   else
     set hi = $mid
+    set qhi = "$&charge"
+    set ehi = "$&err"
   end
 end
-let m = ($lo + $hi) / 2
-set vlock = "$&m"
-alter vhold dc = $vlock
-tran 50p 16n
-meas tran tcal when v(calr)=$half rise=1
-meas tran trow when v(rowr)=$half rise=1
-meas tran charge integ i(vhold) from=3.1n to=15.6n
-let ezero = (tcal - trow) * 1e9
+let share = $qlo / ($qlo - $qhi)
+let vz = $lo + ($hi - $lo) * share
+let ezero = $elo + ($ehi - $elo) * share
+set vlock = "$&vz"
 echo "vctrl_locked_v = $vlock"
 echo "e_zero_ns = $&ezero"
 

@@ -1,6 +1,7 @@
 mbasp calibration loop gain from three events
 .include $ROOT/spice/mbasp_seg2.sp
 .include $ROOT/spice/mbasp_seg1.sp
+.include $ROOT/spice/mbasp_loop.sp
 .include $ROOT/benches/calloop.sp
 .include $ROOT/spice/mbasp_seg3.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -15,7 +16,7 @@ vt0 t0 0 0
 
 * three calibration events on a free filter, started 20 mV under the preset
 vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1n 14n)
-xloop vdd 0 clk t0 t1 t2 t3 t4 vctrl cal row up dn calloop
+xrep vdd 0 clk t0 t1 t2 t3 t4 vctrl cal row calloop
 
 * the sixteen coarse starving gates also sit on vctrl
 xphi phi clk vdd 0 sg13g2_buf_2
@@ -25,14 +26,14 @@ xcoarse vdd 0 0 0 phi phib vctrl vdd 0 0 0 0 vdd vdd vdd vdd 0 0 0 0 vdd vdd vdd
 
 .control
 set num_threads=1
-save v(vdd) v(xloop.vpreset) v(xloop.phi) v(cal) v(row) v(vctrl)
+save v(vdd) v(xrep.vpreset) v(xrep.phi) v(cal) v(row) v(vctrl)
 op
-let vs = v(xloop.vpreset) - 0.02
+let vs = v(xrep.vpreset) - 0.02
 set vstart = "$&vs"
 alterparam vstart = $vstart
 reset
 tran 50p 50n
-let phi = v(xloop.phi)
+let phi = v(xrep.phi)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt phi v(cal) v(row) v(vctrl)

@@ -2,16 +2,13 @@ pfd and charge pump, charge per event against skew
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include /work/main/build/xschem/mbasp_pfd.spice
-.include /work/main/build/xschem/mbasp_cp.spice
 
-.param vdd=1.2
 
 * supplies, bias and preset replica
 vdd vdd 0 {vdd}
 ibias vdd ibias 5u
 ipreset vdd vpreset 10u
-xpreset vpreset vpreset 0 0 sg13_lv_nmos w=4u l=5u ng=1 m=1
+xpreset vpreset vpreset 0 0 sg13_lv_nmos w=1.75u l=2u ng=1 m=1
 ven en 0 pwl(0 0 0.3n 0 0.36n {vdd})
 venb enb 0 pwl(0 {vdd} 0.3n {vdd} 0.36n 0)
 
@@ -52,7 +49,8 @@ xphin phi phimid 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * detector, pump and the starving gates on vctrl
 xpfd vdd 0 row cal phi up upb dn dnb mbasp_pfd
-xcp vdd 0 up upb dn dnb en enb ibias vpreset vctrl mbasp_cp
+* vfine on ground keeps the start-up pull off in this bench
+xcp vdd 0 up upb dn dnb en enb ibias vpreset 0 vctrl mbasp_cp
 xload vctrl 0 cap_cmim w=29.4u l=29.4u m=1
 
 * known charge into vctrl for the capacitance, then vctrl pulled below vpreset
@@ -66,13 +64,13 @@ vpresetdc presetdc 0 0.55
 vhold hold 0 0.55
 vmeterup hold heldup 0
 vmeterdn hold helddn 0
-xcpup vdd 0 vdd 0 0 vdd vdd 0 ibiasup presetdc heldup mbasp_cp
-xcpdn vdd 0 0 vdd vdd 0 vdd 0 ibiasdn presetdc helddn mbasp_cp
+xcpup vdd 0 vdd 0 0 vdd vdd 0 ibiasup presetdc 0 heldup mbasp_cp
+xcpdn vdd 0 0 vdd vdd 0 vdd 0 ibiasdn presetdc 0 helddn mbasp_cp
 
 * preset switch resistance, vctrl held 50 mV above vpreset
 ibiaspre vdd ibiaspre 5u
 vpresettest heldpre 0 0.6
-xcppre vdd 0 0 vdd 0 vdd 0 vdd ibiaspre presetdc heldpre mbasp_cp
+xcppre vdd 0 0 vdd 0 vdd 0 vdd ibiaspre presetdc 0 heldpre mbasp_cp
 
 .option method=gear reltol=1e-4
 

@@ -18,7 +18,7 @@ DEAD_NS = 1.2
 SETTLE = 6
 MEASURED = 3
 STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEVELS = ["mbasp_core", "mbasp_seg3", "mbasp_seg2", "mbasp_seg1", "mbasp_seg0", "mbasp_reset", "mbasp_out"]
+LEVELS = ["mbasp_core", "mbasp_seg3", "mbasp_seg2", "mbasp_seg1", "mbasp_seg0", "mbasp_loop", "mbasp_reset", "mbasp_out"]
 
 
 def spiceinit(folder):
@@ -109,7 +109,7 @@ def macro_period_ns(folder, code, vdd):
 .control
 save v(xdut.phi) v(sync)
 stop when time > 2n
-tran 50p 3u
+tran 100p 3u
 alter ven dc = {vdd}
 set rising = 1
 repeat {SETTLE + MEASURED + 1}

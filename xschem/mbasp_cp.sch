@@ -14,7 +14,8 @@ C {ipin.sym} 40 -880 0 0 {name=p7 lab=en}
 C {ipin.sym} 40 -860 0 0 {name=p8 lab=enb}
 C {iopin.sym} 40 -840 0 0 {name=p9 lab=ibias}
 C {iopin.sym} 40 -820 0 0 {name=p10 lab=vpreset}
-C {iopin.sym} 40 -800 0 0 {name=p11 lab=vctrl}
+C {ipin.sym} 40 -800 0 0 {name=p12 lab=vfine}
+C {iopin.sym} 40 -780 0 0 {name=p11 lab=vctrl}
 T {nmos reference and wide-swing cascode bias} 260 -1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 300 -960 0 0 {name=R1 w=0.5u l=80u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -990 0 1 {name=l1 sig_type=std_logic lab=ibias}
@@ -114,3 +115,9 @@ T {filter} 1820 -1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1860 -960 0 0 {name=C1 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1860 -990 0 1 {name=l71 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1860 -930 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -600 0 0 {name=MSTART l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1360 -630 0 0 {name=l950 lab=vpreset}
+C {devices/lab_pin.sym} 1320 -600 0 0 {name=l951 lab=vfine}
+C {devices/lab_pin.sym} 1360 -570 0 0 {name=l952 lab=vctrl}
+C {devices/lab_pin.sym} 1360 -600 0 0 {name=l953 lab=vss}
+T {start-up pull from vpreset, on only while vctrl is far below the fine bias, so a line that powered up with vctrl at ground still starts; near lock it is deep in subthreshold} 1380 -620 0 0 0.2 0.2 {}

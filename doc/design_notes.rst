@@ -1,0 +1,36 @@
+Design notes
+============
+
+Each note records a first cut that failed in simulation, its cause and the fix that is in the design now. Figures come from the typical corner unless a note says otherwise.
+
+Fine cell too slow with a 10 um2 starving NMOS
+----------------------------------------------
+
+The first domino cell put a W = 4 um, L = 2.5 um starving NMOS between X and the input switch. A fine cell then could not get below about 0.40 ns at any bias, against the 0.386 ns that segment 1 needs, because the input switch first had to pull the large source node of the starving device to ground and form its channel. The starving NMOS is now W = 2 um, L = 2 um (4 um2). Its threshold spread is about 2 mV, so a coarse cell spreads by roughly 2 to 3% where the plan assumed 1.4%. The model's INL row will show whether this is enough.
+
+Cells that never re-armed
+-------------------------
+
+In the first netlist of the whole line the reference row and segment 2 stayed high after their first period. The snap NMOS tied X to the internal node while the output was still high, and the fine starving current, about 40 uA at vfine, outran the 0.3 um precharge PMOS during a 0.8 ns precharge. The snap path now has a footer that phib opens, and the fine precharge PMOS is 1 um wide.
+
+Charge kicked into vctrl by every coarse cell
+---------------------------------------------
+
+With the starving NMOS on top, its source node idled at almost vctrl and fell to ground each time the cell fired. Each coarse cell moved 8.4 fC through the gate of its starving NMOS, which is about 6 mV on the filter, so every cell slowed the ones after it and the line bowed by several LSB. The starving NMOS now sits below the input switch with its source on ground, where its gate sees no swing, and a 1 um x 1 um MOS load on X keeps the charge that the internal node takes from X a small part of the ramp. The charge per firing fell to below 0.1 fC.
+
+Coarse ratio
+------------
+
+The coarse cell quadruples the precharge PMOS, the snap NMOS, the input drains on X and the drains on the internal node, and carries a MOS load trimmed so that one coarse interval equals four segment 2 cells. With the starving NMOS below the switch the ratio hardly moves with bias (0.867 to 0.869 from 0.45 to 0.55 V before trimming), because the fixed delays are small against the ramp. The load is 5.9 um x 1 um in four fingers.
+
+The interval of the last coarse cell is 3% short, because its output drives only the replica mux. It ends the period and is never a tap, so it does not enter the linearity.
+
+Step from tap 0 to tap 1
+------------------------
+
+The launch is a fine cell whose tap edge is sharp, while the coarse taps rise in about 0.7 ns. A coarse cell starts to discharge when its input passes the threshold of the input switch, well before the 50% point of a slow edge, so every coarse interval after the first starts early and tap 1 - tap 0 comes out about 0.45 LSB longer than tap 2 - tap 1. This lands on the 15/16 carry. It is open.
+
+Bench start at the locked vctrl
+-------------------------------
+
+ngspice found no operating point once vctrl carried an .ic while en was low, with the preset gate holding it to vpreset, and it also failed with en high. The locked benches therefore bisect the net pump charge on a replica of segments 1 and 2 with the detector and pump, print the locked vctrl and the locked error, and start the macro from vpreset, which sits within a few mV of the locked vctrl at tt. The 10 settling periods then carry the loop the rest of the way.
