@@ -23,6 +23,8 @@ Coarse ratio
 
 The coarse cell quadruples the precharge PMOS, the snap NMOS, the input drains on X and the drains on the internal node, and carries a MOS load trimmed so that one coarse interval equals four segment 2 cells. With the starving NMOS below the switch the ratio hardly moves with bias (0.867 to 0.869 from 0.45 to 0.55 V before trimming), because the fixed delays are small against the ramp. The load is 5.9 um x 1 um in four fingers.
 
+The fixed delays of the cells do not scale with the load, and they change with the corner, so the ratio that is 1.005 at tt falls to 0.961 at ss_cold (ratio bench, signoff sim at ss_cold). Quadrupling the inverter gates and the keeper drains as well, an accumulation load, and two more stages in the coarse chain path were each tried on a six-cell deck at the three corners, and none brought the spread under 5%. The DNL rows at the corners that this spread breaks stay pending.
+
 The interval of the last coarse cell is 3% short, because its output drives only the replica mux. It ends the period and is never a tap, so it does not enter the linearity.
 
 Step from tap 0 to tap 1
@@ -34,3 +36,13 @@ Bench start at the locked vctrl
 -------------------------------
 
 ngspice found no operating point once vctrl carried an .ic while en was low, with the preset gate holding it to vpreset, and it also failed with en high. The locked benches therefore bisect the net pump charge on a replica of segments 1 and 2 with the detector and pump, print the locked vctrl and the locked error, and start the macro from vpreset, which sits within a few mV of the locked vctrl at tt. The 10 settling periods then carry the loop the rest of the way.
+
+Power-up with en high
+---------------------
+
+The pump only presets vctrl while en is low, so a supply ramp with en already high left vctrl near ground. No coarse cell fired, the period never ended and pwm stayed high. A flip-flop that kept the preset on until the first period ended did not help, because its power-up state decided the outcome, and two wirings of two flip-flop types each powered up the wrong way. The pump now carries a 0.3 um x 2 um NMOS from vpreset to vctrl with its gate on vfine. It pulls a grounded vctrl up until the coarse cells fire, and near lock its gate sits about 0.24 V above vctrl at tt, below its threshold.
+
+Replica clock in the long runs
+------------------------------
+
+The locked start bisects on a replica of the loop inside the same deck. With a free-running replica clock every whole-macro period cost about two minutes of CPU, because the replica forced small time steps throughout. The replica clock now gives two events and then stays low.

@@ -1,4 +1,4 @@
-.subckt mbasp_reset vdd vss en end row cal m0 vfine phi phib enb start tap0 setp
+.subckt mbasp_reset vdd vss en end row cal m0 phi phib enb start tap0
 
 * end through a replica of the longest mux path
 xrep0 vdd vss end vss vss vss vdd vss vss vss vss vdd vdd vdd phi rep1 mbasp_mux4
@@ -8,7 +8,7 @@ xrep3 vdd vss rep3 vss vss vss vdd vss vss vss vss vdd vdd vdd phi endrep mbasp_
 
 * precharge when every edge is in
 xready ready endrep row cal m0 vdd vss sg13g2_and4_1
-xhold readyhold ready vdd vss sg13g2_dlygate4sd1_1
+xhold readyhold ready vdd vss sg13g2_buf_1
 xenb enb en vdd vss sg13g2_inv_1
 xphiraw phiraw ready readyhold enb vdd vss sg13g2_or3_1
 xphi phi phiraw vdd vss sg13g2_buf_4
@@ -16,10 +16,7 @@ xphib phib phiraw vdd vss sg13g2_inv_8
 xwirephi phi vss cparasitic c=40f
 xwirephib phib vss cparasitic c=60f
 
-* launch through a cell's own output pair
-xlaunch vdd vss phib phib vfine start tap0 mbasp_cell
+* launch through a cell's own output pair, biased from vdd so that it adds little dead time
+xlaunch vdd vss phib phib vdd start tap0 mbasp_cell
 
-* set path
-xset0 vdd vss tap0 vss vss vss vdd vss vss vss vss vdd vdd vdd phi set1 mbasp_mux4
-xset1 vdd vss set1 vss vss vss vdd vss vss vss vss vdd vdd vdd phi setp mbasp_mux4
 .ends
