@@ -40,9 +40,24 @@ ngspice found no operating point once vctrl carried an .ic while en was low, wit
 Power-up with en high
 ---------------------
 
-The pump only presets vctrl while en is low, so a supply ramp with en already high left vctrl near ground. No coarse cell fired, the period never ended and pwm stayed high. A flip-flop that kept the preset on until the first period ended did not help, because its power-up state decided the outcome, and two wirings of two flip-flop types each powered up the wrong way. The pump now carries a 0.3 um x 2 um NMOS from vpreset to vctrl with its gate on vfine. It pulls a grounded vctrl up until the coarse cells fire, and near lock its gate sits about 0.24 V above vctrl at tt, below its threshold.
+The pump only presets vctrl while en is low, so a supply ramp with en already high left vctrl near ground. No coarse cell fired, the period never ended and pwm stayed high. A flip-flop that kept the preset on until the first period ended did not help, because its power-up state decided the outcome, and three wirings on two flip-flop types each powered up the wrong way. The pump now carries a 0.3 um x 2 um NMOS from vpreset to vctrl with its gate on vfine. It pulls a grounded vctrl up until the coarse cells fire, and near lock its gate sits about 0.24 V above vctrl at tt, below its threshold.
 
 Replica clock in the long runs
 ------------------------------
 
 The locked start bisects on a replica of the loop inside the same deck. With a free-running replica clock every whole-macro period cost about two minutes of CPU, because the replica forced small time steps throughout. The replica clock now gives two events and then stays low.
+
+Dead time
+---------
+
+The first whole-macro runs had a dead time of 2.32 ns against the plan's 1.2 ns, made up of the four-mux replica, the AND, the precharge hold of a delay cell and a launch cell on vfine. The launch cell now runs from vdd, the hold is a buffer and the set path starts at tap 0, which brought the dead time to 2.08 ns and the pulse offset to 0.74 ns at tt in the CI run of commit 7a1bdc8. The longest pulses still come out 1.3 ns short, so the cold-start duty error at tt is 1.36% against 1.0%. It is open.
+
+Replica bisection at ss_cold
+----------------------------
+
+The locked and lock benches bracket the locked vctrl 80 mV either side of the preset. At ss_cold the low end is slow enough that segment 2 does not fire inside the 16 ns window of the replica, so the measure of cal fails and ngspice voids the run, and neither bench gave a figure at ss_cold in the CI run of commit 7a1bdc8. The measure belongs on the bench's list of measures that may fail, or the window must grow. It is open.
+
+Slow settling of the whole macro
+--------------------------------
+
+The loop bench gives a gain of 0.33 a period at tt, but in the whole macro the error shrinks by only about 20% a period, and after the ten settling periods of the locked bench the pulse width at code 128 still drifts by 0.85 LSB. Segment 3 adds a few mV to vctrl during each period, which the pump removes at the next calibration, so the macro settles where the net charge including segment 3 is zero, 130 to 160 ps away from the replica's zero at tt. Both are open.

@@ -26,9 +26,30 @@ MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a har
 
 ## Results
 
-All figures are from the transistor schematic with estimated wire loads, since segment 3 is not drawn yet.
+All figures are from the transistor schematic with estimated wire loads, since segment 3 is not drawn yet. The table gives the figures of the CI run of commit 7a1bdc8 (`.ci/run` on a clean clone, 2026-12-22, 8 cores). A figure in bold misses its limit and stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DNL 3/4 (LSB) | within 0.5 | 0.27 | no figure | 0.15 |
+| DNL 15/16 (LSB) | within 0.5 | **1.30** | no figure | **2.25** |
+| DNL 63/64 (LSB) | within 0.5 | 0.18 | no figure | **0.93** |
+| DNL 127/128 (LSB) | within 0.5 | 0.12 | no figure | **0.87** |
+| DNL 191/192 (LSB) | within 0.5 | 0.20 | no figure | **0.91** |
+| duty error, locked (%) | 1.5 | 1.06 | no figure | 1.25 |
+| duty error, cold start to code steps (%) | 1.0 (tt) | **1.36** | | |
+| pulse width ripple at code 128 (LSB) | 0.2 | **0.85** | no figure | 0.07 |
+| supply current at code 128 (uA) | 200 (tt) | 148 | | |
+| first period after enable (ns) | 250 | 92 | no figure | 87 |
+| lock (periods) | 80 | **81** | no figure | **81** |
+| loop gain per period | 0.02 to 1 | 0.33 | 0.43 | 0.28 |
+| frequency error, trimmed (%) | within 3 | 1.30 | **3.03** | **-6.56** |
+| frequency error, untrimmed (%) | printed | 1.30 | -12.89 | 12.30 |
+| drift of a 27 C trim (%) | printed | 1.30 | 3.03 | 5.09 |
+| dead time (ns) | plan 1.2 at tt | 2.08 | no figure | 1.42 |
+| coarse interval over four segment 2 cells, worst error (%) | own, 1 (stretch) | 1.45 | 3.96 | 5.45 |
+| trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** |
+
+The DNL at the segment 3 carries follows the coarse ratio, which is 1.005 at tt and moves by 4 to 5% at the slow and fast corners, and the 15/16 carry also carries the step from tap 0 to tap 1 (Design notes, section "Step from tap 0 to tap 1"). The lock rows print 81 because the locked error from the replica bisection leaves out the charge that segment 3 puts on vctrl during a period, so the macro settles 130 to 160 ps away from it at tt. The locked and lock benches gave no figure at ss_cold, because their replica bisection measures cal at the low end of its bracket, where segment 2 does not fire inside its 16 ns window, and the failed measure voids the run. The trimmed frequency misses at the corners because the block search sees the fine row only, and the coarse ratio error moves the period by the same 4 to 5%.
 
 Every row of the specification that is not met or not built yet is listed, with its figure and reason, in `signoff/pending`, which CI prints.
 
@@ -56,4 +77,14 @@ make test    # measurement tests, then signoff run signoff/mbasp.toml
 
 ## Benches and CPU time
 
-CPU_TABLE
+Every bench runs one ngspice thread a run, and signoff runs eight at a time on the CI machine. One whole-macro period costs about 60 s of CPU at tt with 50 ps steps. The CPU time of each run below is from the same CI run. The whole `.ci/run` took 66 minutes of wall time and 381 minutes of CPU on 8 cores.
+
+| Bench | What it runs | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| locked | replica bisection, 31 whole-macro periods | 39 min | 48 min | 36 min |
+| lock | replica bisection, 64 whole-macro periods | 52 min | 59 min | 50 min |
+| function | supply ramp, 1 us disable, about 60 periods | 41 min | | |
+| trim | block search at two temperatures, up to three 10-period macro runs | 5 min | 16 min | 18 min |
+| ratio | segments 2 and 3 at the locked vctrl | 1 min | 2 min | 1 min |
+| loop | three calibration events | under 1 min | under 1 min | under 1 min |
+| trim_dac | 32 operating points and a start-up transient | under 1 min | under 1 min | under 1 min |
