@@ -36,7 +36,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
      - A locked bench started where cal and row coincide is 10 to 25 ps away from the zero of net pump charge, which later reads as ripple.
      - medium
      - The locked start bisects the net pump charge per period with segment 1, segment 2, the detector and the pump in the same deck, then settles 10 periods.
-     - locked bench prints every period's pulse width. Run here.
+     - locked bench prints every period's pulse width and the bisection's vctrl. The macro itself starts from vpreset, because ngspice finds no operating point with vctrl set (Design notes, section "Bench start at the locked vctrl"). Run here.
    * - 6
      - A transistor function bench over all 256 codes is about 300 periods, far beyond CI.
      - high

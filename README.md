@@ -58,7 +58,7 @@ Every row of the specification that is not met or not built yet is listed, with 
 A fresh clone needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool.
 
 ```
-make sim     # the whole macro at typical from its locked start, with the pulse width of every period
+make sim     # the locked bench at typical, with the pulse width of every period
 make test    # measurement tests, then signoff run signoff/mbasp.toml
 ```
 
