@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import functools
 import os
 import subprocess
 import sys
@@ -53,6 +54,8 @@ def trim_sources(code, vdd):
     return "\n".join(f"vt{bit} t{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5))
 
 
+# the search asks for the same code twice at its last step
+@functools.cache
 def row_time_ns(folder, code, temp, vdd):
     """sixteen fine cells from the segment 3 mux output, the reference row's own delay"""
     deck = f"""mbasp fine row at trim code {code}

@@ -55,5 +55,4 @@ xpwm pwm pulse vdd vss sg13g2_buf_2
 * sync toggles once a period
 xtoggle toggle togglen phi togglen en vdd vss sg13g2_dfrbp_1
 xsync sync toggle vdd vss sg13g2_buf_2
-
 .ends
