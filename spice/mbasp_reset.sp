@@ -10,7 +10,7 @@ xrep3 vdd vss rep3 vss vss vss vdd vss vss vss vss vdd vdd vdd phi endrep mbasp_
 xready ready endrep row cal m0 vdd vss sg13g2_and4_1
 xhold readyhold ready vdd vss sg13g2_buf_1
 xenb enb en vdd vss sg13g2_inv_1
-xphiraw phiraw ready readyhold enb vdd vss sg13g2_or3_1
+xphiraw phiraw ready readyhold enb vdd vss sg13g2_or3_2
 xphi phi phiraw vdd vss sg13g2_buf_4
 xphib phib phiraw vdd vss sg13g2_inv_8
 xwirephi phi vss cparasitic c=40f
