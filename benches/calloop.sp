@@ -8,10 +8,10 @@ xtrim vdd vss iref t0 t1 t2 t3 t4 vfine vpreset icp mbasp_trim
 xphi phi clk vdd vss sg13g2_buf_4
 xphib phib clk vdd vss sg13g2_inv_8
 
-* launch through the segment 3 mux path at tap 0
-xlaunch vdd vss phib phib vfine start tap0 mbasp_cell
-xgroup vdd vss tap0 vss vss vss vdd vss vss vss vss vdd vdd vdd phi group0 mbasp_mux4
-xtop vdd vss group0 vss vss vss vdd vss vss vss vss vdd vdd vdd phi m3 mbasp_mux4
+* launch, then segment 3 at tap 0; its sixteen cells fire on vctrl in every period, as in the macro
+xlaunch vdd vss phib phib vdd start tap0 mbasp_cell
+xseg3 vdd vss start tap0 phi phib vctrl vdd vss vss vss vss vdd vdd vdd vdd vss vss vss vss vdd vdd vdd end m3 mbasp_seg3
+xendrep vdd vss end vss vss vss vdd vss vss vss vss vdd vdd vdd phi endrep mbasp_mux4
 
 * segments 2 and 1, detector and pump, enabled
 xloop vdd vss m3 phi phib vfine vpreset icp vdd vss vdd vss vss vss vss vdd vdd vdd vctrl cal row m2 mbasp_loop

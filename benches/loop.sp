@@ -2,9 +2,9 @@ mbasp calibration loop gain from three events
 .include $ROOT/spice/mbasp_seg2.sp
 .include $ROOT/spice/mbasp_seg1.sp
 .include $ROOT/spice/mbasp_loop.sp
-.include $ROOT/benches/calloop.sp
 .include $ROOT/spice/mbasp_seg3.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/calloop.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vstart=0.45
 
 vdd vdd 0 {vdd}
@@ -14,14 +14,11 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* three calibration events on a free filter, started 20 mV under the preset
-vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1n 14n)
+* three calibration events on a free filter, started 20 mV under the preset; the period is the
+* macro's, so that segment 3 fires through every event and its leakage counts for a whole period
+vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1n 104n)
 xrep vdd 0 clk t0 t1 t2 t3 t4 vctrl cal row calloop
-
-* the sixteen coarse starving gates also sit on vctrl
-xphi phi clk vdd 0 sg13g2_buf_2
-xphib phib clk vdd 0 sg13g2_inv_4
-xcoarse vdd 0 0 0 phi phib vctrl vdd 0 0 0 0 vdd vdd vdd vdd 0 0 0 0 vdd vdd vdd end m3 mbasp_seg3
+xwirevctrl vctrl 0 cparasitic c=20f
 .ic v(vctrl)={vstart}
 
 .control
@@ -32,7 +29,8 @@ let vs = v(xrep.vpreset) - 0.02
 set vstart = "$&vs"
 alterparam vstart = $vstart
 reset
-tran 50p 50n
+tran 50p 320n
+rusage time
 let phi = v(xrep.phi)
 set wr_singlescale
 set wr_vecnames

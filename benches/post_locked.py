@@ -84,15 +84,16 @@ def measure(path, settle, vdd):
     report.figure("lsb_ps", step * 1e12)
     report.figure("t_dead_ns", dead * 1e9)
     report.figure("t_off_ns", width[0] * 1e9)
-    for n in measured:
-        report.table("period", n + 1, "code", code[n], "pw_ns", number(pulse[n].width), "t_ns", number(durations[n]))
+    for n in range(count):
+        shown = "-" if code[n] is None else code[n]
+        report.table("period", n + 1, "code", shown, "pw_ns", number(pulse[n].width), "t_ns", number(durations[n]))
     return report
 
 
 def main():
     parser = argparse.ArgumentParser(description="Linearity, ripple and supply current of the locked bench.")
     parser.add_argument("--file", default="locked.txt", help="wrdata file of the locked bench")
-    parser.add_argument("--settle", type=int, default=10, help="whole periods to skip at the start")
+    parser.add_argument("--settle", type=int, default=3, help="whole periods to skip at the start")
     parser.add_argument("--vdd", type=float, default=1.2, help="supply in V, the threshold is half of it")
     args = parser.parse_args()
     if args.settle < 0:

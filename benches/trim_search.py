@@ -11,14 +11,13 @@ sys.path.insert(0, str(ROOT / "python"))
 import numpy as np
 
 from mbasp import MeasureError
-from mbasp.edges import launches
+from mbasp.edges import crossings, first_in_periods, launches
 from mbasp.waves import read_wrdata
 
 PERIOD_NS = 100.0
-DEAD_NS = 1.2
 SETTLE = 6
 MEASURED = 3
-STDCELLS = "/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+UNTRIMMED = 16
 LEVELS = ["mbasp_core", "mbasp_seg3", "mbasp_seg2", "mbasp_seg1", "mbasp_seg0", "mbasp_loop", "mbasp_reset", "mbasp_out"]
 
 
@@ -33,7 +32,8 @@ def header(temp=None):
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     if temp is not None:
         text += f".temp {temp}\n"
-    return text + f".include {os.environ['SIGNOFF_NETLIST']}\n.include {STDCELLS}\n"
+    stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    return text + f".include {os.environ['SIGNOFF_NETLIST']}\n.include {stdcells}\n"
 
 
 def simulate(folder, name, deck):
@@ -89,9 +89,8 @@ echo "row_ns = $&span"
     raise MeasureError(f"row at code {code}, {temp} C: no row_ns printed")
 
 
-def search(folder, temp, vdd):
-    """binary search, most significant bit first, for the row that gives a 100 ns period"""
-    target = (PERIOD_NS - DEAD_NS) / 16
+def search(folder, temp, vdd, target):
+    """binary search, most significant bit first, for the row time that gives a 100 ns period"""
     code = 0
     for bit in reversed(range(5)):
         trial = code | (1 << bit)
@@ -102,17 +101,28 @@ def search(folder, temp, vdd):
     return code
 
 
-def macro_period_ns(folder, code, vdd):
-    """the whole macro from its preset at this trim code, mean period after settling"""
+def row_target_ns(folder, temp, vdd, period_ns, dead_ns):
+    """row time for a 100 ns period, from the macro's period and dead time at the untrimmed code.
+
+    In lock the period is the sixteen coarse cells, each locked to a row time times the coarse
+    ratio of that corner, plus the dead time, so it scales with the row time past the dead time.
+    """
+    scale = (period_ns - dead_ns) / row_time_ns(folder, UNTRIMMED, temp, vdd)
+    return (PERIOD_NS - dead_ns) / scale
+
+
+def macro_period_ns(folder, code, vdd, temp=None):
+    """the whole macro from its preset at this trim code, mean period and dead time after settling"""
     levels = "\n".join(f".include {ROOT}/spice/{level}.sp" for level in LEVELS)
+    name = f"macro_{code}" if temp is None else f"macro_{temp:g}_{code}"
     deck = f"""mbasp whole macro at trim code {code}
-{header()}{levels}
+{header(temp)}{levels}
 .param code=128 trim={code} enable=0 supply0=1 tramp=1n
 .include {ROOT}/benches/macro.sp
 .control
-save v(xdut.phi) v(sync)
+save v(xdut.phi) v(xdut.start) v(xdut.end) v(sync)
 stop when time > 2n
-tran 100p 3u
+tran 200p 3u
 alter ven dc = {vdd}
 set rising = 1
 repeat {SETTLE + MEASURED + 1}
@@ -130,20 +140,30 @@ delete all
 stop when v(xdut.phi) < {vdd / 2}
 resume
 delete all
+rusage time
 let phi = v(xdut.phi)
+let start = v(xdut.start)
+let end = v(xdut.end)
 set wr_singlescale
 set wr_vecnames
-wrdata macro_{code}.txt phi
+wrdata {name}.txt phi start end
 .endc
 .end
 """
-    simulate(folder, f"macro_{code}", deck)
-    waves = read_wrdata(folder / f"macro_{code}.txt", need=["phi"])
-    launch = launches(waves["time"], waves["phi"], vdd)
+    simulate(folder, name, deck)
+    waves = read_wrdata(folder / f"{name}.txt", need=["phi", "start", "end"])
+    t = waves["time"]
+    launch = launches(t, waves["phi"], vdd)
     periods = np.diff(launch) * 1e9
     if len(periods) < SETTLE + MEASURED:
         raise MeasureError(f"macro at code {code}: {len(periods)} periods, {SETTLE + MEASURED} needed")
-    return float(np.mean(periods[SETTLE:SETTLE + MEASURED]))
+    start = first_in_periods(crossings(t, waves["start"], vdd / 2), launch)
+    end = first_in_periods(crossings(t, waves["end"], vdd / 2), launch)
+    measured = slice(SETTLE, SETTLE + MEASURED)
+    dead = periods[measured] - (end[measured] - start[measured]) * 1e9
+    if not np.all(np.isfinite(dead)):
+        raise MeasureError(f"macro at code {code}: a measured period has no start or end edge")
+    return float(np.mean(periods[measured])), float(np.mean(dead))
 
 
 def error_pct(period_ns):
@@ -156,16 +176,30 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     spiceinit(folder)
 
-    found = search(folder, temp, vdd)
-    found_27 = found if temp == 27 else search(folder, 27, vdd)
-    periods = {code: macro_period_ns(folder, code, vdd) for code in {found, 16, found_27}}
+    # untrimmed macro, then the search on the row with the macro's own period scale
+    periods = {UNTRIMMED: macro_period_ns(folder, UNTRIMMED, vdd)}
+    period_16, dead = periods[UNTRIMMED]
+    found = search(folder, temp, vdd, row_target_ns(folder, temp, vdd, period_16, dead))
+
+    # the code that a 27 C trim gives, scaled by the macro at 27 C
+    if temp == 27:
+        found_27 = found
+    else:
+        period_27, dead_27 = macro_period_ns(folder, UNTRIMMED, vdd, temp=27)
+        found_27 = search(folder, 27, vdd, row_target_ns(folder, 27, vdd, period_27, dead_27))
+
+    # found codes confirmed on the whole macro
+    for code in (found, found_27):
+        if code not in periods:
+            periods[code] = macro_period_ns(folder, code, vdd)
 
     print(f"trim_code = {found}")
     print(f"trim_code_27c = {found_27}")
-    print(f"period_ns = {periods[found]:.4f}")
-    print(f"freq_error_pct = {error_pct(periods[found]):.4f}")
-    print(f"untrimmed_error_pct = {error_pct(periods[16]):.4f}")
-    print(f"drift_27c_pct = {error_pct(periods[found_27]):.4f}")
+    print(f"t_dead_ns = {dead:.4f}")
+    print(f"period_ns = {periods[found][0]:.4f}")
+    print(f"freq_error_pct = {error_pct(periods[found][0]):.4f}")
+    print(f"untrimmed_error_pct = {error_pct(period_16):.4f}")
+    print(f"drift_27c_pct = {error_pct(periods[found_27][0]):.4f}")
 
 
 if __name__ == "__main__":

@@ -84,8 +84,9 @@ def test_post_locked(tmp_path, logic, record):
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
     table = [line for line in done.stdout.splitlines() if line.startswith("period ")]
-    assert len(table) == len(RIPPLE) + len(STEPS)
-    assert table[0].split()[:4] == ["period", "3", "code", "128"]
+    assert len(table) == 2 + len(RIPPLE) + len(STEPS)
+    assert table[0].split()[:4] == ["period", "1", "code", "-"]
+    assert table[2].split()[:4] == ["period", "3", "code", "128"]
     assert table[-1].split()[3] == "255"
 
 
@@ -101,38 +102,59 @@ def test_post_locked_fails(tmp_path, logic, record, fault):
     assert done.stderr.startswith("post_locked: ")
 
 
-def lock_file(folder, logic, record, e_final):
+def lock_file(folder, logic, record, e_final, vctrl=0.5, periods=70):
     # a 200 ns period before the loop settles to 100 ns, and one launch before enable that is not counted
-    lengths = [200 * NS] * 30 + [T] * 40
+    lengths = [200 * NS] * 30 + [T] * (periods - 30)
     launch = 20 * NS + np.concatenate([[0.0], np.cumsum(lengths)])
-    errors = e_final + 4 * 0.8 ** np.arange(1, 71) * LSB
+    errors = e_final + 4 * 0.8 ** np.arange(1, periods + 1) * LSB
     phi = [1 * NS, 3 * NS] + phi_edges(launch, lengths)
     row, cal = [], []
     for n, error in enumerate(errors):
         row += [launch[n] + 40 * NS, launch[n] + 60 * NS]
         cal += [launch[n] + 40 * NS + error, launch[n] + 61 * NS]
+    end = launch[-1] + 5 * NS
     signals = {"en": logic([5 * NS]), "phi": logic(phi, high=True), "row": logic(row), "cal": logic(cal)}
-    write_wrdata(folder / "lock.txt", record(launch[-1] + 5 * NS, signals))
+    if vctrl is not None:
+        signals["vctrl"] = (np.array([0.0, end]), np.array([vctrl, vctrl]))
+    write_wrdata(folder / "lock.txt", record(end, signals))
 
 
 def test_post_lock(tmp_path, logic, record):
     lock_file(tmp_path, logic, record, 0.5 * NS)
-    (tmp_path / "lock_ref.txt").write_text("corner tt\ne_zero_ns = 0.5\n")
     done, figures = post("post_lock.py", tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures == pytest.approx({"lock_periods": 17, "first_period_ns": 214.9, "e_final_ns": 0.5}, abs=1e-6)
+    assert figures == pytest.approx({"lock_periods": 17, "first_period_ns": 214.9, "e_final_ns": 0.5,
+                                     "vctrl_final_v": 0.5}, abs=1e-6)
     table = [line.split() for line in done.stdout.splitlines() if line.startswith("period ")]
     assert len(table) == 70
     assert table[0][:3] == ["period", "1", "e_ns"]
     assert float(table[0][3]) == pytest.approx(0.5 + 3.2 * 0.390625, abs=1e-6)
 
 
-def test_post_lock_needs_reference(tmp_path, logic, record):
-    lock_file(tmp_path, logic, record, 0.5 * NS)
-    (tmp_path / "lock_ref.txt").write_text("e_zero = 0.5\n")
+def test_post_lock_short_run(tmp_path, logic, record):
+    lock_file(tmp_path, logic, record, 0.5 * NS, periods=48)
+    done, figures = post("post_lock.py", tmp_path, "--periods", "48")
+    assert done.returncode == 0, done.stderr
+    assert figures["lock_periods"] == 17
+    done, figures = post("post_lock.py", tmp_path, "--periods", "64")
+    assert done.returncode == 0, done.stderr
+    assert figures["lock_periods"] == 81
+
+
+@pytest.mark.parametrize("vctrl", [0.05, 1.15])
+def test_post_lock_at_a_rail(tmp_path, logic, record, vctrl):
+    lock_file(tmp_path, logic, record, 0.5 * NS, vctrl=vctrl)
+    done, figures = post("post_lock.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["lock_periods"] == 81
+
+
+def test_post_lock_needs_vctrl(tmp_path, logic, record):
+    # the lock reference is now the run's own settled error, so vctrl is the input that must be there
+    lock_file(tmp_path, logic, record, 0.5 * NS, vctrl=None)
     done, figures = post("post_lock.py", tmp_path)
     assert done.returncode != 0 and figures == {}
-    assert "e_zero_ns" in done.stderr
+    assert "vctrl" in done.stderr
 
 
 # function bench: enable, two periods to lock, six judged, disable

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from mbasp import MeasureError
-from mbasp.metrics import (NOT_LOCKED, dnl, duty_error_pct, inl_endpoint, lock_periods, loop_gain, lsb, max_abs,
+from mbasp.metrics import (NOT_LOCKED, dnl, duty_error_pct, inl_endpoint, lock_against_settled, lock_periods, loop_gain, lsb, max_abs,
                            mean_current_ua, pp_lsb)
 
 NS = 1e-9
@@ -117,3 +117,54 @@ def test_loop_gain():
     assert loop_gain(40.0, -20.0, 10.0) == pytest.approx(1.5)
     with pytest.raises(MeasureError):
         loop_gain(30.0, 30.0, 20.0)
+
+
+def test_settled_lock_fast_loop():
+    e_final, errors = settling(4, 0.8, count=48)
+    vctrl = np.full(48, 0.5)
+    locked, settled = lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)
+    assert locked == 17
+    assert settled == pytest.approx(e_final, abs=1e-3 * LSB)
+    assert lock_against_settled(-errors + 2 * e_final, LSB, vctrl, 1.2, minimum=48)[0] == 17
+    assert lock_against_settled(errors, 2 * LSB, vctrl, 1.2, minimum=48)[0] == 14
+    assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=64)[0] == 81
+
+
+@pytest.mark.parametrize("count", [48, 64])
+def test_settled_lock_slow_loop_is_not_locked(count):
+    # gain 0.03 from a 2 LSB preset: its last eight periods still move by 0.07 to 0.14 LSB
+    _, errors = settling(2, 0.97, count=count)
+    assert lock_against_settled(errors, LSB, np.full(count, 0.5), 1.2, minimum=count)[0] == NOT_LOCKED
+
+
+def test_settled_lock_stuck_at_a_rail():
+    # a loop stuck 1 LSB away holds still, and only its vctrl at a rail tells it apart
+    _, errors = settling(3, 0.5, count=48, floor=1.0)
+    vctrl = np.full(48, 0.5)
+    assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)[0] == 5
+    for level in (0.05, 1.15):
+        vctrl[-1] = level
+        assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)[0] == 81
+
+
+def test_settled_lock_movement_limit():
+    # a 0.04 LSB ramp over the last eight periods raises their mean by 0.02 LSB and still counts as settled
+    _, errors = settling(4, 0.8, count=48)
+    vctrl = np.full(48, 0.5)
+    errors[-8:] += np.linspace(0, 0.04, 8) * LSB
+    assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)[0] == 16
+    errors[-1] += 0.02 * LSB
+    assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)[0] == 81
+    errors[-1] -= 0.02 * LSB
+    errors[-8] -= 0.02 * LSB
+    assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)[0] == 81
+
+
+def test_settled_lock_garbled_input():
+    e_final, errors = settling(4, 0.8, count=48)
+    with pytest.raises(MeasureError):
+        lock_against_settled(errors, LSB, np.full(47, 0.5), 1.2, minimum=48)
+    with pytest.raises(MeasureError):
+        lock_against_settled(errors[:5], LSB, np.full(5, 0.5), 1.2, minimum=48)
+    errors[-3] = np.nan
+    assert lock_against_settled(errors, LSB, np.full(48, 0.5), 1.2, minimum=48)[0] == 81

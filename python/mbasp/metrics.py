@@ -84,3 +84,28 @@ def loop_gain(e1, e2, e3):
     if e2 == e1:
         raise MeasureError(f"the first two errors are both {e1}, the loop made no correction")
     return 1 - (e3 - e2) / (e2 - e1)
+
+
+def lock_against_settled(errors, step, vctrl, vdd, tolerance=0.1, tail=8, movement=0.05, rail=0.15, minimum=64):
+    """Lock period against the run's own settled error, the mean of its last tail periods.
+
+    Gives NOT_LOCKED when the last tail periods spread over more than movement LSB, when any
+    vctrl of those periods lies within rail V of either supply, or as lock_periods does.
+    Returns the lock period and the settled error.
+    """
+    errors = np.asarray(errors, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if len(vctrl) != len(errors):
+        raise MeasureError(f"{len(errors)} errors and {len(vctrl)} vctrl samples, one of each a period is needed")
+    if len(errors) < tail:
+        raise MeasureError(f"{len(errors)} periods, the settled error needs {tail}")
+    last = errors[-tail:]
+    if not np.all(np.isfinite(last)):
+        return NOT_LOCKED, float("nan")
+    e_final = float(last.mean())
+    if (last.max() - last.min()) > movement * step:
+        return NOT_LOCKED, e_final
+    end = vctrl[-tail:]
+    if np.any(end < rail) or np.any(end > vdd - rail):
+        return NOT_LOCKED, e_final
+    return lock_periods(errors, e_final, step, tolerance, tail, minimum), e_final
