@@ -8,7 +8,7 @@ mbasp power-up, disable, lock, code steps and disable mid-pulse
 .include $ROOT/spice/mbasp_reset.sp
 .include $ROOT/spice/mbasp_out.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=255 trim=16 enable=1 supply0=0 tramp=100n
+.param code=255 trim=16 enable=1 supply0=0 tramp=100n rise=0 ten=2n
 .include $ROOT/benches/macro.sp
 
 .control
@@ -31,15 +31,7 @@ else
   set rising = 1
 end
 foreach c 255 255 255 255
-  delete all
-  if $rising = 1
-    stop when v(sync) > $half
-    set rising = 0
-  else
-    stop when v(sync) < $half
-    set rising = 1
-  end
-  resume
+.include $ROOT/benches/next_period.sp
 end
 
 * en low for 1 us
@@ -53,15 +45,7 @@ resume
 alter ven dc = $vddv
 set rising = 1
 foreach c 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 0 0 1 1 127 127 128 128 254 254 255 255 255
-  delete all
-  if $rising = 1
-    stop when v(sync) > $half
-    set rising = 0
-  else
-    stop when v(sync) < $half
-    set rising = 1
-  end
-  resume
+.include $ROOT/benches/next_period.sp
   foreach k 0 1 2 3 4 5 6 7
     let level = (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))) * $vddv
     alter vd$k dc = $&level
@@ -86,15 +70,7 @@ resume
 alter ven dc = $vddv
 set rising = 1
 foreach c 255 255 255 255
-  delete all
-  if $rising = 1
-    stop when v(sync) > $half
-    set rising = 0
-  else
-    stop when v(sync) < $half
-    set rising = 1
-  end
-  resume
+.include $ROOT/benches/next_period.sp
 end
 delete all
 stop when v(pwm) > $half

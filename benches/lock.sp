@@ -8,7 +8,7 @@ mbasp lock from enable with vctrl at its preset
 .include $ROOT/spice/mbasp_reset.sp
 .include $ROOT/spice/mbasp_out.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=128 trim=16 enable=0 supply0=1 tramp=1n
+.param code=128 trim=16 enable=0 supply0=1 tramp=1n rise=1 ten=2n
 .include $ROOT/benches/macro.sp
 
 .control
@@ -22,20 +22,11 @@ set half = "$&h"
 
 * en rises at 2 ns, then 48 periods at code 128; lock is judged against the run's own last
 * eight periods, so a loop that locks after period 40 prints 81
-stop when time > 2n
-tran 100p 6u
-alter ven dc = $vddv
+stop when time > 3n
+tran 200p 6u
 set rising = 1
 repeat 48
-  delete all
-  if $rising = 1
-    stop when v(sync) > $half
-    set rising = 0
-  else
-    stop when v(sync) < $half
-    set rising = 1
-  end
-  resume
+.include $ROOT/benches/next_period.sp
 end
 
 * one more launch closes the last period

@@ -9,11 +9,11 @@ mbasp locked linearity, ripple and supply current
 .include $ROOT/spice/mbasp_out.sp
 .include $ROOT/benches/calloop.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=128 trim=16 enable=0 supply0=1 tramp=2n vstart=0.45
+.param code=128 trim=16 enable=0 supply0=1 tramp=1n rise=0 ten=2n vstart=0.45
 .include $ROOT/benches/macro.sp
 .include $ROOT/benches/replica.sp
 
-* the macro run starts with the filter at the bisection's zero
+* the operating point of the macro run holds the filter at the bisection's zero
 .ic v(xdut.vctrl)={vstart}
 
 .control
@@ -26,15 +26,15 @@ set vddv = "$&vr"
 set half = "$&h"
 .include $ROOT/benches/bisect.sp
 
-* whole macro from a supply ramp with en high and vctrl at its zero, the replica unpowered;
-* ngspice finds no operating point with en high, so the run starts from uic
+* whole macro from its operating point with en low and vctrl held at the zero, the replica
+* unpowered; en rises at once, so the preset gate has no time to pull vctrl away
 alterparam vstart = $vlock
-alterparam enable = 1
-alterparam supply0 = 0
 alterparam replica = 0
+alterparam rise = 1
+alterparam ten = 1e-11
 reset
 stop when time > 1n
-tran 200p 4u uic
+tran 200p 4u
 let sync = v(sync)
 let now = sync[length(sync) - 1]
 if now > $half
@@ -43,15 +43,7 @@ else
   set rising = 1
 end
 foreach c 128 128 128 128 128 128 128 128 128 128 0 3 4 15 16 63 64 127 128 191 192 255 255 255
-  delete all
-  if $rising = 1
-    stop when v(sync) > $half
-    set rising = 0
-  else
-    stop when v(sync) < $half
-    set rising = 1
-  end
-  resume
+.include $ROOT/benches/next_period.sp
   foreach k 0 1 2 3 4 5 6 7
     let level = (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))) * $vddv
     alter vd$k dc = $&level

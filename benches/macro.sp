@@ -4,7 +4,10 @@ vref ref 0 {vdd}
 iref vdd iref 10u
 
 * pins through 1k and a buffer, as a controller would drive them
-ven en_src 0 {enable*vdd}
+* en is held by ven, which a deck alters, and raised once at ten with a 100 ps edge by vrise
+* when rise is 1; an altered source steps in zero time, which 200 ps steps do not always survive
+ven en_src en_step {enable*vdd}
+vrise en_step 0 pwl(0 0 {ten} 0 {ten+100p} {rise*vdd})
 ren en_src en_in 1k
 xen en en_in vdd 0 sg13g2_buf_1
 vd0 d0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}

@@ -117,24 +117,16 @@ def macro_period_ns(folder, code, vdd, temp=None):
     name = f"macro_{code}" if temp is None else f"macro_{temp:g}_{code}"
     deck = f"""mbasp whole macro at trim code {code}
 {header(temp)}{levels}
-.param code=128 trim={code} enable=0 supply0=1 tramp=1n
+.param code=128 trim={code} enable=0 supply0=1 tramp=1n rise=1 ten=2n
 .include {ROOT}/benches/macro.sp
 .control
 save v(xdut.phi) v(xdut.start) v(xdut.end) v(sync)
-stop when time > 2n
+stop when time > 3n
 tran 200p 3u
-alter ven dc = {vdd}
+set half = {vdd / 2}
 set rising = 1
 repeat {SETTLE + MEASURED + 1}
-  delete all
-  if $rising = 1
-    stop when v(sync) > {vdd / 2}
-    set rising = 0
-  else
-    stop when v(sync) < {vdd / 2}
-    set rising = 1
-  end
-  resume
+.include {ROOT}/benches/next_period.sp
 end
 delete all
 stop when v(xdut.phi) < {vdd / 2}

@@ -10,7 +10,7 @@ A period starts at a falling edge of `phi` (the launch) and ends at the next one
 | --- | --- |
 | `waves` | `read_wrdata(path, need=())` checks the file and gives the vectors by bare name, so `pwm` finds `v(pwm)` and `i(vdd)` finds `vdd#branch`. `write_wrdata` writes the same layout. |
 | `edges` | `crossings`, `launches`, `pulses`, `codes`, `first_in_periods`, `count_in_periods` and the interval helpers for the time when a signal is high or low. |
-| `metrics` | `lsb`, `dnl`, `inl_endpoint`, `duty_error_pct`, `max_abs`, `pp_lsb`, `mean_current_ua`, `lock_periods` and `loop_gain`. |
+| `metrics` | `lsb`, `dnl`, `inl_endpoint`, `duty_error_pct`, `max_abs`, `pp_lsb`, `mean_current_ua`, `lock_periods`, `lock_against_settled` and `loop_gain`. |
 | `report` | The `name = value` lines and the table lines, printed only when the whole measurement succeeded. |
 
 ## Post-processors
@@ -19,11 +19,11 @@ Each runs in the bench's run folder and reads the file named in the table unless
 
 | command | vectors | figures |
 | --- | --- | --- |
-| `post_locked.py [--file locked.txt] [--settle 10] [--vdd 1.2]` | `pwm`, `phi`, `d0`..`d7`, `i(vdd)`, `start`, `end` | `dnl_3_4`, `dnl_15_16`, `dnl_63_64`, `dnl_127_128`, `dnl_191_192`, `dnl_seg3_max_abs`, `duty_error_pct`, `pw_pp_lsb`, `idd_ua`, `period_ns`, `lsb_ps`, `t_dead_ns`, `t_off_ns` |
-| `post_lock.py [--file lock.txt] [--ref lock_ref.txt] [--vdd 1.2]` | `en`, `phi`, `cal`, `row` | `lock_periods`, `first_period_ns`, `e_final_ns` |
+| `post_locked.py [--file locked.txt] [--settle 3] [--vdd 1.2]` | `pwm`, `phi`, `d0`..`d7`, `i(vdd)`, `start`, `end` | `dnl_3_4`, `dnl_15_16`, `dnl_63_64`, `dnl_127_128`, `dnl_191_192`, `dnl_seg3_max_abs`, `duty_error_pct`, `pw_pp_lsb`, `idd_ua`, `period_ns`, `lsb_ps`, `t_dead_ns`, `t_off_ns` |
+| `post_lock.py [--file lock.txt] [--periods 64] [--vdd 1.2]` | `en`, `phi`, `cal`, `row`, `vctrl` | `lock_periods`, `first_period_ns`, `e_final_ns`, `vctrl_final_v` |
 | `post_function.py [--file function.txt] [--lock-after 80] [--vdd 1.2]` | `en`, `pwm`, `phi`, `sync`, `d0`..`d7` | `duty_error_pct`, `sync_errors`, `periods_judged` |
 | `post_loop.py [--file loop.txt] [--vdd 1.2]` | `phi`, `cal`, `row` | `e1_ps`, `e2_ps`, `e3_ps`, `gain_per_period` |
 
-The locked bench skips `--settle` periods, holds code 128 for the next eight and then steps through codes 0, 3, 4, 15, 16, 63, 64, 127, 128, 191, 192 and 255 in any order. Its pulse widths are the means over the periods of each code. The lock bench compares the edge difference of each period with `e_zero_ns` from `lock_ref.txt`, the difference at which the pump's net charge per period is zero. It prints 81 for `lock_periods` when the run has fewer than 64 periods or its last eight are not within 0.1 LSB. The function bench judges the periods of each enable that start after the first `--lock-after` periods and end before the enable falls. A missing or extra pulse in a judged period, and any time longer than 1 ns when `pwm` is high while `en` is low, count as a duty error of 100%.
+The locked bench skips `--settle` periods, holds code 128 for the next eight and then steps through codes 0, 3, 4, 15, 16, 63, 64, 127, 128, 191, 192 and 255 in any order. Its pulse widths are the means over the periods of each code. The lock bench compares the edge difference of each period with the run's own settled error, the mean of its last eight periods. It prints 81 for `lock_periods` when the run has fewer periods than `--periods`, when its last eight periods spread over more than 0.05 LSB, when vctrl lies within 0.15 V of either supply in any of them, or when no period from which every later one stays within 0.1 LSB is found. The function bench judges the periods of each enable that start after the first `--lock-after` periods and end before the enable falls. A missing or extra pulse in a judged period, and any time longer than 1 ns when `pwm` is high while `en` is low, count as a duty error of 100%.
 
-Table lines follow the figures and carry no `=`, one for each period measured.
+Table lines follow the figures and carry no `=`, one for each period, the settling periods of the locked bench included.
