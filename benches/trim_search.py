@@ -173,6 +173,20 @@ def main():
     period_16, dead = periods[UNTRIMMED]
     found = search(folder, temp, vdd, row_target_ns(folder, temp, vdd, period_16, dead))
 
+    # the coarse ratio moves with the bias at the slow corner, so a second search takes the
+    # period as a line through the two macro runs in row time, and the better confirmed code stands
+    if found != UNTRIMMED:
+        periods[found] = macro_period_ns(folder, found, vdd)
+        row_16 = row_time_ns(folder, UNTRIMMED, temp, vdd)
+        row_found = row_time_ns(folder, found, temp, vdd)
+        if row_found != row_16:
+            slope = (periods[found][0] - period_16) / (row_found - row_16)
+            second = search(folder, temp, vdd, row_16 + (PERIOD_NS - period_16) / slope)
+            if second not in periods:
+                periods[second] = macro_period_ns(folder, second, vdd)
+            if abs(error_pct(periods[second][0])) < abs(error_pct(periods[found][0])):
+                found = second
+
     # the code that a 27 C trim gives, scaled by the macro at 27 C
     if temp == 27:
         found_27 = found
