@@ -11,7 +11,7 @@ repeat 6
   let m = ($lo + $hi) / 2
   set mid = "$&m"
   alter vhold dc = $mid
-  tran 200p 103n
+  tran 50p 103n
   meas tran charge integ i(vhold) from=2.75n to=102.75n
   if charge > 0
     set lo = $mid

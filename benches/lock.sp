@@ -23,7 +23,7 @@ set half = "$&h"
 * en rises at 2 ns, then 48 periods at code 128; lock is judged against the run's own last
 * eight periods, so a loop that locks after period 40 prints 81
 stop when time > 3n
-tran 200p 6u
+tran 100p 6u
 set rising = 1
 repeat 48
 .include $ROOT/benches/next_period.sp

@@ -34,7 +34,7 @@ alterparam rise = 1
 alterparam ten = 1e-11
 reset
 stop when time > 1n
-tran 200p 4u
+tran 50p 4u
 let sync = v(sync)
 let now = sync[length(sync) - 1]
 if now > $half

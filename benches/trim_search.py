@@ -122,7 +122,7 @@ def macro_period_ns(folder, code, vdd, temp=None):
 .control
 save v(xdut.phi) v(xdut.start) v(xdut.end) v(sync)
 stop when time > 3n
-tran 200p 3u
+tran 100p 3u
 set half = {vdd / 2}
 set rising = 1
 repeat {SETTLE + MEASURED + 1}
