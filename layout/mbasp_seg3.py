@@ -22,6 +22,11 @@ TRACK = 0.24
 PITCH = 0.56
 STUB = 0.16
 VIA = 0.19
+ROUTE_PITCH = 1.6
+PORT_PITCH = 2.0
+
+# tap 0 has no cell around its riser, so its run is longer by the wiring that a cell adds to the others
+TAP0_EXTRA = 105.0
 DEVICE_GAP = 0.6
 GROUP_GAP = 1.2
 
@@ -197,10 +202,12 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
     for net in sorted(set(gate_nets) & set(sd_nets), key=lambda n: (n not in buses, n)):
         columns[net] = x
         x += PITCH
+    # port columns run far in parallel, so they sit wider apart than the joins
+    x += PORT_PITCH - PITCH
     for net in list(up) + list(down):
         if net not in columns:
             columns[net] = x
-            x += PITCH
+            x += PORT_PITCH
     width = x + 0.4
 
     spans = {}
@@ -261,7 +268,7 @@ def main():
                        buses=("vdd", "vss", "phib", "vb"), left="in", right="out", up=("tap",))
     mux = draw_leaf(drawing, "mbasp_mux4", os.path.join(args.netlists, "mbasp_mux4.spice"),
                     buses=("vdd", "vss", "s0", "s1", "s2", "s3", "sb0", "sb1", "sb2", "sb3", "phi"),
-                    down=("in0", "in1", "in2", "in3", "out"))
+                    down=("in0", "in1", "in2", "in3"), up=("out",))
     top = drawing.layout.create_cell("mbasp_seg3")
     draw_segment(drawing, top, coarse, mux)
 
@@ -286,13 +293,14 @@ def draw_segment(drawing, top, coarse, mux):
     origins.append(x + gap)
     for origin in origins:
         top.insert(pya.DCellInstArray(coarse["cell"].cell_index(), pya.DTrans(origin, 0)))
-    row_end = origins[-1] + pitch
+    left_edge = -2.0 - 2 * PITCH
+    right_edge = origins[-1] + coarse["width"]
 
     # buses across the two gaps
-    bridged = [(n, y) for n, y in coarse["gate_y"].items() if n in ("vdd", "vss", "phib", "vb")]
-    bridged += [(n, y) for n, y in coarse["sd_y"].items() if n in ("vdd", "vss", "phib", "vb")]
+    bridged = [y for n, y in coarse["gate_y"].items() if n in ("vdd", "vss", "phib", "vb")]
+    bridged += [y for n, y in coarse["sd_y"].items() if n in ("vdd", "vss")]
     for lo, hi in ((pitch, origins[1]), (origins[16] + pitch, origins[17])):
-        for _, y in bridged:
+        for y in bridged:
             drawing.box(top, "metal2", lo - 0.2, y - TRACK / 2, hi + 0.2, y + TRACK / 2)
 
     # dummy inputs held low
@@ -313,43 +321,55 @@ def draw_segment(drawing, top, coarse, mux):
     for index in range(1, 16):
         drawing.label(top, 2, f"c{index}", origins[index + 1] + 0.2, chain_y, port=False)
 
-    # cell taps at the row's top edge; tap 0 enters beside the first cell
+    # tap 0 enters in the gap before cell 0 and climbs the row as a cell's tap does
     tap_col = coarse["columns"]["tap"]
     row_top = coarse["top"]
     tap_x = [origins[1] - 1.2] + [origins[k] + tap_col for k in range(1, 16)]
+    tap_bottom = coarse["sd_y"]["tap"]
+    drawing.box(top, "metal3", tap_x[0] - TRACK / 2, tap_bottom - 0.15, tap_x[0] + TRACK / 2, row_top)
+    drawing.label(top, 3, "tap0", tap_x[0], tap_bottom)
 
-    # first-level muxes above their four cells, the second level at the right end
+    # first-level muxes above their four cells, the second level above the middle two
     mux_width = mux["width"]
-    route_tracks = 16 + 4 + 2
-    route_y0 = row_top + 1.2
-    mux_y = route_y0 + route_tracks * PITCH + 1.0 - mux["bottom"]
+    route_y0 = row_top + 2.0
+    mux_y = route_y0 + 17 * ROUTE_PITCH + 1.0 - mux["bottom"]
     mux_x = []
     for group in range(4):
         centre = (origins[4 * group + 1] + origins[4 * group + 4] + pitch) / 2
         mux_x.append(centre - mux_width / 2)
-    mux_x.append(mux_x[3] + mux_width + gap + 4.0)
+    group_y0 = mux_y + mux["top"] + 2.0
+    top_y = group_y0 + 5 * ROUTE_PITCH + 1.0 - mux["bottom"]
+    top_x = (mux_x[1] + mux_x[2] + mux_width) / 2 - mux_width / 2
     for origin in mux_x:
         top.insert(pya.DCellInstArray(mux["cell"].cell_index(), pya.DTrans(origin, mux_y)))
+    top.insert(pya.DCellInstArray(mux["cell"].cell_index(), pya.DTrans(top_x, top_y)))
 
-    # mux buses: selects across the first level only, supplies and phi to all five
+    # mux buses along the first level
     for net, y in list(mux["gate_y"].items()) + list(mux["sd_y"].items()):
         if net in ("vdd", "vss", "phi") or net.startswith("s"):
-            lo = mux_x[0] + mux_width - 0.2
-            hi = mux_x[4] + 0.2 if net in ("vdd", "vss", "phi") else mux_x[3] + 0.2
-            drawing.box(top, "metal2", lo, mux_y + y - TRACK / 2, hi, mux_y + y + TRACK / 2)
+            drawing.box(top, "metal2", mux_x[0] + mux_width - 0.2, mux_y + y - TRACK / 2,
+                        mux_x[3] + 0.2, mux_y + y + TRACK / 2)
     for net in ("s0", "s1", "s2", "s3", "sb0", "sb1", "sb2", "sb3", "phi"):
         y = mux_y + mux["gate_y"][net]
         drawing.box(top, "metal2", mux_x[0] - 1.0, y - TRACK / 2, mux_x[0] + 0.2, y + TRACK / 2)
         drawing.label(top, 2, net, mux_x[0] - 0.7, y)
     for index in range(4):
         for kind in ("s", "sb"):
-            y = mux_y + mux["gate_y"][f"{kind}{index}"]
-            right = mux_x[4] + mux_width
+            y = top_y + mux["gate_y"][f"{kind}{index}"]
+            right = top_x + mux_width
             drawing.box(top, "metal2", right - 0.2, y - TRACK / 2, right + 1.0, y + TRACK / 2)
             drawing.label(top, 2, f"{'u' if kind == 's' else 'ub'}{index}", right + 0.7, y)
 
-    # supplies: both rows joined at the left edge
-    left_edge = -2.0 - 2 * PITCH
+    # supplies and phi up to the second level, left of it over the gap between muxes 1 and 2
+    for offset, (net, channel) in enumerate((("vdd", "sd_y"), ("vss", "sd_y"), ("phi", "gate_y"))):
+        xc = top_x - 3.0 + offset * PITCH
+        ys = [mux_y + mux[channel][net], top_y + mux[channel][net]]
+        drawing.box(top, "metal2", xc - 0.3, ys[1] - TRACK / 2, top_x + 0.2, ys[1] + TRACK / 2)
+        for y in ys:
+            drawing.via(top, 2, xc, y)
+        drawing.box(top, "metal3", xc - TRACK / 2, ys[0] - 0.15, xc + TRACK / 2, ys[1] + 0.15)
+
+    # supplies: the cell row and the first level joined at the left edge
     for offset, net in enumerate(("vdd", "vss")):
         xc = left_edge + 0.3 + offset * PITCH
         ys = [coarse["sd_y"][net], mux_y + mux["sd_y"][net]]
@@ -358,6 +378,7 @@ def draw_segment(drawing, top, coarse, mux):
             drawing.via(top, 2, xc, y)
         drawing.box(top, "metal3", xc - TRACK / 2, ys[0] - 0.15, xc + TRACK / 2, ys[1] + 0.15)
         drawing.label(top, 2, net, xc - 0.1, ys[0])
+    vss_x = left_edge + 0.3 + PITCH
 
     # vctrl and phib along the cell row
     for net, name in (("vb", "vctrl"), ("phib", "phib")):
@@ -365,47 +386,55 @@ def draw_segment(drawing, top, coarse, mux):
         drawing.box(top, "metal2", left_edge, y - TRACK / 2, 0.2, y + TRACK / 2)
         drawing.label(top, 2, name, left_edge + 0.3, y)
 
-    # tap wires: riser, a track of equal length, riser
+    # tap wires between grounded shields: riser, a track of equal length, riser
     mux_bottom = mux_y + mux["bottom"]
-    in_x = []
-    for group in range(4):
-        for index in range(4):
-            in_x.append(mux_x[group] + mux["columns"][f"in{index}"])
+    in_x = [mux_x[g] + mux["columns"][f"in{i}"] for g in range(4) for i in range(4)]
     run = max(abs(a - b) for a, b in zip(tap_x, in_x))
     for k in range(16):
-        y = route_y0 + (k + 1) * PITCH
-        draw_wire(drawing, top, tap_x[k], row_top if k else row_top + 0.6, in_x[k], mux_bottom, y, run,
-                  lo_limit=left_edge, hi_limit=mux_x[4] + mux_width)
+        y = route_y0 + (k + 1) * ROUTE_PITCH
+        length = run if k else run + TAP0_EXTRA
+        draw_wire(drawing, top, tap_x[k], row_top, in_x[k], mux_bottom, y, length, right_edge)
         if k:
             drawing.label(top, 3, f"tap{k}", tap_x[k], row_top - 0.3, port=False)
-    drawing.label(top, 3, "tap0", tap_x[0], row_top + 0.8)
+    for y in (route_y0, route_y0 + 17 * ROUTE_PITCH):
+        draw_shield(drawing, top, vss_x, y, right_edge)
 
     # group wires into the second level, equal length too
     out_x = [mux_x[g] + mux["columns"]["out"] for g in range(4)]
-    top_in = [mux_x[4] + mux["columns"][f"in{g}"] for g in range(4)]
-    run = max(abs(a - b) for a, b in zip(out_x, top_in))
+    top_in = [top_x + mux["columns"][f"in{g}"] for g in range(4)]
+    group_run = max(abs(a - b) for a, b in zip(out_x, top_in))
     for group in range(4):
-        y = route_y0 + (17 + group) * PITCH
-        draw_wire(drawing, top, out_x[group], mux_bottom, top_in[group], mux_bottom, y, run,
-                  lo_limit=left_edge, hi_limit=mux_x[4] + mux_width)
-        drawing.label(top, 3, f"group{group}", out_x[group], mux_bottom - 0.3, port=False)
-    m3_x = mux_x[4] + mux["columns"]["out"]
-    drawing.box(top, "metal3", m3_x - TRACK / 2, mux_bottom - 1.5, m3_x + TRACK / 2, mux_bottom + 0.1)
-    drawing.label(top, 3, "m3", m3_x, mux_bottom - 1.2)
+        y = group_y0 + (group + 1) * ROUTE_PITCH
+        draw_wire(drawing, top, out_x[group], mux_y + mux["top"], top_in[group], top_y + mux["bottom"], y,
+                  group_run, right_edge)
+        drawing.label(top, 3, f"group{group}", out_x[group], mux_y + mux["top"] + 0.3, port=False)
+    for y in (group_y0, group_y0 + 5 * ROUTE_PITCH):
+        draw_shield(drawing, top, vss_x, y, right_edge)
+    drawing.box(top, "metal3", vss_x - TRACK / 2, mux_y + mux["sd_y"]["vss"], vss_x + TRACK / 2,
+                group_y0 + 5 * ROUTE_PITCH + 0.2)
+    m3_x = top_x + mux["columns"]["out"]
+    drawing.label(top, 3, "m3", m3_x, top_y + mux["top"] - 0.3)
+    print(f"tap run {run:.1f} um, group run {group_run:.1f} um, "
+          f"{right_edge - left_edge:.1f} x {top_y + mux['top'] - coarse['bottom']:.1f} um")
 
 
-def draw_wire(drawing, top, x1, y1, x2, y2, y, length, lo_limit, hi_limit):
+def draw_wire(drawing, top, x1, y1, x2, y2, y, length, right_edge):
     """metal3 risers at both ends and a metal4 run padded to the given length"""
     for xc, ye in ((x1, y1), (x2, y2)):
         drawing.box(top, "metal3", xc - TRACK / 2, min(ye, y) - 0.15, xc + TRACK / 2, max(ye, y) + 0.15)
         drawing.via(top, 3, xc, y)
     lo, hi = min(x1, x2), max(x1, x2)
     extra = length - (hi - lo)
-    if hi + extra <= hi_limit:
+    if hi + extra <= right_edge:
         hi += extra
     else:
         lo -= extra
     drawing.box(top, "metal4", lo - 0.15, y - TRACK / 2, hi + 0.15, y + TRACK / 2)
+
+
+def draw_shield(drawing, top, x, y, right_edge):
+    drawing.via(top, 3, x, y)
+    drawing.box(top, "metal4", x - 0.15, y - TRACK / 2, right_edge, y + TRACK / 2)
 
 
 def write_png(gds, png):

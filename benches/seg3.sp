@@ -1,0 +1,123 @@
+mbasp segment 3 alone at a fixed vctrl, tap to tap through the mux tree
+.include $ROOT/spice/mbasp_seg3.sp
+.include $ROOT/build/xschem/mbasp_cell.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vset = 0.5
+
+vdd vdd 0 {vdd}
+
+* control voltage through 10k onto the filter capacitor of the pump
+vctrlset vset 0 {vset}
+rctrl vset vctrl 10k
+xcf vctrl 0 cap_cmim w=18.2u l=18.2u m=1
+
+* precharge pulse with real edges, through the reset path's own drivers
+vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1n 1u)
+xb1 phi clk vdd 0 sg13g2_buf_4
+xb2 phib clk vdd 0 sg13g2_inv_8
+
+* launch as in the reset block: a fine cell biased from vdd, fired by phib
+xlaunch vdd 0 phib phib vdd start tap0 mbasp_cell
+
+* select lines through 1k and a buffer, as the code register drives them
+vs0 s0_src 0 0
+vs1 s1_src 0 0
+vs2 s2_src 0 0
+vs3 s3_src 0 0
+vu0 u0_src 0 0
+vu1 u1_src 0 0
+vu2 u2_src 0 0
+vu3 u3_src 0 0
+rs0 s0_src s0_in 1k
+rs1 s1_src s1_in 1k
+rs2 s2_src s2_in 1k
+rs3 s3_src s3_in 1k
+ru0 u0_src u0_in 1k
+ru1 u1_src u1_in 1k
+ru2 u2_src u2_in 1k
+ru3 u3_src u3_in 1k
+xs0 s0 s0_in vdd 0 sg13g2_buf_2
+xs1 s1 s1_in vdd 0 sg13g2_buf_2
+xs2 s2 s2_in vdd 0 sg13g2_buf_2
+xs3 s3 s3_in vdd 0 sg13g2_buf_2
+xsb0 sb0 s0_in vdd 0 sg13g2_inv_2
+xsb1 sb1 s1_in vdd 0 sg13g2_inv_2
+xsb2 sb2 s2_in vdd 0 sg13g2_inv_2
+xsb3 sb3 s3_in vdd 0 sg13g2_inv_2
+xu0 u0 u0_in vdd 0 sg13g2_buf_2
+xu1 u1 u1_in vdd 0 sg13g2_buf_2
+xu2 u2 u2_in vdd 0 sg13g2_buf_2
+xu3 u3 u3_in vdd 0 sg13g2_buf_2
+xub0 ub0 u0_in vdd 0 sg13g2_inv_2
+xub1 ub1 u1_in vdd 0 sg13g2_inv_2
+xub2 ub2 u2_in vdd 0 sg13g2_inv_2
+xub3 ub3 u3_in vdd 0 sg13g2_inv_2
+
+* segment 3 and the first cells of segments 2 and 1, which m3 drives
+xseg3 vdd 0 start tap0 phi phib vctrl s0 s1 s2 s3 sb0 sb1 sb2 sb3 u0 u1 u2 u3 ub0 ub1 ub2 ub3 end m3 mbasp_seg3
+xnext2 vdd 0 m3 phib vctrl next2 nexttap2 mbasp_cell
+xnext1 vdd 0 m3 phib vctrl next1 nexttap1 mbasp_cell
+
+.control
+set num_threads=1
+save v(vdd) v(vctrl) v(start) v(m3)
+op
+let vr = v(vdd)
+set vddv = "$&vr"
+let h = v(vdd) / 2
+set half = "$&h"
+let vc = v(vctrl)
+set vctrlv = "$&vc"
+
+* one precharge and one launch a code, timed from the launch's chain output, which no select loads;
+* each run ends two intervals after the selected tap
+set delays = ( )
+set first = 0
+set interval = 0
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let low = $code - 4 * floor($code / 4)
+  let high = floor($code / 4)
+  foreach i 0 1 2 3
+    let sv = (low eq $i) * $vddv
+    let uv = (high eq $i) * $vddv
+    alter vs$i dc = $&sv
+    alter vu$i dc = $&uv
+  end
+  if $code < 2
+    set tstop = 80n
+  else
+    let stop = 5e-9 + ($code + 2) * $interval
+    set tstop = "$&stop"
+  end
+  tran 50p $tstop
+  meas tran tlaunch when v(start)=$half rise=1
+  meas tran tsel when v(m3)=$half rise=1
+  let delay = tsel - tlaunch
+  set delays = ( $delays $&delay )
+  if $code = 0
+    set first = "$&delay"
+  end
+  if $code = 1
+    let step = delay - $first
+    set interval = "$&step"
+  end
+end
+
+* intervals against their mean, which is taken as 16 LSB
+compose t values $delays
+let steps = t[1,15] - t[0,14]
+let average = mean(steps)
+let lsb = average / 16
+let error = (steps - average) / lsb
+let step_error_max = vecmax(abs(error))
+let average_ns = average * 1e9
+echo "vctrl_v = $vctrlv"
+echo "interval_mean_ns = $&average_ns"
+echo "step_error_max_lsb = $&step_error_max"
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let e = error[$k]
+  echo "interval from tap $k, error in LSB: $&e"
+end
+.endc
+.end
