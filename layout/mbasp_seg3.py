@@ -29,6 +29,7 @@ PORT_PITCH = 2.0
 TAP0_EXTRA = 105.0
 DEVICE_GAP = 0.6
 GROUP_GAP = 1.2
+TAP_EVERY = 12.0
 
 
 def parse_subckt(path, name):
@@ -82,126 +83,130 @@ class Drawing:
         return pya.Region(cell.begin_shapes_rec(self.index[layer]))
 
 
-def place_device(drawing, cell, device, x):
-    """places one PCell with its active bottom on y = 0; returns its width and terminal strips"""
+def measure_device(drawing, device):
+    """the PCell of one device and its active, metal1 strips and gate fingers, active at the origin"""
     params = {"w": device["w"], "l": device["l"], "ng": device["ng"]}
     pcell = drawing.layout.create_cell(device["kind"], "SG13_dev", params)
-    ref = pcell.dbbox()
-    active = pya.Region(pcell.begin_shapes_rec(drawing.index["activ"])).bbox().to_dtype(drawing.layout.dbu)
-    dx = x - active.left
-    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(dx, 0)))
-    strips = sorted(
-        (box.bbox().to_dtype(drawing.layout.dbu) for box in
-         pya.Region(pcell.begin_shapes_rec(drawing.index["metal1"])).merged().each()),
-        key=lambda b: b.left)
-    strips = [s.moved(dx, 0) for s in strips]
-    gates = sorted(
-        (box.bbox().to_dtype(drawing.layout.dbu) for box in
-         pya.Region(pcell.begin_shapes_rec(drawing.index["gatpoly"])).merged().each()),
-        key=lambda b: b.left)
-    gates = [g.moved(dx, 0) for g in gates]
-    return active.width(), active.height(), strips, gates, ref.moved(dx, 0)
+    dbu = drawing.layout.dbu
+
+    def boxes(layer):
+        region = pya.Region(pcell.begin_shapes_rec(drawing.index[layer])).merged()
+        return sorted((p.bbox().to_dtype(dbu) for p in region.each()), key=lambda b: b.left)
+
+    active = pya.Region(pcell.begin_shapes_rec(drawing.index["activ"])).bbox().to_dtype(dbu)
+    shift = pya.DVector(-active.left, -active.bottom)
+    strips = [b.moved(shift) for b in boxes("metal1")]
+    gates = [b.moved(shift) for b in boxes("gatpoly")]
+    active = active.moved(shift)
+
+    # the gate contact clears the strips and the active, and a strap over the fingers carries it
+    strap_bottom = max(max(g.top for g in gates), active.top + 0.1)
+    contact = max(strap_bottom + 0.07, max(s.top for s in strips) + 0.23)
+    return {"cell": pcell, "shift": shift, "width": active.width(), "height": active.height(),
+            "strips": strips, "gates": gates, "strap_bottom": strap_bottom, "contact": contact,
+            "top": contact + 0.21}
+
+
+def draw_device(drawing, cell, shape, x, y):
+    cell.insert(pya.DCellInstArray(shape["cell"].cell_index(), pya.DTrans(shape["shift"] + pya.DVector(x, y))))
+    gates = [g.moved(x, y) for g in shape["gates"]]
+    cx = gates[0].center().x
+    for g in gates:
+        drawing.box(cell, "gatpoly", g.left, g.top - 0.01, g.right, y + shape["strap_bottom"] + 0.01)
+    contact = y + shape["contact"]
+    drawing.box(cell, "gatpoly", min(gates[0].left, cx - 0.15), y + shape["strap_bottom"],
+                max(gates[-1].right, cx + 0.15), contact + 0.23)
+    drawing.box(cell, "cont", cx - 0.08, contact, cx + 0.08, contact + 0.16)
+    drawing.box(cell, "metal1", cx - 0.08, contact - 0.05, cx + 0.08, contact + 0.21)
+    strips = [s.moved(x, y) for s in shape["strips"]]
+    return cx, contact - 0.05, strips
 
 
 def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=()):
-    """one row of devices, gate nets in a channel above it and source and drain nets below"""
+    """nmos row below the pmos row, each with its gate nets in a channel above it and its
+    source and drain nets in a channel below it"""
     ports, devices = parse_subckt(netlist, name)
     cell = drawing.layout.create_cell(name)
 
-    # order: the left port's devices first and the right port's last, nmos before pmos
+    # order: the left port's devices first and the right port's last
     def order(device):
         nets = (device["g"], device["d"], device["s"])
-        return (device["kind"] == "pmos", 0 if left in nets else 2 if right in nets else 1)
-    devices.sort(key=order)
+        return 0 if left in nets else 2 if right in nets else 1
+    rows = [sorted((d for d in devices if d["kind"] == kind), key=order) for kind in ("nmos", "pmos")]
 
-    gate_pins = {}
-    sd_pins = {}
-    x = 0.8
-    ptap_every = 12.0
-    since_tap = ptap_every
-    tops = []
-    pmos_start = None
-    pmos_boxes = []
+    # x positions along each row, with a well tie every few devices
+    plans = []
+    row_width = 0.0
+    for kind, row in zip(("nmos", "pmos"), rows):
+        plan = []
+        x = 0.8
+        since_tap = TAP_EVERY
+        for device in row:
+            if since_tap >= TAP_EVERY:
+                plan.append(("tap", x))
+                x += 0.8 + GROUP_GAP
+                since_tap = 0.0
+            shape = measure_device(drawing, device)
+            plan.append((device, x, shape))
+            x += shape["width"] + DEVICE_GAP
+            since_tap += shape["width"] + DEVICE_GAP
+        plan.append(("tap", x + GROUP_GAP - DEVICE_GAP))
+        x += GROUP_GAP - DEVICE_GAP + 0.8 + 0.8
+        plans.append(plan)
+        row_width = max(row_width, x)
 
-    def add_ptap(x):
-        tap = drawing.layout.create_cell("ptap1", "SG13_dev", {})
-        cell.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(x, 0)))
-        sd_pins.setdefault("vss", []).append(x + 0.39)
-        return x + 0.78 + GROUP_GAP
+    # channels: every net its own track; the left and right ports share the chain track
+    channels = []
+    y = 0.0
+    for index, plan in enumerate(plans):
+        gate_nets, sd_nets = [], []
+        for item in plan:
+            if item[0] == "tap":
+                nets = ["vss" if index == 0 else "vdd"]
+                gates = []
+            else:
+                nets = [item[0]["s"], item[0]["d"]]
+                gates = [item[0]["g"]]
+            sd_nets += [n for n in nets if n not in sd_nets]
+            gate_nets += [n for n in gates if n not in gate_nets]
+        for bus in ("vdd", "vss"):
+            for nets in (gate_nets, sd_nets):
+                if bus not in nets:
+                    nets.append(bus)
+        rank = lambda n: (n not in buses, n not in (left, right), n)
+        sd_nets.sort(key=rank)
+        gate_nets.sort(key=rank)
+        y_sd = y + 0.8
+        sd = {net: y_sd + (len(sd_nets) - 1 - i) * PITCH for i, net in enumerate(sd_nets)}
+        base = y_sd + (len(sd_nets) - 1) * PITCH + 0.8
+        tops = [item[2]["top"] for item in plan if item[0] != "tap"]
+        gate = {}
+        row_index = 0
+        gate_y0 = base + max(tops) + 0.6
+        for net in gate_nets:
+            if net == right and left in gate:
+                gate[net] = gate[left]
+                continue
+            gate[net] = gate_y0 + row_index * PITCH
+            row_index += 1
+        channels.append({"base": base, "sd": sd, "gate": gate})
+        y = gate_y0 + (row_index - 1) * PITCH
+    top = y + 0.8
+    bottom = 0.0
 
-    for device in devices:
-        if device["kind"] == "nmos" and since_tap >= ptap_every:
-            x = add_ptap(x)
-            since_tap = 0.0
-        if device["kind"] == "pmos" and pmos_start is None:
-            x = add_ptap(x + GROUP_GAP - DEVICE_GAP)
-            x += 0.6
-            pmos_start = x
-        width, height, strips, gates, ref = place_device(drawing, cell, device, x)
-        if device["kind"] == "pmos":
-            pmos_boxes.append(pya.DBox(x, 0, x + width, height))
-
-        # source and drain strips alternate, the first is the source
-        for index, strip in enumerate(strips):
-            net = device["s"] if index % 2 == 0 else device["d"]
-            xc = strip.center().x
-            drawing.box(cell, "metal1", xc - STUB / 2, strip.bottom, xc + STUB / 2, strip.top)
-            sd_pins.setdefault(net, []).append(xc)
-
-        # one poly strap over the top ends joins the fingers and carries the contact
-        top = max(g.top for g in gates)
-        cx = gates[0].center().x
-        drawing.box(cell, "gatpoly", min(gates[0].left, cx - 0.15), top - 0.05,
-                    max(gates[-1].right, cx + 0.15), top + 0.30)
-        drawing.box(cell, "cont", cx - 0.08, top + 0.07, cx + 0.08, top + 0.23)
-        drawing.box(cell, "metal1", cx - 0.08, top + 0.02, cx + 0.08, top + 0.28)
-        gate_pins.setdefault(device["g"], []).append((cx, top + 0.02))
-        tops.append(top + 0.28)
-        x += width + DEVICE_GAP
-        since_tap += width + DEVICE_GAP
-
-    # nwell tap after the pmos group, outside the pmos implant
-    x += GROUP_GAP - DEVICE_GAP
-    drawing.box(cell, "activ", x, 0, x + 0.5, 1.0)
-    for y in (0.15, 0.67):
-        drawing.box(cell, "cont", x + 0.17, y, x + 0.33, y + 0.16)
-    drawing.box(cell, "metal1", x + 0.17, 0.10, x + 0.33, 0.88)
-    sd_pins.setdefault("vdd", []).append(x + 0.25)
-    pmos_end = x + 0.5
-    x = pmos_end + 0.8
-    height = max(b.top for b in pmos_boxes)
-    drawing.box(cell, "nwell", pmos_start - 0.6, -0.6, pmos_end + 0.4, height + 0.4)
-    drawing.box(cell, "psd", pmos_start - 0.3, -0.3, max(b.right for b in pmos_boxes) + 0.3, height + 0.3)
-
-    # channels: every net its own track, the left and right ports share one at the chain height
-    gate_nets = sorted(gate_pins, key=lambda n: (n not in buses, n not in (left, right), n))
-    sd_nets = sorted(sd_pins, key=lambda n: (n not in buses, n))
-    for bus in buses:
-        if bus in ("vdd", "vss"):
-            gate_pins.setdefault(bus, [])
-            sd_pins.setdefault(bus, [])
-            if bus not in gate_nets:
-                gate_nets.insert(0, bus)
-            if bus not in sd_nets:
-                sd_nets.insert(0, bus)
-    gate_y0 = max(tops) + 0.6
-    gate_y = {}
-    row = 0
-    for net in gate_nets:
-        if net == right and left in gate_y:
-            gate_y[net] = gate_y[left]
-            continue
-        gate_y[net] = gate_y0 + row * PITCH
-        row += 1
-    sd_y = {net: -0.8 - row * PITCH for row, net in enumerate(sd_nets)}
-    top = gate_y0 + (row - 1) * PITCH + 0.8
-    bottom = -0.8 - (len(sd_nets) - 1) * PITCH - 0.8
-
-    # columns right of the devices join a net's two channels or carry a port to an edge
+    # columns right of the devices join a net's channels or carry a port to an edge
+    x = row_width
+    present = {}
+    for channel in channels:
+        for kind in ("sd", "gate"):
+            for net, yt in channel[kind].items():
+                present.setdefault(net, []).append(yt)
     columns = {}
-    for net in sorted(set(gate_nets) & set(sd_nets), key=lambda n: (n not in buses, n)):
+    joined = [n for n, ys in present.items() if len(ys) > 1 and n not in up and n not in down]
+    for net in sorted(joined, key=lambda n: (n not in buses, n)):
         columns[net] = x
         x += PITCH
+
     # port columns run far in parallel, so they sit wider apart than the joins
     x += PORT_PITCH - PITCH
     for net in list(up) + list(down):
@@ -210,38 +215,73 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
             x += PORT_PITCH
     width = x + 0.4
 
+    # devices, ties, stubs and tracks
+    pins = {}
+    for index, (plan, channel) in enumerate(zip(plans, channels)):
+        base = channel["base"]
+        pmos = []
+        for item in plan:
+            if item[0] == "tap":
+                xt = item[1]
+                net = "vss" if index == 0 else "vdd"
+                if index == 0:
+                    tap = drawing.layout.create_cell("ptap1", "SG13_dev", {})
+                    cell.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(xt, base)))
+                    xc = xt + 0.39
+                else:
+                    drawing.box(cell, "activ", xt, base, xt + 0.5, base + 1.0)
+                    for yc in (0.15, 0.67):
+                        drawing.box(cell, "cont", xt + 0.17, base + yc, xt + 0.33, base + yc + 0.16)
+                    drawing.box(cell, "metal1", xt + 0.17, base + 0.10, xt + 0.33, base + 0.88)
+                    xc = xt + 0.25
+                pins.setdefault(("sd", index, net), []).append((xc, base + 0.3))
+                continue
+            device, xd, shape = item
+            cx, pad_bottom, strips = draw_device(drawing, cell, shape, xd, base)
+            pins.setdefault(("gate", index, device["g"]), []).append((cx, pad_bottom))
+            for number, strip in enumerate(strips):
+                net = device["s"] if number % 2 == 0 else device["d"]
+                pins.setdefault(("sd", index, net), []).append((strip.center().x, strip.top))
+            if device["kind"] == "pmos":
+                pmos.append(pya.DBox(xd, base, xd + shape["width"], base + shape["height"]))
+        if pmos:
+            ties = [item[1] for item in plan if item[0] == "tap"]
+            height = max(b.top for b in pmos)
+            drawing.box(cell, "nwell", min(ties) - 0.4, base - 0.6, max(ties) + 0.9, max(height, base + 1.0) + 0.6)
+            # the implant stays clear of the nwell ties in the gaps
+            for box in pmos:
+                drawing.box(cell, "psd", box.left - 0.3, base - 0.3, box.right + 0.3, height + 0.3)
+
     spans = {}
-
-    def track(channel, net, y, xs):
-        lo, hi = min(xs) - 0.35, max(xs) + 0.35
-        if net in buses:
-            lo, hi = 0.0, width
-        if net == left:
-            lo = 0.0
-        if net == right:
-            hi = width
-        drawing.box(cell, "metal2", lo, y - TRACK / 2, hi, y + TRACK / 2)
-        spans[(channel, net)] = (lo, hi, y)
-
-    for net, pins in gate_pins.items():
-        y = gate_y[net]
-        for xc, ybottom in pins:
-            drawing.box(cell, "metal1", xc - STUB / 2, ybottom, xc + STUB / 2, y)
-            drawing.via(cell, 1, xc, y)
-        xs = [p[0] for p in pins] + ([columns[net]] if net in columns else [])
-        track("gate", net, y, xs or [0.5])
-    for net, pins in sd_pins.items():
-        y = sd_y[net]
-        for xc in pins:
-            drawing.box(cell, "metal1", xc - STUB / 2, y, xc + STUB / 2, 0.3)
-            drawing.via(cell, 1, xc, y)
-        xs = pins + ([columns[net]] if net in columns else [])
-        track("sd", net, y, xs or [0.5])
+    for (kind, index, net), points in pins.items():
+        yt = channels[index][kind][net]
+        for xc, yend in points:
+            if kind == "gate":
+                drawing.box(cell, "metal1", xc - STUB / 2, yend, xc + STUB / 2, yt)
+            else:
+                drawing.box(cell, "metal1", xc - STUB / 2, yt, xc + STUB / 2, yend)
+            drawing.via(cell, 1, xc, yt)
+    for index, channel in enumerate(channels):
+        for kind in ("sd", "gate"):
+            for net, yt in channel[kind].items():
+                xs = [p[0] for p in pins.get((kind, index, net), [])]
+                if net in columns:
+                    xs.append(columns[net])
+                if not xs:
+                    xs = [0.5]
+                lo, hi = min(xs) - 0.35, max(xs) + 0.35
+                if net in buses:
+                    lo, hi = 0.0, width
+                if net == left and kind == "gate":
+                    lo = 0.0
+                if net == right and kind == "gate" and left in channel["gate"]:
+                    hi = width
+                drawing.box(cell, "metal2", lo, yt - TRACK / 2, hi, yt + TRACK / 2)
+                spans[(kind, index, net)] = (lo, hi)
     for net, xc in columns.items():
-        ys = [gate_y[net]] if net in gate_y else []
-        ys += [sd_y[net]] if net in sd_y else []
-        for y in ys:
-            drawing.via(cell, 2, xc, y)
+        ys = present[net]
+        for yt in ys:
+            drawing.via(cell, 2, xc, yt)
         lo, hi = min(ys) - 0.15, max(ys) + 0.15
         if net in up:
             hi = top
@@ -249,11 +289,17 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
             lo = bottom
         drawing.box(cell, "metal3", xc - TRACK / 2, lo, xc + TRACK / 2, hi)
 
-    info = {
+    # the chain track is shared by the left and right ports
+    if left and right:
+        a, b = spans[("gate", 0, left)], spans[("gate", 0, right)]
+        assert a[1] + 0.21 < b[0], f"{name}: {left} and {right} overlap on the chain track"
+
+    gate_y = {net: yt for net, yt in channels[0]["gate"].items()}
+    gate_y.update({net: yt for net, yt in channels[-1]["gate"].items() if net not in gate_y})
+    return {
         "cell": cell, "width": width, "top": top, "bottom": bottom, "ports": ports,
-        "gate_y": gate_y, "sd_y": sd_y, "columns": columns, "spans": spans,
+        "gate_y": gate_y, "sd_y": channels[0]["sd"], "channels": channels, "columns": columns,
     }
-    return info
 
 
 def main():
@@ -297,8 +343,7 @@ def draw_segment(drawing, top, coarse, mux):
     right_edge = origins[-1] + coarse["width"]
 
     # buses across the two gaps
-    bridged = [y for n, y in coarse["gate_y"].items() if n in ("vdd", "vss", "phib", "vb")]
-    bridged += [y for n, y in coarse["sd_y"].items() if n in ("vdd", "vss")]
+    bridged = [y for n, y in tracks(coarse) if n in ("vdd", "vss", "phib", "vb")]
     for lo, hi in ((pitch, origins[1]), (origins[16] + pitch, origins[17])):
         for y in bridged:
             drawing.box(top, "metal2", lo - 0.2, y - TRACK / 2, hi + 0.2, y + TRACK / 2)
@@ -345,7 +390,7 @@ def draw_segment(drawing, top, coarse, mux):
     top.insert(pya.DCellInstArray(mux["cell"].cell_index(), pya.DTrans(top_x, top_y)))
 
     # mux buses along the first level
-    for net, y in list(mux["gate_y"].items()) + list(mux["sd_y"].items()):
+    for net, y in tracks(mux):
         if net in ("vdd", "vss", "phi") or net.startswith("s"):
             drawing.box(top, "metal2", mux_x[0] + mux_width - 0.2, mux_y + y - TRACK / 2,
                         mux_x[3] + 0.2, mux_y + y + TRACK / 2)
@@ -418,6 +463,10 @@ def draw_segment(drawing, top, coarse, mux):
           f"{right_edge - left_edge:.1f} x {top_y + mux['top'] - coarse['bottom']:.1f} um")
 
 
+def tracks(info):
+    return [(net, y) for channel in info["channels"] for kind in ("sd", "gate") for net, y in channel[kind].items()]
+
+
 def draw_wire(drawing, top, x1, y1, x2, y2, y, length, right_edge):
     """metal3 risers at both ends and a metal4 run padded to the given length"""
     for xc, ye in ((x1, y1), (x2, y2)):
@@ -440,9 +489,13 @@ def draw_shield(drawing, top, x, y, right_edge):
 def write_png(gds, png):
     view = pya.LayoutView()
     view.load_layout(gds, 0)
+    view.load_layer_props(os.path.join(KLAYOUT_TECH, "tech", "sg13g2.lyp"))
+    view.set_config("text-visible", "false")
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1600, 400)
+    view.save_image(png, 1800, 220)
 
 
 if __name__ == "__main__":
