@@ -19,14 +19,14 @@ LAYERS = {
 
 # routing pitch and widths in um, a little over the kit's minimum
 TRACK = 0.24
-PITCH = 0.56
+PITCH = 0.8
 STUB = 0.16
 VIA = 0.19
-ROUTE_PITCH = 1.6
+ROUTE_PITCH = 1.0
 PORT_PITCH = 2.0
 
 # tap 0 has no cell around its riser, so its run is longer by the wiring that a cell adds to the others
-TAP0_EXTRA = 105.0
+TAP0_EXTRA = 80.0
 DEVICE_GAP = 0.6
 GROUP_GAP = 1.2
 TAP_EVERY = 12.0
@@ -122,16 +122,22 @@ def draw_device(drawing, cell, shape, x, y):
     return cx, contact - 0.05, strips
 
 
-def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=()):
+def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=(), ports_at_end=False,
+              track_order=("*",)):
     """nmos row below the pmos row, each with its gate nets in a channel above it and its
     source and drain nets in a channel below it"""
     ports, devices = parse_subckt(netlist, name)
     cell = drawing.layout.create_cell(name)
 
-    # order: the left port's devices first and the right port's last
+    # order: devices off the first net of track_order, then the left port's, the rest, and the right
+    # port's last, so that the first net's tracks stay short
     def order(device):
         nets = (device["g"], device["d"], device["s"])
-        return 0 if left in nets else 2 if right in nets else 1
+        if left in nets:
+            return 1
+        if right in nets:
+            return 3
+        return 2 if track_order[0] in nets else 0
     rows = [sorted((d for d in devices if d["kind"] == kind), key=order) for kind in ("nmos", "pmos")]
 
     # x positions along each row, with a well tie every few devices
@@ -173,7 +179,8 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
             for nets in (gate_nets, sd_nets):
                 if bus not in nets:
                     nets.append(bus)
-        rank = lambda n: (n not in buses, n not in (left, right), n)
+        # the tracks nearest the devices come first; nets listed late sit far from those listed early
+        rank = lambda n: (track_order.index(n) if n in track_order else track_order.index("*"), n)
         sd_nets.sort(key=rank)
         gate_nets.sort(key=rank)
         y_sd = y + 0.8
@@ -194,29 +201,51 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
     top = y + 0.8
     bottom = 0.0
 
-    # columns right of the devices join a net's channels or carry a port to an edge
-    x = row_width
+    # pins first, so that each column can stand over the middle of its net's pins
+    pins = {}
+    for index, (plan, channel) in enumerate(zip(plans, channels)):
+        for item in plan:
+            if item[0] == "tap":
+                net = "vss" if index == 0 else "vdd"
+                pins.setdefault(("sd", index, net), []).append(item[1] + (0.39 if index == 0 else 0.25))
+                continue
+            device, xd, shape = item
+            pins.setdefault(("gate", index, device["g"]), []).append(xd + shape["gates"][0].center().x)
+            for number, strip in enumerate(shape["strips"]):
+                net = device["s"] if number % 2 == 0 else device["d"]
+                pins.setdefault(("sd", index, net), []).append(xd + strip.center().x)
+
+    # columns join a net's channels or carry a port to an edge; port columns run far in
+    # parallel outside the cell, so they keep a wider spacing from each other
     present = {}
-    for channel in channels:
+    for index, channel in enumerate(channels):
         for kind in ("sd", "gate"):
             for net, yt in channel[kind].items():
                 present.setdefault(net, []).append(yt)
     columns = {}
-    joined = [n for n, ys in present.items() if len(ys) > 1 and n not in up and n not in down]
-    for net in sorted(joined, key=lambda n: (n not in buses, n)):
-        columns[net] = x
-        x += PITCH
-
-    # port columns run far in parallel, so they sit wider apart than the joins
-    x += PORT_PITCH - PITCH
-    for net in list(up) + list(down):
-        if net not in columns:
-            columns[net] = x
-            x += PORT_PITCH
-    width = x + 0.4
+    ports_out = list(up) + list(down)
+    wanted = [n for n, ys in present.items() if len(ys) > 1 or n in ports_out]
+    if ports_at_end:
+        # every port column sees the same wiring around it, after the devices
+        for number, net in enumerate(ports_out):
+            columns[net] = row_width + 0.4 + number * PORT_PITCH
+        wanted = [n for n in wanted if n not in columns]
+    for net in sorted(wanted, key=lambda n: (n not in ports_out, n not in buses, n)):
+        xs = sorted(x for (kind, index, n), points in pins.items() if n == net for x in points)
+        target = xs[len(xs) // 2] if xs and net not in buses else row_width / 2
+        for step in range(400):
+            x = round(target + (step + 1) // 2 * PITCH * (1 if step % 2 else -1), 3)
+            clear = all(abs(x - other) >= (PORT_PITCH if net in ports_out and name in ports_out else PITCH)
+                        for name, other in columns.items())
+            if clear and 0.6 < x < row_width - 0.6:
+                columns[net] = x
+                break
+        else:
+            raise SystemExit(f"{name}: no room for the column of {net}")
+    width = max([row_width] + [x + 0.8 for x in columns.values()])
 
     # devices, ties, stubs and tracks
-    pins = {}
+    ends = {}
     for index, (plan, channel) in enumerate(zip(plans, channels)):
         base = channel["base"]
         pmos = []
@@ -234,14 +263,14 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
                         drawing.box(cell, "cont", xt + 0.17, base + yc, xt + 0.33, base + yc + 0.16)
                     drawing.box(cell, "metal1", xt + 0.17, base + 0.10, xt + 0.33, base + 0.88)
                     xc = xt + 0.25
-                pins.setdefault(("sd", index, net), []).append((xc, base + 0.3))
+                ends.setdefault(("sd", index, net), []).append((xc, base + 0.3))
                 continue
             device, xd, shape = item
             cx, pad_bottom, strips = draw_device(drawing, cell, shape, xd, base)
-            pins.setdefault(("gate", index, device["g"]), []).append((cx, pad_bottom))
+            ends.setdefault(("gate", index, device["g"]), []).append((cx, pad_bottom))
             for number, strip in enumerate(strips):
                 net = device["s"] if number % 2 == 0 else device["d"]
-                pins.setdefault(("sd", index, net), []).append((strip.center().x, strip.top))
+                ends.setdefault(("sd", index, net), []).append((strip.center().x, strip.top))
             if device["kind"] == "pmos":
                 pmos.append(pya.DBox(xd, base, xd + shape["width"], base + shape["height"]))
         if pmos:
@@ -253,7 +282,7 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
                 drawing.box(cell, "psd", box.left - 0.3, base - 0.3, box.right + 0.3, height + 0.3)
 
     spans = {}
-    for (kind, index, net), points in pins.items():
+    for (kind, index, net), points in ends.items():
         yt = channels[index][kind][net]
         for xc, yend in points:
             if kind == "gate":
@@ -264,7 +293,7 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
     for index, channel in enumerate(channels):
         for kind in ("sd", "gate"):
             for net, yt in channel[kind].items():
-                xs = [p[0] for p in pins.get((kind, index, net), [])]
+                xs = [p[0] for p in ends.get((kind, index, net), [])]
                 if net in columns:
                     xs.append(columns[net])
                 if not xs:
@@ -311,10 +340,11 @@ def main():
 
     drawing = Drawing()
     coarse = draw_leaf(drawing, "mbasp_cell_x4", os.path.join(args.netlists, "mbasp_cell_x4.spice"),
-                       buses=("vdd", "vss", "phib", "vb"), left="in", right="out", up=("tap",))
+                       buses=("vdd", "vss", "phib", "vb"), left="in", right="out", up=("tap",),
+                       track_order=("x", "vss", "vdd", "phib", "vb", "*", "tap", "in", "out"))
     mux = draw_leaf(drawing, "mbasp_mux4", os.path.join(args.netlists, "mbasp_mux4.spice"),
                     buses=("vdd", "vss", "s0", "s1", "s2", "s3", "sb0", "sb1", "sb2", "sb3", "phi"),
-                    down=("in0", "in1", "in2", "in3"), up=("out",))
+                    down=("in0", "in1", "in2", "in3"), up=("out",), ports_at_end=True)
     top = drawing.layout.create_cell("mbasp_seg3")
     draw_segment(drawing, top, coarse, mux)
 
@@ -377,13 +407,13 @@ def draw_segment(drawing, top, coarse, mux):
     # first-level muxes above their four cells, the second level above the middle two
     mux_width = mux["width"]
     route_y0 = row_top + 2.0
-    mux_y = route_y0 + 17 * ROUTE_PITCH + 1.0 - mux["bottom"]
+    mux_y = route_y0 + 32 * ROUTE_PITCH + 1.0 - mux["bottom"]
     mux_x = []
     for group in range(4):
         centre = (origins[4 * group + 1] + origins[4 * group + 4] + pitch) / 2
         mux_x.append(centre - mux_width / 2)
     group_y0 = mux_y + mux["top"] + 2.0
-    top_y = group_y0 + 5 * ROUTE_PITCH + 1.0 - mux["bottom"]
+    top_y = group_y0 + 8 * ROUTE_PITCH + 1.0 - mux["bottom"]
     top_x = (mux_x[1] + mux_x[2] + mux_width) / 2 - mux_width / 2
     for origin in mux_x:
         top.insert(pya.DCellInstArray(mux["cell"].cell_index(), pya.DTrans(origin, mux_y)))
@@ -431,17 +461,17 @@ def draw_segment(drawing, top, coarse, mux):
         drawing.box(top, "metal2", left_edge, y - TRACK / 2, 0.2, y + TRACK / 2)
         drawing.label(top, 2, name, left_edge + 0.3, y)
 
-    # tap wires between grounded shields: riser, a track of equal length, riser
+    # tap wires, each between two grounded shields: riser, a track of equal length, riser
     mux_bottom = mux_y + mux["bottom"]
     in_x = [mux_x[g] + mux["columns"][f"in{i}"] for g in range(4) for i in range(4)]
     run = max(abs(a - b) for a, b in zip(tap_x, in_x))
     for k in range(16):
-        y = route_y0 + (k + 1) * ROUTE_PITCH
+        y = route_y0 + (2 * k + 1) * ROUTE_PITCH
         length = run if k else run + TAP0_EXTRA
         draw_wire(drawing, top, tap_x[k], row_top, in_x[k], mux_bottom, y, length, right_edge)
         if k:
             drawing.label(top, 3, f"tap{k}", tap_x[k], row_top - 0.3, port=False)
-    for y in (route_y0, route_y0 + 17 * ROUTE_PITCH):
+    for y in (route_y0 + 2 * k * ROUTE_PITCH for k in range(17)):
         draw_shield(drawing, top, vss_x, y, right_edge)
 
     # group wires into the second level, equal length too
@@ -449,14 +479,14 @@ def draw_segment(drawing, top, coarse, mux):
     top_in = [top_x + mux["columns"][f"in{g}"] for g in range(4)]
     group_run = max(abs(a - b) for a, b in zip(out_x, top_in))
     for group in range(4):
-        y = group_y0 + (group + 1) * ROUTE_PITCH
+        y = group_y0 + (2 * group + 1) * ROUTE_PITCH
         draw_wire(drawing, top, out_x[group], mux_y + mux["top"], top_in[group], top_y + mux["bottom"], y,
                   group_run, right_edge)
         drawing.label(top, 3, f"group{group}", out_x[group], mux_y + mux["top"] + 0.3, port=False)
-    for y in (group_y0, group_y0 + 5 * ROUTE_PITCH):
+    for y in (group_y0 + 2 * k * ROUTE_PITCH for k in range(5)):
         draw_shield(drawing, top, vss_x, y, right_edge)
     drawing.box(top, "metal3", vss_x - TRACK / 2, mux_y + mux["sd_y"]["vss"], vss_x + TRACK / 2,
-                group_y0 + 5 * ROUTE_PITCH + 0.2)
+                group_y0 + 8 * ROUTE_PITCH + 0.2)
     m3_x = top_x + mux["columns"]["out"]
     drawing.label(top, 3, "m3", m3_x, top_y + mux["top"] - 0.3)
     print(f"tap run {run:.1f} um, group run {group_run:.1f} um, "
