@@ -29,10 +29,15 @@ clean:
 
 # the kit's pcells write their preprocessed code to TMPDIR, so each run gets its own
 PYTHON_EXE ?= python3
-.PHONY: layout
+.PHONY: layout layout-png
 layout: build/gds/mbasp_seg3.gds
 test: layout
 
 build/gds/mbasp_seg3.gds: layout/mbasp_seg3.py build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_mux4.spice
 	@mkdir -p build/gds build/pycells
 	TMPDIR=$(CURDIR)/build/pycells $(PYTHON_EXE) layout/mbasp_seg3.py --netlists build/xschem --out $@
+
+# the picture in doc/ is committed, so it is remade only on request
+layout-png: build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_mux4.spice
+	@mkdir -p build/gds build/pycells
+	TMPDIR=$(CURDIR)/build/pycells $(PYTHON_EXE) layout/mbasp_seg3.py --netlists build/xschem --out build/gds/mbasp_seg3.gds --png doc/mbasp_seg3.png

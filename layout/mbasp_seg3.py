@@ -341,7 +341,7 @@ def main():
     drawing = Drawing()
     coarse = draw_leaf(drawing, "mbasp_cell_x4", os.path.join(args.netlists, "mbasp_cell_x4.spice"),
                        buses=("vdd", "vss", "phib", "vb"), left="in", right="out", up=("tap",),
-                       track_order=("x", "vss", "vdd", "phib", "vb", "*", "tap", "in", "out"))
+                       track_order=("x", "vdd", "phib", "*", "tap", "in", "out", "vss", "vb"))
     mux = draw_leaf(drawing, "mbasp_mux4", os.path.join(args.netlists, "mbasp_mux4.spice"),
                     buses=("vdd", "vss", "s0", "s1", "s2", "s3", "sb0", "sb1", "sb2", "sb3", "phi"),
                     down=("in0", "in1", "in2", "in3"), up=("out",), ports_at_end=True)
