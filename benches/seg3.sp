@@ -13,7 +13,8 @@ rctrl vset vctrl 10k
 xcf vctrl 0 cap_cmim w=18.2u l=18.2u m=1
 
 * precharge pulse with real edges, through the reset path's own drivers
-vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1n 1u)
+vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p 1n 1u)
+rclk clk_src clk 1k
 xb1 phi clk vdd 0 sg13g2_buf_4
 xb2 phib clk vdd 0 sg13g2_inv_8
 

@@ -27,6 +27,9 @@ PORT_PITCH = 2.0
 
 # tap 0 has no cell around its riser, so its run is longer by the wiring that a cell adds to the others
 TAP0_EXTRA = 80.0
+
+# extra run for each mux input, so that the extracted wiring of every tap and group is within 0.3 fF
+INPUT_EXTRA = (14.0, 3.3, 0.0, 7.5)
 DEVICE_GAP = 0.6
 GROUP_GAP = 1.2
 TAP_EVERY = 12.0
@@ -467,7 +470,7 @@ def draw_segment(drawing, top, coarse, mux):
     run = max(abs(a - b) for a, b in zip(tap_x, in_x))
     for k in range(16):
         y = route_y0 + (2 * k + 1) * ROUTE_PITCH
-        length = run if k else run + TAP0_EXTRA
+        length = run + INPUT_EXTRA[k % 4] + (0.0 if k else TAP0_EXTRA)
         draw_wire(drawing, top, tap_x[k], row_top, in_x[k], mux_bottom, y, length, right_edge)
         if k:
             drawing.label(top, 3, f"tap{k}", tap_x[k], row_top - 0.3, port=False)
@@ -481,7 +484,7 @@ def draw_segment(drawing, top, coarse, mux):
     for group in range(4):
         y = group_y0 + (2 * group + 1) * ROUTE_PITCH
         draw_wire(drawing, top, out_x[group], mux_y + mux["top"], top_in[group], top_y + mux["bottom"], y,
-                  group_run, right_edge)
+                  group_run + INPUT_EXTRA[group], right_edge)
         drawing.label(top, 3, f"group{group}", out_x[group], mux_y + mux["top"] + 0.3, port=False)
     for y in (group_y0 + 2 * k * ROUTE_PITCH for k in range(5)):
         draw_shield(drawing, top, vss_x, y, right_edge)
