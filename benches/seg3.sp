@@ -3,7 +3,7 @@ mbasp segment 3 alone at a fixed vctrl, tap to tap through the mux tree
 .include $ROOT/build/xschem/mbasp_cell.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vset = 0.5
+.param vset = 0.6
 
 vdd vdd 0 {vdd}
 
