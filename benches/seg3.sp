@@ -3,12 +3,10 @@ mbasp segment 3 alone at a fixed vctrl, tap to tap through the mux tree
 .include $ROOT/build/xschem/mbasp_cell.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vset = 0.6
-
 vdd vdd 0 {vdd}
 
-* control voltage through 10k onto the filter capacitor of the pump
-vctrlset vset 0 {vset}
+* control voltage through 10k onto the filter capacitor of the pump, set below
+vctrlset vset 0 0.6
 rctrl vset vctrl 10k
 xcf vctrl 0 cap_cmim w=18.2u l=18.2u m=1
 
@@ -62,14 +60,31 @@ xnext1 vdd 0 m3 phib vctrl next1 nexttap1 mbasp_cell
 
 .control
 set num_threads=1
-save v(vdd) v(vctrl) v(start) v(m3)
+save v(vdd) v(vctrl) v(start) v(m3) v(xseg3.tap1) v(xseg3.tap2)
 op
 let vr = v(vdd)
 set vddv = "$&vr"
 let h = v(vdd) / 2
 set half = "$&h"
-let vc = v(vctrl)
-set vctrlv = "$&vc"
+
+* vctrl for the nominal coarse interval of 16 LSB at 10 MHz, from the interval between taps 1 and 2:
+* a guess from a square law and the interval at 0.6 V, then one secant step
+tran 50p 50n
+meas tran ta when v(xseg3.tap1)=$half rise=1
+meas tran tb when v(xseg3.tap2)=$half rise=1
+let t0 = tb - ta
+let v1 = 0.35 + 0.25 * sqrt(t0 / 6.25e-9)
+set t0s = "$&t0"
+set v1s = "$&v1"
+alter vctrlset dc = $v1s
+tran 50p 42.5n
+meas tran ta when v(xseg3.tap1)=$half rise=1
+meas tran tb when v(xseg3.tap2)=$half rise=1
+let t1 = tb - ta
+let slope = (1 / t1 - 1 / $t0s) / ($v1s - 0.6)
+let v2 = $v1s + (1 / 6.25e-9 - 1 / t1) / slope
+set vctrlv = "$&v2"
+alter vctrlset dc = $vctrlv
 
 * one precharge and one launch a code, timed from the launch's chain output, which no select loads;
 * each run ends two intervals after the selected tap
@@ -86,7 +101,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter vu$i dc = $&uv
   end
   if $code < 2
-    set tstop = 80n
+    set tstop = 40n
   else
     let stop = 5e-9 + ($code + 2) * $interval
     set tstop = "$&stop"
