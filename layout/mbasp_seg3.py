@@ -11,7 +11,7 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "psd": (14, 0),
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "nwell": (31, 0),
     "metal2.pin": (10, 2), "metal3.pin": (30, 2), "metal2.text": (10, 25), "metal3.text": (30, 25),
@@ -28,8 +28,9 @@ PORT_PITCH = 2.0
 # tap 0 has no cell around its riser, so its run is longer by the wiring that a cell adds to the others
 TAP0_EXTRA = 80.0
 
-# extra run for each mux input, so that the extracted wiring of every tap and group is within 0.3 fF
+# extra run for each mux input, so that the extracted wiring of every tap and group is within 0.2 fF
 INPUT_EXTRA = (14.0, 3.3, 0.0, 7.5)
+
 DEVICE_GAP = 0.6
 GROUP_GAP = 1.2
 TAP_EVERY = 12.0
@@ -44,7 +45,6 @@ def parse_subckt(path, name):
             continue
         if words[0].lower() == ".subckt" and words[1] == name:
             inside = True
-            ports = words[2:]
             continue
         if inside and words[0].lower() == ".ends":
             break
@@ -57,7 +57,7 @@ def parse_subckt(path, name):
             })
     if not inside:
         raise SystemExit(f"subcircuit {name} not found in {path}")
-    return ports, devices
+    return devices
 
 
 class Drawing:
@@ -81,9 +81,6 @@ class Drawing:
         if port:
             self.box(cell, layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         cell.shapes(self.index[layer]).insert(pya.DText(name, x, y))
-
-    def region(self, cell, layer):
-        return pya.Region(cell.begin_shapes_rec(self.index[layer]))
 
 
 def measure_device(drawing, device):
@@ -129,7 +126,7 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
               track_order=("*",)):
     """nmos row below the pmos row, each with its gate nets in a channel above it and its
     source and drain nets in a channel below it"""
-    ports, devices = parse_subckt(netlist, name)
+    devices = parse_subckt(netlist, name)
     cell = drawing.layout.create_cell(name)
 
     # order: devices off the first net of track_order, then the left port's, the rest, and the right
@@ -329,7 +326,7 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
     gate_y = {net: yt for net, yt in channels[0]["gate"].items()}
     gate_y.update({net: yt for net, yt in channels[-1]["gate"].items() if net not in gate_y})
     return {
-        "cell": cell, "width": width, "top": top, "bottom": bottom, "ports": ports,
+        "cell": cell, "width": width, "top": top, "bottom": bottom,
         "gate_y": gate_y, "sd_y": channels[0]["sd"], "channels": channels, "columns": columns,
     }
 
