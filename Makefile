@@ -17,9 +17,19 @@ build/xschem/%.spice: xschem/%.sch
 pytest:
 	python3 -m pytest -q tests
 
-# the last line of signoff is the verdict, only SIGNOFF PASS is signed off
-test: netlist pytest
-	signoff run signoff/mbasp.toml
+# both configurations run at once, segment 3 on a quarter of the cores; each prints its
+# verdict on its last line, and only SIGNOFF PASS is signed off
+CORES := $(shell nproc)
+SEG3_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -gt 0 ] || n=1; echo $$n)
+MACRO_CORES := $(shell n=$$(( $(CORES) - $(SEG3_CORES) )); [ $$n -gt 0 ] || n=1; echo $$n)
+
+test: netlist layout pytest
+	@mkdir -p build
+	signoff run -j $(SEG3_CORES) signoff/mbasp_seg3.toml > build/signoff_mbasp_seg3.log 2>&1 & seg3=$$!; \
+	signoff run -j $(MACRO_CORES) signoff/mbasp.toml > build/signoff_mbasp.log 2>&1; macro=$$?; \
+	wait $$seg3; seg3=$$?; \
+	cat build/signoff_mbasp_seg3.log build/signoff_mbasp.log; \
+	test $$seg3 -eq 0 && test $$macro -eq 0
 
 sim: netlist
 	signoff sim signoff/mbasp.toml locked --corner tt
@@ -31,7 +41,6 @@ clean:
 PYTHON_EXE ?= python3
 .PHONY: layout layout-png
 layout: build/gds/mbasp_seg3.gds
-test: layout
 
 build/gds/mbasp_seg3.gds: layout/mbasp_seg3.py build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_mux4.spice
 	@mkdir -p build/gds build/pycells

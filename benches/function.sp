@@ -44,7 +44,7 @@ resume
 * en high, lock at 128, then the code steps
 alter ven dc = $vddv
 set rising = 1
-foreach c 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 0 0 1 1 127 127 128 128 254 254 255 255 255
+foreach c 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 0 0 1 1 127 127 128 128 254 254 255 255 255
 .include $ROOT/benches/next_period.sp
   foreach k 0 1 2 3 4 5 6 7
     let level = (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))) * $vddv

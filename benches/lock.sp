@@ -20,12 +20,12 @@ let vr = v(ref)
 set vddv = "$&vr"
 set half = "$&h"
 
-* en rises at 2 ns, then 48 periods at code 128; lock is judged against the run's own last
-* eight periods, so a loop that locks after period 40 prints 81
+* en rises at 2 ns, then 32 periods at code 128; lock is judged against the run's own last
+* eight periods, so a loop that locks after period 24 prints 81
 stop when time > 3n
 tran 100p 6u
 set rising = 1
-repeat 48
+repeat 32
 .include $ROOT/benches/next_period.sp
 end
 

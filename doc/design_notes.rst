@@ -21,21 +21,81 @@ With the starving NMOS on top, its source node idled at almost vctrl and fell to
 Coarse ratio
 ------------
 
-The coarse cell quadruples the precharge PMOS, the snap NMOS, the input drains on X and the drains on the internal node, and carries a MOS load trimmed so that one coarse interval equals four segment 2 cells. With the starving NMOS below the switch the ratio hardly moves with bias (0.867 to 0.869 from 0.45 to 0.55 V before trimming), because the fixed delays are small against the ramp. The load is 5.9 um x 1 um in four fingers.
+The first coarse cell quadrupled the precharge PMOS, the snap NMOS, the input drains on X and the drains on the internal node, and carried a MOS load trimmed so that one coarse interval equalled four segment 2 cells at the typical lock. Its fixed delays did not scale with the load and moved with the corner, so the ratio of 1.005 at tt fell to 0.961 at ss_cold and rose to about 1.054 at ff_hot. An accumulation load, quadrupled inverter gates and two more stages in the chain path were each tried on a six-cell deck at the three corners, and none brought the spread under 5%.
 
-The fixed delays of the cells do not scale with the load, and they change with the corner, so the ratio that is 1.005 at tt falls to 0.961 at ss_cold (ratio bench, signoff sim at ss_cold). Quadrupling the inverter gates and the keeper drains as well, an accumulation load, and two more stages in the coarse chain path were each tried on a six-cell deck at the three corners, and none brought the spread under 5%. The DNL rows at the corners that this spread breaks stay pending.
+The coarse cell is now a time-scaled copy of the segment 2 cell. It keeps one of each segment 2 device that carries current (keeper, input switch, snap, chain and tap inverters), and three dummy copies of every other device bring X, the internal node, the chain output and the tap output to four times their segment 2 capacitance. A first version with off dummies only gave a coarse interval 1.50 times four segment 2 cells at tt, because most of the early drop of X is charge shared into the internal node, and most of that charge is the channel of the starving NMOS, which sits in triode before the cell fires. The starving device is therefore four copies of the segment 2 starving NMOS, two in series and two in parallel, which carry 0.96 to 0.99 of one device's current with four times its channel charge. A single 4 um x 4 um device carried 1.21 to 1.41 times the current of the 2 um x 2 um one, because the threshold depends on L.
+
+The steps on a chain deck of seven fine and five coarse cells gave these coarse intervals over four segment 2 cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss_cold
+     - ff_hot
+   * - stack of four, copies with several fingers
+     - 0.826
+     - 0.815
+     - 0.811
+   * - single-finger copies, because shared diffusion gave less junction
+     - 0.902
+     - 0.893
+     - 0.884
+   * - one input switch and half-width copies of its channel
+     - 0.930
+     - 0.919
+     - 0.913
+   * - half-width copies for the Miller charge of the inverters and the keeper
+     - 0.993
+     - 0.975
+     - 0.990
+
+On the ratio bench the worst coarse interval is now 1.24% off at tt, 1.26% at ss_cold and 2.35% at ff_hot, against 1.45%, 3.96% and 5.45% before. At ff_hot the bulk of the intervals sit about 2% below the typical ones, and no uniform trim brings all three corners inside 1.5%. This is open. The coarse cell has 49 devices instead of 15, which made each whole-macro period about 1.5 times as costly to simulate.
 
 The interval of the last coarse cell is 3% short, because its output drives only the replica mux. It ends the period and is never a tap, so it does not enter the linearity.
 
 Step from tap 0 to tap 1
 ------------------------
 
-The launch is a fine cell whose tap edge is sharp, while the coarse taps rise in about 0.7 ns. A coarse cell starts to discharge when its input passes the threshold of the input switch, well before the 50% point of a slow edge, so every coarse interval after the first starts early and tap 1 - tap 0 comes out about 0.45 LSB longer than tap 2 - tap 1. This lands on the 15/16 carry. It is open.
+The launch is a fine cell biased from vdd, whose edge is sharp, while every later coarse cell is driven by a slow coarse edge. A coarse cell starts to discharge when its input passes the threshold of the input switch, well before the 50% point of a slow edge, so tap 1 - tap 0 comes out longer than tap 2 - tap 1. On the ratio bench this is 0.74 LSB at tt, 0.08 LSB at ss_cold and 1.78 LSB at ff_hot. It lands on the 15/16 carry and is the worst step of the segment 3 bench at every corner. The excess on a chain deck was as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Launch
+     - tt (ps)
+     - ss_cold (ps)
+     - ff_hot (ps)
+   * - fine cell from vdd, as drawn
+     - 344
+     - 23
+     - 880
+   * - chain inverter twice as wide
+     - 241
+     -
+     -
+   * - chain inverter four times as wide
+     - 171
+     -
+     - 660
+   * - chain inverter eight times as wide
+     - 127
+     - -194
+     - 692
+   * - coarse cell from vdd
+     - 289
+     -
+     -
+
+A stronger launch moves the step but leaves a spread of about 900 ps over the corners, and a coarse cell as the launch also delays the start by 0.5 ns. The first steps of segments 2 and 0, whose tap 0 is still the mux input rather than a cell's tap inverter, are 105, 76 and 134 ps long on the same deck. All three are open.
 
 Bench start at the locked vctrl
 -------------------------------
 
-ngspice found no operating point once vctrl carried an .ic while en was low, with the preset gate holding it to vpreset, and it also failed with en high. The locked benches therefore bisect the net pump charge on a replica of segments 1 and 2 with the detector and pump, print the locked vctrl and the locked error, and start the macro from vpreset, which sits within a few mV of the locked vctrl at tt. The 10 settling periods then carry the loop the rest of the way.
+ngspice found no operating point once vctrl carried an .ic while en was low, with the preset gate holding it to vpreset, and it also failed with en high, and with uic the .ic on vctrl was not held at the first time point in the whole-macro deck although a small deck held it. An .ic without uic, with en low at the operating point and en rising 10 ps into the run, does hold vctrl, so the locked bench now starts the macro from the zero of a bisection at once. The bisection runs a replica of segments 1 and 2 with the detector, the pump and segment 3 on a held vctrl, and integrates the pump charge over one period, from late in one precharge to late in the next, because a window cut at the precharge counted 49 fC that belongs to the next period.
+
+The replica does not yet reproduce the macro's own lock. At the vctrl where the macro settles at tt (0.494 V), the replica's t_cal - t_row is about -385 ps against -88 ps in the macro, because a held vctrl cannot follow the charge that the precharge couples into the filter inside a period. With the project's reltol of 1e-3 the settled error of the macro also scatters by about 20 ps from period to period and vctrl by about 0.3 mV, and the replica's charge per period is noisy by about 1 fC, so its zero is uncertain by about 3 mV. A reltol of 1e-4 gave a monotonic charge of about 0.3 fC/mV and a zero of 0.488 V, and cost about 1.9 times the CPU, which put both macro benches past their time limit. The locked bench therefore still settles ten periods at code 128 before the code steps. This is open.
 
 Power-up with en high
 ---------------------
@@ -50,14 +110,42 @@ The locked start bisects on a replica of the loop inside the same deck. With a f
 Dead time
 ---------
 
-The first whole-macro runs had a dead time of 2.32 ns against the plan's 1.2 ns, made up of the four-mux replica, the AND, the precharge hold of a delay cell and a launch cell on vfine. The launch cell now runs from vdd, the hold is a buffer and the set path starts at tap 0, which brought the dead time to 2.08 ns and the pulse offset to 0.74 ns at tt in the CI run of commit 7a1bdc8. The longest pulses still come out 1.3 ns short, so the cold-start duty error at tt is 1.36% against 1.0%. It is open.
+The first whole-macro runs had a dead time of 2.32 ns against the plan's 1.2 ns, made up of the four-mux replica, the AND, the precharge hold of a delay cell and a launch cell on vfine. The launch cell now runs from vdd, the hold is a buffer and the set path starts at tap 0, which brought the dead time to 2.08 ns and the pulse offset to 0.74 ns at tt in the CI run of commit 7a1bdc8.
+
+On a deck of the reset loop with the last four coarse cells, the code 0 path and the output flop, the dead time at tt splits into 724 ps of replica, 136 ps of AND4, 338 ps from the hold to phib, 286 ps from phib to start, and about 650 ps of precharge and release. Setting the output from phib rising, a launch chain inverter two, four or eight times as wide, an or3_2, an inv_16 on phib and an and4_2 were tried, and none brought the dead time below 2.03 ns at tt. The design now sets the output from phib rising and drives phiraw from an or3_2, which gives a dead time of 2.07 ns and an offset of 0.90 ns at tt, 3.30 and 1.42 ns at ss_cold, and 1.44 and 0.65 ns at ff_hot on that deck. The offset is now 0.44 of the dead time at every corner, against the half that the duty error wants, and the dead time is still 0.27 ns over 1.8 ns at tt and 1.3 ns over 2 ns at ss_cold. The replica is the largest part. This is open.
+
+Mismatch of the coarse delay
+----------------------------
+
+With 20 fixed-seed mismatch samples at tt the coarse delay spreads by 2.5 to 2.9% (sigma over mean) and the segment 2 delay by 2.7 to 3.4%. Six samples with mismatch on chosen devices only gave about 1.2% from the starving stack, about 2% from the thresholds of the chain and tap inverters, and about 1.4% from the keeper, input switch, snap and precharge. The inverters matter because X crosses their thresholds on a slow residual ramp of about 0.3 V/ns. Copies of the starving NMOS at 3 um x 3 um gave 2.3 to 3.4% with the mean delay falling to 3.9 ns, and inverters at L = 0.26 um gave 2.1 and 3.0% with the mean rising to 10.5 ns, both on eight samples. A sigma of 1% needs every device on X sized up together in a new segment 2 cell and its coarse copy, with the ratio and the loop checked again. This is open.
+
+Loop gain with the time-scaled coarse cell
+------------------------------------------
+
+The time-scaled coarse cell puts four starving gates on vctrl where the first cell put one, so sixty-four coarse gates and the extracted wiring of segment 3 load the filter. The loop bench then gave a gain of 0.093 a period at tt, which would take about 38 periods from a 4 LSB error to 0.1 LSB. The pump's source and sink are now 2.5 times the reference branch, with their cascodes and steering switches scaled to keep the same current density, and the loop bench gives 0.31 at tt.
+
+The first calibration event of the old loop bench, whose clock ran at 14 ns, was upset by a kick of about 26 mV on vctrl at the first precharge of the idle segment 3, so the three-event gain read -0.35 at tt and -4.97 at ff_hot while later events gave 0.16 to 0.22. The loop bench now clocks its events at the macro's 104 ns, with segment 3 firing in each.
 
 Replica bisection at ss_cold
 ----------------------------
 
-The locked and lock benches bracket the locked vctrl 80 mV either side of the preset. At ss_cold the low end is slow enough that segment 2 does not fire inside the 16 ns window of the replica, so the measure of cal fails and ngspice voids the run, and neither bench gave a figure at ss_cold in the CI run of commit 7a1bdc8. The measure belongs on the bench's list of measures that may fail, or the window must grow. It is open.
+The locked and lock benches bracketed the locked vctrl 80 mV either side of the preset with a 16 ns replica window. At ss_cold the low end was slow enough that segment 2 did not fire inside the window, the measure of cal failed and ngspice voided the run. The bisection now integrates over a whole period and no longer measures cal, so the low end of the bracket cannot void the run.
 
-Slow settling of the whole macro
---------------------------------
+Trim search
+-----------
 
-The loop bench gives a gain of 0.33 a period at tt, but in the whole macro the error shrinks by only about 20% a period, and after the ten settling periods of the locked bench the pulse width at code 128 still drifts by 0.85 LSB. Segment 3 adds a few mV to vctrl during each period, which the pump removes at the next calibration, so the macro settles where the net charge including segment 3 is zero, 130 to 160 ps away from the replica's zero at tt. Both are open.
+The first block search estimated the period from the fine row alone, which left the trimmed error at 3.03% at ss_cold and -6.56% at ff_hot. The search now scales the row time by the macro's own period at that corner, confirmed on the whole macro. At ss_cold the row time is not a fixed fraction of the period, and one pass gave 3.34%. A second pass along the line through the two confirmed macro periods gave 0.38%. Code 31 gives only 1.15 times the row speed of code 16 at ss_cold, so the trim range is near its end there.
+
+Whole-macro time step
+---------------------
+
+A 200 ps maximum step made the runs at ss_cold and ff_hot stop with a time step too small on the enable buffer near 3 us, and an en source altered in zero time had stopped the typical run at 277 ns. en now rises through a 100 ps edge. The comparison of a settled run at 50 ps and 200 ps that the step change needs has not been run, so the macro benches keep their 50 ps and 100 ps steps. On segment 3 alone a 100 ps step moved the delays by up to 41 ps against 50 ps.
+
+Segment 3 layout
+----------------
+
+Segment 3 is drawn by one KLayout script from the sizes of the schematic netlists, as sixteen coarse cells with a dummy at each end, an NMOS row and a PMOS row for each cell, four first-level muxes below a second level placed above the middle, and tap and group wires of equal length between grounded shields. The first DRC run gave 79 pSD.b errors, because the script's PMOS implant box stood 0.2 um off the active and left 25 nm notches against the PCell's own implant. The box now stands 0.3 um off. Drawn in a single row, the time-scaled cells made the segment 2.1 mm wide and failed LU.a, Gat.d and M1.b, so each cell now has two device rows with well ties every 12 um.
+
+With the second-level mux at the end of the row the group wires extracted at 134, 195 and 121 fF, which put 0.57 and -0.51 LSB on the group carries at tt. Mux input risers 0.56 um apart coupled 8 to 10 fF to each other and spread the taps from 38 to 49 fF. The port columns are now 2 um apart with a shield between every pair of tap tracks, and each mux input has a trimmed extra run, so all taps extract at 48.3 to 48.4 fF and the group wires at 76.5 to 76.7 fF. The chain tracks first ran beside the vctrl track with 4 fF of coupling a cell, and the intervals fell from 9.18 to 7.73 ns along the line. The vctrl track now runs behind vss, farthest from the devices.
+
+The extracted segment is slow. The first two-row drawing put 59 fF of wire on X with 12.75 fF of coupling to the chain output, and the interval came out at 13.8 ns against 5.4 ns on the schematic at 0.5 V. Columns over their pins and X tracks nearest the devices brought X to 27.6 fF, but the extracted interval is still 8.10 ns against 5.27 ns on the schematic at 0.5 V and tt. The extracted netlist also gives every device whose source and drain share a net a large junction, for example 17.6 um2 and 216 um of perimeter on X of one cell against about 5 um2 from the schematic's default areas, and 2512 um2 of source and drain area over the segment against 493 um2 of diffusion drawn. Whether the extraction or the drawing is at fault was not settled. The loop locks the schematic segment 2 to segment 1, so the slow extracted segment 3 lengthens the period and lands on every carry. Wire estimates on segment 2 that match a quarter of the drawn coarse wiring, or a compact coarse cell, are the two ways out. This is open.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below names a failing case that was worked through by hand, the fix that the plan now carries, and the bench or run that covers it. A second reading of the plan added finding 15. No limit of the specification was eased for any of them.
+The plan was read before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below names a failing case that was worked through by hand, the fix that the plan now carries, and the bench or run that covers it. A second reading of the plan added finding 15. Findings 16 to 25 come from a review of the first whole-macro run and its figures, and were fixed or left open as the table says. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -81,9 +81,59 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
      - A code step inside the capture window of the flip-flops can be taken as 255 or 0.
      - medium
      - d changes only in the window after a sync edge, and the setup and hold times go into the datasheet.
-     - a sweep of the d step around phi rising at ss_cold and ff_hot, outside CI. Not run yet.
+     - the capture bench steps all eight bits from 127 to 128 over 350 ps either side of phi rising in 25 ps steps, outside CI (Corner crossings, section "Capture window").
    * - 15
      - Lock judged against the run's own last eight periods passes a loop of gain 0.03 at period 52, although it reaches 0.1 LSB only at period 99, and passes a loop stuck 1 LSB away.
      - high
      - The locked error is the value of t_cal - t_row at zero net pump charge, from the same bisection as the locked start, and a run whose last eight periods miss it prints 81.
      - lock bench, with the measurement tests for the gain of 0.03 and the stuck loop. Run here.
+   * - 16
+     - One coarse interval over four segment 2 cells is 1.005 at tt, 0.961 at ss_cold and 1.054 at ff_hot, because the coarse cell scales only the ramp capacitance and counts the fixed delay once where four segment 2 cells count it four times, which puts 0.87 to 0.93 LSB on every carry at ff_hot.
+     - high
+     - The coarse cell is a time-scaled copy of the segment 2 cell, with a stack of four segment 2 starving NMOS and three dummy copies of every device on each node. The worst interval is now 1.24% off at tt, 1.26% at ss_cold and 2.35% at ff_hot, so ff_hot stays open.
+     - ratio bench at every corner (Design notes, section "Coarse ratio").
+   * - 17
+     - Tap 0 of segment 3 is a sharp launch edge while every later tap follows a slow coarse edge, so tap 1 - tap 0 is 0.45 LSB long at tt, and tap 0 of segments 2 and 0 is a mux input rather than a cell's tap.
+     - high
+     - Open after five launch variants on a chain deck (Design notes, section "Step from tap 0 to tap 1").
+     - ratio bench tap0_step_error_lsb, seg3 bench and dnl_15_16 at every corner.
+   * - 18
+     - The dead time of 2.08 ns and offset of 0.74 ns make the pulses at codes 254 and 255 1.3 ns short, so the cold-start duty error at tt is 1.36%.
+     - high
+     - The output is set from phib rising and phiraw comes from an or3_2, which puts the offset at 0.44 of the dead time. The dead time of 2.07 ns at tt and 3.30 ns at ss_cold is open (Design notes, section "Dead time").
+     - locked bench t_dead_ns and t_off_ns, function bench at tt.
+   * - 19
+     - The locked bench starts from vpreset and settles ten periods, so the 0.85 LSB of pulse-width drift at code 128 is settling, not ripple.
+     - high
+     - The macro starts from the bisection's zero with an .ic and no uic, and the bisection's replica carries segment 3. The replica's zero still misses the macro's own lock, so this stays open (Design notes, section "Bench start at the locked vctrl").
+     - locked bench prints the pulse width and vctrl of every period at every corner.
+   * - 20
+     - Lock judged against the replica's zero prints 81 although the macro settles, because the replica leaves out segment 3's charge.
+     - high
+     - Lock is judged against the run's own last eight periods. A run whose last eight periods spread by more than 0.05 LSB, or whose vctrl lies within 0.15 V of a rail, prints 81, so finding 15's cases still fail. The run is 32 periods long.
+     - lock bench at every corner, with the measurement tests for the gain of 0.03 and the stuck loop.
+   * - 21
+     - At ss_cold the replica bisection's low end leaves segment 2 silent inside its 16 ns window, and the failed measure voids the locked and lock runs.
+     - medium
+     - The bisection integrates the pump charge over a whole period and measures no edge.
+     - locked bench at ss_cold.
+   * - 22
+     - The loop bench leaves segment 3 off vctrl and prints 0.33 a period where the macro settles at about 0.2.
+     - medium
+     - The loop bench clocks its events at the macro's period with segment 3 firing on vctrl. With the time-scaled coarse cell the gain fell to 0.09 at tt, and the pump now carries 2.5 times its reference current (Design notes, section "Loop gain with the time-scaled coarse cell").
+     - loop bench at every corner.
+   * - 23
+     - The trim search sees the fine row only, so the trimmed error is 3.03% at ss_cold and -6.56% at ff_hot.
+     - high
+     - The search scales the row time by the macro's own period at that corner, and refines its code along the line through two confirmed macro periods (Design notes, section "Trim search").
+     - trim bench at every corner.
+   * - 24
+     - CI took 66 minutes and 381 CPU-minutes on 8 cores, past the 120-minute limit on a 2-core machine.
+     - high
+     - The lock run is 32 periods and the function bench settles 20 periods before its code steps. The 200 ps step is not adopted, because its settled comparison has not been run, and the time-scaled coarse cell made each period about 1.5 times as costly, so this stays open with the CPU time recorded in the README.
+     - the CPU time of every bench and of the whole CI run, recorded in the README.
+   * - 25
+     - A starving NMOS of 4 um2 spreads a coarse delay by 2 to 3% (sigma), which puts the worst endpoint INL of 20 sets near 1.6 to 1.8 LSB.
+     - high
+     - Open. The spread comes as much from the inverter thresholds as from the starving device (Design notes, section "Mismatch of the coarse delay").
+     - mismatch bench, 20 fixed seeds at tt.

@@ -63,50 +63,50 @@ C {lab_pin.sym} 540 -440 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 -470 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 -440 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {pump source and sink} 780 -1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -960 0 0 {name=MP3 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pump source, copy of mp2} 850 -980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -960 0 0 {name=MP3 l=2u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pump source, 2.5 times mp2, so the gain holds with sixty-four coarse starving gates on vctrl} 850 -980 0 0 0.2 0.2 {}
 C {lab_pin.sym} 840 -930 0 1 {name=l29 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 800 -960 0 0 {name=l30 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 840 -990 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 840 -960 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -830 0 0 {name=MPC3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {source cascode, short for headroom} 850 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -830 0 0 {name=MPC3 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {source cascode, short for headroom, scaled with mp3} 850 -850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 840 -800 0 1 {name=l33 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 800 -830 0 0 {name=l34 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 840 -860 0 1 {name=l35 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 840 -830 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -700 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {pump sink, copy of mn0} 850 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -700 0 0 {name=MN1 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pump sink, 2.5 times mn0} 850 -720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 840 -730 0 1 {name=l37 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 800 -700 0 0 {name=l38 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 840 -670 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 840 -700 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -570 0 0 {name=MNC1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink cascode, short for headroom} 850 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -570 0 0 {name=MNC1 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink cascode, short for headroom, scaled with mn1} 850 -590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 840 -600 0 1 {name=l41 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 800 -570 0 0 {name=l42 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 840 -540 0 1 {name=l43 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 840 -570 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {steering} 1040 -1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -960 0 0 {name=MSU1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -960 0 0 {name=MSU1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {up steering, small for little charge injection} 1110 -980 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -930 0 1 {name=l45 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1060 -960 0 0 {name=l46 sig_type=std_logic lab=upb}
 C {lab_pin.sym} 1100 -990 0 1 {name=l47 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1100 -960 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -830 0 0 {name=MSU2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -830 0 0 {name=MSU2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {idle steering into vpreset} 1110 -850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -800 0 1 {name=l49 sig_type=std_logic lab=vpreset}
 C {lab_pin.sym} 1060 -830 0 0 {name=l50 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1100 -860 0 1 {name=l51 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1100 -830 0 1 {name=l52 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -700 0 0 {name=MSD1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -700 0 0 {name=MSD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {dn steering, small for little charge injection} 1110 -720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -730 0 1 {name=l53 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1060 -700 0 0 {name=l54 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1100 -670 0 1 {name=l55 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1100 -700 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -570 0 0 {name=MSD2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -570 0 0 {name=MSD2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {idle steering from vpreset} 1110 -590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -600 0 1 {name=l57 sig_type=std_logic lab=vpreset}
 C {lab_pin.sym} 1060 -570 0 0 {name=l58 sig_type=std_logic lab=dnb}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 1600 -990 0 1 {name=l69 sig_type=std_logic lab=vpreset}
 C {lab_pin.sym} 1600 -930 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {filter} 1820 -1060 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1860 -960 0 0 {name=C1 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-T {about 0.5 pf filter, the starving gates add about 1.3 pf} 1890 -980 0 0 0.2 0.2 {}
+T {about 0.5 pf filter, the starving gates of segments 2 and 3 add several times more} 1890 -980 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1860 -990 0 1 {name=l71 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1860 -930 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 -600 0 0 {name=MSTART l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
