@@ -1,0 +1,60 @@
+mbasp lock at code 255 from enable with vctrl 100 mV above its preset
+.include $ROOT/spice/mbasp_core.sp
+.include $ROOT/spice/mbasp_seg3.sp
+.include $ROOT/spice/mbasp_seg2.sp
+.include $ROOT/spice/mbasp_seg1.sp
+.include $ROOT/spice/mbasp_loop.sp
+.include $ROOT/spice/mbasp_seg0.sp
+.include $ROOT/spice/mbasp_reset.sp
+.include $ROOT/spice/mbasp_out.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param code=255 trim=16 enable=0 supply0=1 tramp=1n rise=1 ten=2n
+.include $ROOT/benches/macro.sp
+
+* vctrl hold, a bench source that the deck sets and then opens by raising rhold
+vhold hold 0 0
+rhold hold xdut.vctrl 1e12
+
+.control
+set num_threads=1
+save v(ref) v(en) v(xdut.phi) v(xdut.cal) v(xdut.row) v(pwm) v(sync) v(xdut.vctrl) v(xdut.vpreset)
+op
+let h = v(ref) / 2
+let vr = v(ref)
+set vddv = "$&vr"
+set half = "$&h"
+
+* hold level from the preset of an undisturbed operating point
+let vhigh = v(xdut.vpreset) + 0.1
+print v(xdut.vpreset) vhigh
+alter vhold dc = vhigh
+alter rhold resistance = 1
+
+* the source vrise starts en at ten = 2 ns, when the hold opens
+stop when time > 2n
+tran 100p 6u
+alter rhold resistance = 1e12
+print v(xdut.vctrl) v(xdut.vpreset)
+
+* 32 periods at code 255; lock is judged against the run's own last eight periods
+set rising = 1
+repeat 32
+.include $ROOT/benches/next_period.sp
+end
+
+* one more launch closes the last period
+delete all
+stop when v(pwm) > $half
+resume
+delete all
+rusage time
+
+let phi = v(xdut.phi)
+let cal = v(xdut.cal)
+let row = v(xdut.row)
+let vctrl = v(xdut.vctrl)
+set wr_singlescale
+set wr_vecnames
+wrdata lock_high.txt v(en) phi cal row v(pwm) vctrl
+.endc
+.end
