@@ -12,7 +12,7 @@ mbasp lock at code 255 from enable with vctrl 100 mV above its preset
 .include $ROOT/benches/macro.sp
 
 * vctrl hold, a bench source that the deck sets and then opens by raising rhold
-vhold hold 0 0
+vhold hold 0 pwl(0 0 1n 0)
 rhold hold xdut.vctrl 1e12
 
 .control
@@ -24,17 +24,24 @@ let vr = v(ref)
 set vddv = "$&vr"
 set half = "$&h"
 
-* hold level from the preset of an undisturbed operating point
-let vhigh = v(xdut.vpreset) + 0.1
-print v(xdut.vpreset) vhigh
-alter vhold dc = vhigh
+* hold from the preset of the operating point, ramped to 100 mV above it; ngspice finds no
+* operating point at ss_cold with the hold closed, so it closes on the stopped transient
+let vp = v(xdut.vpreset)
+let vhigh = vp + 0.1
+print vp vhigh
+alter @vhold[pwl] = [ 0 $&vp 4e-10 $&vp 1.4e-9 $&vhigh ]
+stop when time > 0.2n
+tran 100p 6u
 alter rhold resistance = 1
 
 * the source vrise starts en at ten = 2 ns, when the hold opens
+delete all
 stop when time > 2n
-tran 100p 6u
+resume
 alter rhold resistance = 1e12
-print v(xdut.vctrl) v(xdut.vpreset)
+let vctrl_en_v = v(xdut.vctrl)[length(v(xdut.vctrl)) - 1]
+let vpreset_en_v = v(xdut.vpreset)[length(v(xdut.vpreset)) - 1]
+print vctrl_en_v vpreset_en_v
 
 * 32 periods at code 255; lock is judged against the run's own last eight periods
 set rising = 1
