@@ -18,20 +18,17 @@ rhold hold xdut.vctrl 1e12
 .control
 set num_threads=1
 save v(ref) v(en) v(xdut.phi) v(xdut.cal) v(xdut.row) v(pwm) v(sync) v(xdut.vctrl) v(xdut.vpreset)
-op
-let h = v(ref) / 2
-let vr = v(ref)
-set vddv = "$&vr"
+* hold from the preset at 0.2 ns, ramped to 100 mV above it; ngspice finds no transient
+* operating point at ss_cold after a separate op, or with the hold closed, so the hold is set
+* and closed on the stopped transient
+stop when time > 0.2n
+tran 100p 6u
+let h = v(ref)[length(v(ref)) - 1] / 2
 set half = "$&h"
-
-* hold from the preset of the operating point, ramped to 100 mV above it; ngspice finds no
-* operating point at ss_cold with the hold closed, so it closes on the stopped transient
-let vp = v(xdut.vpreset)
+let vp = v(xdut.vpreset)[length(v(xdut.vpreset)) - 1]
 let vhigh = vp + 0.1
 print vp vhigh
 alter @vhold[pwl] = [ 0 $&vp 4e-10 $&vp 1.4e-9 $&vhigh ]
-stop when time > 0.2n
-tran 100p 6u
 alter rhold resistance = 1
 
 * the source vrise starts en at ten = 2 ns, when the hold opens
