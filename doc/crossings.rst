@@ -61,21 +61,21 @@ Crossings
      - no figure
      - no figure
      - no figure
-     - not finished
+     - 0.4541
    * - coarse interval over four segment 2 cells, worst error (%), stretch row 1.0
      - no figure
      - no figure
      - no figure
      - no figure
      - no figure
-     - not finished
+     - 36.77
    * - tap 0 step error (LSB), stretch row within 0.25
      - no figure
      - no figure
      - no figure
      - no figure
      - no figure
-     - not finished
+     - 5.4609
    * - loop, first error (ps)
      - 130.64
      - 993.23
@@ -177,7 +177,7 @@ Crossings
 
 The crossings ran on the benches of commit 8302d3f, a configuration that also has no figure rows, so only the rows of the models configuration named in the first column judge them. A run that ngspice or a failed measure voided prints no figure, and a run stopped at the hard stop of this work prints not finished. The capture bench was not run at the crossings, because the time ran out.
 
-Segment 3 missed at every crossing that finished. At ss_hot_high, ff_cold_low, sf and fs the ratio bench gave no figure, because taps 13 to 15 and the end of segment 3 did not come inside its 130 ns window. The taps that did come show why. One coarse interval was 9.80 ns against 6.54 ns for four segment 2 cells at ss_hot_high, 10.28 ns against 6.84 ns at ff_cold_low and 9.36 ns against 6.26 ns at sf, a ratio of about 1.50 at each. Segment 3 in these runs is the extracted netlist of its layout. The ratio bench was not run at tt with the extracted segment 3 here, so it is not known whether the 1.5 comes from the crossings or from the extraction at every corner. Every other block worked at every crossing and met its rows. The loop gain stayed between 0.035 (fs) and 0.147 (ss_hot_high), and the trim DAC steps stayed between 1.82% and 1.94%.
+Segment 3 missed at every crossing that finished. At ss_hot_high, ff_cold_low, sf, fs and ss_cold_bcs the ratio bench gave no figure, because the last taps and the end of segment 3 did not come inside its 130 ns window. At ff_hot_wcs it was stopped at the hard stop. The taps that did come show why. One coarse interval was 9.80 ns against 6.54 ns for four segment 2 cells at ss_hot_high, 10.28 ns against 6.84 ns at ff_cold_low 9.36 ns against 6.26 ns at sf and 10.81 ns against 7.17 ns at fs, a ratio of about 1.50, and 12.76 ns against 7.81 ns (1.63) at ss_cold_bcs. Segment 3 in these runs is the extracted netlist of its layout. The ratio bench was not run at tt with the extracted segment 3 here, so it is not known whether the 1.5 comes from the crossings or from the extraction at every corner. Every other block worked at every crossing and met its rows. The loop gain stayed between 0.035 (fs) and 0.147 (ss_hot_high), and the trim DAC steps stayed between 1.82% and 1.94%.
 
 Review finding 11
 -----------------
@@ -193,42 +193,42 @@ The lock bench of finding 11 is the lock bench at code 255 with vctrl held 100 m
      - ff_hot
    * - preset before the hold (V)
      - 0.4945
-     - not finished
+     - 0.53093
      - 0.46557
    * - vctrl when en rises (V)
      - 0.59443
-     - not finished
+     - 0.63087
      - 0.5655
    * - preset node when en rises (V)
      - 0.54049
-     - not finished
+     - 0.54521
      - 0.52449
    * - first period after enable (ns)
      - 75.51
-     - not finished
+     - 86.079
      - 67.132
    * - lock_periods, row 80
      - 81
-     - not finished
+     - 81
      - 81
    * - error of period 1 (ns)
      - -3.289
-     - not finished
+     - -4.409
      - -2.284
    * - mean error of periods 25 to 32 (ns)
      - -1.1296
-     - not finished
+     - -1.2384
      - -0.024655
    * - error of period 32 (ns)
      - -0.896
-     - not finished
+     - -0.933
      - 0.027
    * - vctrl at the end of period 32 (V)
      - 0.55715
-     - not finished
+     - 0.55886
      - 0.54381
 
-Lock was not reached inside the 32 periods at tt and ff_hot, so both print 81. At tt the error fell by about 75 ps a period, from -3.29 ns in period 1 to -0.90 ns in period 32, with no sign of the exponential settling of a linear loop, which is the slow lock of finding 11. At ff_hot it fell by about 100 ps a period and began to settle after period 24, but its last eight periods still moved by more than 0.05 LSB. The tt and ff_hot runs used the deck of commit 4e0677e, which takes the hold level from a separate op. ngspice found no transient operating point at ss_cold after that op, so the ss_cold run used the deck of commit d9dde41, which takes the same level from the stopped transient at 0.2 ns.
+Lock was not reached inside the 32 periods at any of the three corners, so all print 81. At tt the error fell by about 75 ps a period, from -3.29 ns in period 1 to -0.90 ns in period 32, with no sign of the exponential settling of a linear loop, which is the slow lock of finding 11. At ff_hot it fell by about 100 ps a period and began to settle after period 24, but its last eight periods still moved by more than 0.05 LSB. At ss_cold it fell by about 110 ps a period, from -4.41 ns to -0.93 ns, as at tt. The tt and ff_hot runs used the deck of commit 4e0677e, which takes the hold level from a separate op. ngspice found no transient operating point at ss_cold after that op, so the ss_cold run used the deck of commit d9dde41, which takes the same level from the stopped transient at 0.2 ns.
 
 Capture window
 --------------
