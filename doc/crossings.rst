@@ -177,7 +177,7 @@ Crossings
 
 The crossings ran on the benches of commit 8302d3f, a configuration that also has no figure rows, so only the rows of the models configuration named in the first column judge them. A run that a failed measure voided prints no figure. The capture bench was not run at the crossings, because the time ran out.
 
-Segment 3 missed at every crossing that finished. At ss_hot_high, ff_cold_low, sf, fs and ss_cold_bcs the ratio bench gave no figure, because the last taps and the end of segment 3 did not come inside its 130 ns window. At ff_hot_wcs all sixteen taps came and the bench printed a worst error of 36.77% and a tap 0 step error of 5.46 LSB, both far outside their stretch rows. The taps that did come show why. One coarse interval was 9.80 ns against 6.54 ns for four segment 2 cells at ss_hot_high, 10.28 ns against 6.84 ns at ff_cold_low 9.36 ns against 6.26 ns at sf and 10.81 ns against 7.17 ns at fs, a ratio of about 1.50, and 12.76 ns against 7.81 ns (1.63) at ss_cold_bcs. Segment 3 in these runs is the extracted netlist of its layout. The ratio bench was not run at tt with the extracted segment 3 here, so it is not known whether the 1.5 comes from the crossings or from the extraction at every corner. The loop bench stopped at ss_cold_bcs, where ngspice found no transient operating point (timestep too small) and the run gave no figure. Every other block worked at every crossing and met its rows. The loop gain stayed between 0.035 (fs) and 0.147 (ss_hot_high) at the other five crossings, and the trim DAC steps stayed between 1.82% and 1.94%.
+Segment 3 missed at every crossing that finished. At ss_hot_high, ff_cold_low, sf, fs and ss_cold_bcs the ratio bench gave no figure, because the last taps and the end of segment 3 did not come inside its 130 ns window. At ff_hot_wcs all sixteen taps came and the bench printed a worst error of 36.77% and a tap 0 step error of 5.46 LSB, both far outside their stretch rows. The taps that did come show why. One coarse interval was 9.80 ns against 6.54 ns for four segment 2 cells at ss_hot_high, 10.28 ns against 6.84 ns at ff_cold_low 9.36 ns against 6.26 ns at sf and 10.81 ns against 7.17 ns at fs, a ratio of about 1.50, and 12.76 ns against 7.81 ns (1.63) at ss_cold_bcs. Segment 3 in these runs is the extracted netlist of its layout. The ratio bench was not run at tt with the extracted segment 3 here, so it is not known whether the 1.5 comes from the crossings or from the extraction at every corner. The loop bench stopped at ss_cold_bcs, where ngspice found no transient operating point (timestep too small) and the run gave no figure. The trim DAC missed its largest-step row at ff_hot_wcs with 2.0324% against 2.0%, as it does at ff_hot in CI. Its steps stayed between 1.73% and 1.94% at the other five crossings. The loop gain stayed between 0.035 (fs) and 0.186 (ff_hot_wcs) at the other five crossings, inside its row. The detector and pump and the other blocks worked at every crossing.
 
 Review finding 11
 -----------------
