@@ -7,6 +7,25 @@ set lo = "$&lov"
 set hi = "$&hiv"
 set qlo = 0
 set qhi = 0
+
+* both ends first, so that a bracket without a zero stops the bench after two runs
+alter vhold dc = $lo
+tran 50p 103n
+meas tran qlow integ i(vhold) from=2.75n to=102.75n
+set qlowv = "$&qlow"
+alter vhold dc = $hi
+tran 50p 103n
+meas tran qhigh integ i(vhold) from=2.75n to=102.75n
+set qhighv = "$&qhigh"
+if $qlowv < 0
+  echo "no zero of the pump charge inside the bracket, the locked vctrl is below $lo"
+  quit 1
+end
+if $qhighv > 0
+  echo "no zero of the pump charge inside the bracket, the locked vctrl is above $hi"
+  quit 1
+end
+
 repeat 6
   let m = ($lo + $hi) / 2
   set mid = "$&m"

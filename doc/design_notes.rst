@@ -149,3 +149,10 @@ Segment 3 is drawn by one KLayout script from the sizes of the schematic netlist
 With the second-level mux at the end of the row the group wires extracted at 134, 195 and 121 fF, which put 0.57 and -0.51 LSB on the group carries at tt. Mux input risers 0.56 um apart coupled 8 to 10 fF to each other and spread the taps from 38 to 49 fF. The port columns are now 2 um apart with a shield between every pair of tap tracks, and each mux input has a trimmed extra run, so all taps extract at 48.3 to 48.4 fF and the group wires at 76.5 to 76.7 fF. The chain tracks first ran beside the vctrl track with 4 fF of coupling a cell, and the intervals fell from 9.18 to 7.73 ns along the line. The vctrl track now runs behind vss, farthest from the devices.
 
 The extracted segment is slow. The first two-row drawing put 59 fF of wire on X with 12.75 fF of coupling to the chain output, and the interval came out at 13.8 ns against 5.4 ns on the schematic at 0.5 V. Columns over their pins and X tracks nearest the devices brought X to 27.6 fF, but the extracted interval is still 8.10 ns against 5.27 ns on the schematic at 0.5 V and tt. The extracted netlist also gives every device whose source and drain share a net a large junction, for example 17.6 um2 and 216 um of perimeter on X of one cell against about 5 um2 from the schematic's default areas, and 2512 um2 of source and drain area over the segment against 493 um2 of diffusion drawn. Whether the extraction or the drawing is at fault was not settled. The loop locks the schematic segment 2 to segment 1, so the slow extracted segment 3 lengthens the period and lands on every carry. Wire estimates on segment 2 that match a quarter of the drawn coarse wiring, or a compact coarse cell, are the two ways out. This is open.
+
+Extracted segment 3 in the macro benches
+----------------------------------------
+
+In the CI run of commit 54d4002 every macro bench simulated the extracted segment 3 for the first time, together with the pump at 2.5 times its reference current. The macro still locked at tt, where vctrl settled at 0.541 V and the period came out at 142 ns, because segment 3 is about 1.5 times slower than its schematic. The lock bench printed 81 at tt because its last eight errors spread by 30.6 ps against the 27.7 ps that 0.05 LSB of a 142 ns period allows, although the error stayed within 40 ps of zero from period 10 on.
+
+The benches that were written around a 100 ns period did not survive it. In the locked bench ngspice found no operating point for the replica runs (transient op failed, timestep too small), and the bisection then found a negative pump charge over the whole bracket of 80 mV either side of the preset at all three corners and stopped, so it gave no figure after about 50 minutes a corner. The bisection now measures both ends of its bracket first and stops after two runs when they hold no zero. A sweep of its replica at tt showed that at 0.25 V segment 3 does not reach tap 8 inside the 103 ns window at all, so the replica's window and clock no longer span one calibration event of the slow segment. The loop bench, which clocks its events at 104 ns, found no operating point at ss_cold and saw no rise of cal in its first period. The ratio bench's 130 ns window closed before the last taps of segment 3 arrived at tt and ss_cold. These are open, and they follow the slow extracted segment 3 rather than the benches themselves.

@@ -66,7 +66,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
      - With vctrl preset high at code 15 in the coarse bits, row lands after phi and lock takes about 85 periods.
      - medium
      - phi waits for row, cal and m0 as well as the replica end.
-     - a lock run at code 255 at three corners, outside CI. Not run yet.
+     - a 32-period lock run at code 255 from 100 mV above the preset at tt, ss_cold and ff_hot, outside CI. No corner locked, and the error fell by 75 to 110 ps a period, so the slow lock is still there and the finding is open (Corner crossings and review finding 11, section "Review finding 11").
    * - 12
      - en raised soon after power-up finds vctrl far from its preset, and the first pulse can be hundreds of ns long.
      - medium
@@ -81,7 +81,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
      - A code step inside the capture window of the flip-flops can be taken as 255 or 0.
      - medium
      - d changes only in the window after a sync edge, and the setup and hold times go into the datasheet.
-     - the capture bench steps all eight bits from 127 to 128 over 350 ps either side of phi rising in 25 ps steps, outside CI (Corner crossings, section "Capture window").
+     - the capture bench steps all eight bits from 127 to 128 over 350 ps either side of phi rising in 25 ps steps, outside CI (Corner crossings and review finding 11, section "Capture window").
    * - 15
      - Lock judged against the run's own last eight periods passes a loop of gain 0.03 at period 52, although it reaches 0.1 LSB only at period 99, and passes a loop stuck 1 LSB away.
      - high

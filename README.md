@@ -1,6 +1,6 @@
 # MBASP
 
-MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a hard macro for the power-control peripheral of a microcontroller on IHP SG13G2. It turns an 8-bit duty code into a 10 MHz pulse in 390.6 ps steps with no fast clock and no counter. A free-running line of forty domino delay cells sets the period and resets itself at the end of each period. One delay-locked loop calibrates the four 4-LSB cells of segment 2 against a sixteen-cell reference row, and the sixteen 16-LSB cells of segment 3 follow the same control voltage through a ratioed load. A 5-bit current trim sets the fine cell bias and so the frequency. Every device is sg13_lv at 1.2 V.
+MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a hard macro for the power-control peripheral of a microcontroller on IHP SG13G2. It turns an 8-bit duty code into a 10 MHz pulse in 390.6 ps steps with no fast clock and no counter. A free-running line of forty domino delay cells sets the period and resets itself at the end of each period. One delay-locked loop calibrates the four 4-LSB cells of segment 2 against a sixteen-cell reference row, and the sixteen 16-LSB cells of segment 3 follow the same control voltage. Each coarse cell of segment 3 is a time-scaled copy of a segment 2 cell, with the same currents and four times the capacitance on every node, so that its waveforms are those of four segment 2 cells at every corner. A 5-bit current trim sets the fine cell bias and so the frequency. Every device is sg13_lv at 1.2 V.
 
 ```
   iref ─► TRIM DAC ──vfine───────────────┬───────────────────────┐
@@ -26,65 +26,78 @@ MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a har
 
 ## Results
 
-All figures are from the transistor schematic with estimated wire loads, since segment 3 is not drawn yet. The table gives the figures of the CI run of commit 7a1bdc8 (`.ci/run` on a clean clone, 2026-12-22, 8 cores). A figure in bold misses its limit and stands in `signoff/pending` with its reason.
+Segment 3 is drawn and extracted, and every macro bench simulates its extracted netlist. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit 54d4002 (`.ci/run` on a clean clone, 2026-12-22, 8 cores, with a second job of four simulations on the same machine for the first 45 minutes). A figure in bold misses its limit, and "no figure" means that the bench gave none at that corner. Every such row stands in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| DNL 3/4 (LSB) | within 0.5 | 0.27 | no figure | 0.15 |
-| DNL 15/16 (LSB) | within 0.5 | **1.30** | no figure | **2.25** |
-| DNL 63/64 (LSB) | within 0.5 | 0.18 | no figure | **0.93** |
-| DNL 127/128 (LSB) | within 0.5 | 0.12 | no figure | **0.87** |
-| DNL 191/192 (LSB) | within 0.5 | 0.20 | no figure | **0.91** |
-| duty error, locked (%) | 1.5 | 1.06 | no figure | 1.25 |
-| duty error, cold start to code steps (%) | 1.0 (tt) | **1.36** | | |
-| pulse width ripple at code 128 (LSB) | 0.2 | **0.85** | no figure | 0.07 |
-| supply current at code 128 (uA) | 200 (tt) | 148 | | |
-| first period after enable (ns) | 250 | 92 | no figure | 87 |
-| lock (periods) | 80 | **81** | no figure | **81** |
-| loop gain per period | 0.02 to 1 | 0.33 | 0.43 | 0.28 |
-| frequency error, trimmed (%) | within 3 | 1.30 | **3.03** | **-6.56** |
-| frequency error, untrimmed (%) | printed | 1.30 | -12.89 | 12.30 |
-| drift of a 27 C trim (%) | printed | 1.30 | 3.03 | 5.09 |
-| dead time (ns) | plan 1.2 at tt | 2.08 | no figure | 1.42 |
-| coarse interval over four segment 2 cells, worst error (%) | own, 1 (stretch) | 1.45 | 3.96 | 5.45 |
-| trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** |
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| DNL 3/4, 15/16, 63/64, 127/128, 191/192 (LSB) | within 0.5 | **no figure** | **no figure** | **no figure** | extracted segment 3 |
+| duty error, locked (%) | 1.5 | **no figure** | **no figure** | **no figure** | extracted segment 3 |
+| pulse width ripple at code 128 (LSB) | 0.2 | **no figure** | **no figure** | **no figure** | extracted segment 3 |
+| supply current at code 128 (uA) | 200 (tt) | **no figure** | | | extracted segment 3 |
+| duty error, cold start to code steps (%) | 1.0 (tt) | **1.83** | | | extracted segment 3 |
+| first period after enable (ns) | 250 | 142 | 186 | 111 | extracted segment 3 |
+| lock (periods) | 80 | **81** | **81** | **81** | extracted segment 3 |
+| loop gain per period | 0.02 to 1 | 0.31 | **no figure** | 0.26 | extracted segment 3 |
+| frequency error, trimmed (%) | within 3 | -0.004 (code 15) | **no figure** | -0.81 (code 8) | schematic segment 3 |
+| frequency error, untrimmed (%) | printed | 1.75 | no figure | 19.31 | schematic segment 3 |
+| drift of a 27 C trim (%) | printed | -0.004 | no figure | 16.54 | schematic segment 3 |
+| segment 3 step through the mux tree (LSB) | 0.5 | **1.14** | **0.62** | **2.25** | extracted segment 3 alone |
+| coarse delay sigma over mean, 20 samples (%) | own, 1.4 | **2.5** | | | schematic |
+| tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 3.51 | 0.79 | 5.49 | extracted segment 3 |
+| trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** | schematic |
 
-The DNL at the segment 3 carries follows the coarse ratio, which is 1.005 at tt and moves by 4 to 5% at the slow and fast corners, and the 15/16 carry also carries the step from tap 0 to tap 1 (Design notes, section "Step from tap 0 to tap 1"). The lock rows print 81 because the locked error from the replica bisection leaves out the charge that segment 3 puts on vctrl during a period, so the macro settles 130 to 160 ps away from it at tt. The locked and lock benches gave no figure at ss_cold, because their replica bisection measures cal at the low end of its bracket, where segment 2 does not fire inside its 16 ns window, and the failed measure voids the run. The trimmed frequency misses at the corners because the block search sees the fine row only, and the coarse ratio error moves the period by the same 4 to 5%.
+The locked bench gave no figure because its bisection found a negative pump charge over its whole bracket at every corner and stopped. Its 103 ns replica window no longer spans a calibration event of the slow extracted segment 3. The lock bench shows that the macro itself locks at tt, with the error within 40 ps of zero from period 10 on, but its last eight errors spread by 30.6 ps against the 27.7 ps that 0.05 LSB allows, so it prints 81. The loop bench saw no rise of cal in its first 104 ns event at ss_cold, and a confirming macro run of the trim search wrote no waveform at ss_cold.
 
-Every row of the specification that is not met or not built yet is listed, with its figure and reason, in `signoff/pending`, which CI prints.
+The extracted segment 3 runs about 1.5 times slower than its schematic at the same control voltage, while the loop locks the schematic segment 2 to segment 1. The period of the whole macro is therefore about 142 ns instead of 100 ns, every segment 3 carry takes the difference, and the benches that assume a 100 ns period miss their windows. The extracted netlist carries 27.6 fF of wire on X of each coarse cell and 33 fF on each chain node, and it also gives devices whose source and drain share a net a much larger junction than the schematic (Design notes, section "Segment 3 layout"). The trim bench builds its own decks and includes the schematic segment 3, so its figures come from the schematic.
+
+The corner crossings, review finding 11 and the capture window of the code register were run once outside CI, and are recorded in Corner crossings and review finding 11.
+
+## Layout
+
+![Segment 3](doc/mbasp_seg3.png)
+
+Segment 3 is drawn by `layout/mbasp_seg3.py` from the sizes of the schematic netlists. It has sixteen coarse cells with a dummy at each end, four first-level muxes and a second level above the middle, and tap and group wires of equal length between grounded shields. It measures 1335.5 um by 137.4 um. In the same CI run it passed the kit's KLayout DRC with no violation and matched its schematic in LVS (947 devices and 25 ports), and the extraction gave 4560 fF of wiring. The taps extract at 48.3 to 48.4 fF and the group wires at 76.5 to 76.7 fF.
 
 ## Use
 
-A fresh clone needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool.
+A fresh clone needs ngspice 45, xschem, KLayout with its Python module in `$PYTHON_EXE`, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool.
 
 ```
+make layout  # segment 3's GDS in build/gds
 make sim     # the locked bench at typical, with the pulse width of every period
-make test    # measurement tests, then signoff run signoff/mbasp.toml
+make test    # measurement tests, then signoff run on both configurations at once
 ```
 
-`signoff` judges every bench at every corner of `signoff/mbasp.limits.toml` against the specification. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+`signoff` judges every bench at every corner of `signoff/mbasp.limits.toml` and `signoff/mbasp_seg3.limits.toml` against the specification, and checks segment 3's DRC, LVS and extraction. The last line of its output is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: mbasp_cell, mbasp_cell_x4, mbasp_mux4, mbasp_pfd, mbasp_cp, mbasp_trim |
+| `layout/` | the KLayout script that draws segment 3 |
 | `spice/` | hand-written levels: the four segments, the calibration loop, reset, output and mbasp_core |
-| `benches/` | ngspice decks, their post-processors and the trim search |
+| `benches/` | ngspice decks, their post-processors, the trim search, and the configuration of the corner crossings that CI does not run |
 | `python/mbasp/`, `tests/` | waveform measurements and their tests |
-| `signoff/` | the locked limits, the configuration and the pending list |
-| `doc/` | design review and design notes |
+| `signoff/` | the locked limits, the two configurations and the pending list |
+| `doc/` | design review, design notes, corner crossings and the layout picture |
 
 ## Benches and CPU time
 
-Every bench runs one ngspice thread a run, and signoff runs eight at a time on the CI machine. One whole-macro period costs about 60 s of CPU at tt with 50 ps steps. The CPU time of each run below is from the same CI run. The whole `.ci/run` took 66 minutes of wall time and 381 minutes of CPU on 8 cores.
+Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit 54d4002 took 112 minutes of wall time and 471 minutes of CPU on 8 cores, and a second job of four simulations shared the machine for its first 45 minutes. That is far over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The times below are the elapsed times of each single-thread run in that CI run, so the runs of the first 45 minutes read long. Since that run the locked bench checks both ends of its bracket first, which stops a bracket with no zero after two replica runs instead of six.
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| locked | replica bisection, 31 whole-macro periods | 39 min | 48 min | 36 min |
-| lock | replica bisection, 64 whole-macro periods | 52 min | 59 min | 50 min |
-| function | supply ramp, 1 us disable, about 60 periods | 41 min | | |
-| trim | block search at two temperatures, up to three 10-period macro runs | 5 min | 16 min | 18 min |
-| ratio | segments 2 and 3 at the locked vctrl | 1 min | 2 min | 1 min |
-| loop | three calibration events | under 1 min | under 1 min | under 1 min |
+| locked | replica bisection, then 24 whole-macro periods | 52 min | 51 min | 40 min |
+| lock | 32 whole-macro periods from enable | 58 min | 74 min | 34 min |
+| function | supply ramp, 1 us disable, about 45 periods | 85 min | | |
+| trim | block search, then up to four macro runs | 18 min | 1 min | 44 min |
+| ratio | segments 2 and 3 at the locked vctrl | 5 min | 6 min | 5 min |
+| loop | three calibration events at the macro's period | 4 min | 9 min | 4 min |
+| mismatch | 20 samples of two segment 2 and four coarse cells | 4.5 min in all | | |
 | trim_dac | 32 operating points and a start-up transient | under 1 min | under 1 min | under 1 min |
+| seg3 | segment 3 alone, sixteen codes through the mux tree | 26 min | 25 min | 18 min |
+| pfd_swap fault | the loop bench with the detector reversed | 9 min in all, wall | | |
+| long_tap_wire fault | the seg3 bench on the faulty layout | 23 min, wall | | |
+
+DRC of segment 3 took 39 s, LVS 5 s and extraction 5 s.
