@@ -155,4 +155,4 @@ Extracted segment 3 in the macro benches
 
 In the CI run of commit 54d4002 every macro bench simulated the extracted segment 3 for the first time, together with the pump at 2.5 times its reference current. The macro still locked at tt, where vctrl settled at 0.541 V and the period came out at 142 ns, because segment 3 is about 1.5 times slower than its schematic. The lock bench printed 81 at tt because its last eight errors spread by 30.6 ps against the 27.7 ps that 0.05 LSB of a 142 ns period allows, although the error stayed within 40 ps of zero from period 10 on.
 
-The benches that were written around a 100 ns period did not survive it. In the locked bench ngspice found no operating point for the replica runs (transient op failed, timestep too small), and the bisection then found a negative pump charge over the whole bracket of 80 mV either side of the preset at all three corners and stopped, so it gave no figure after about 50 minutes a corner. The bisection now measures both ends of its bracket first and stops after two runs when they hold no zero. A sweep of its replica at tt showed that at 0.25 V segment 3 does not reach tap 8 inside the 103 ns window at all, so the replica's window and clock no longer span one calibration event of the slow segment. The loop bench, which clocks its events at 104 ns, found no operating point at ss_cold and saw no rise of cal in its first period. The ratio bench's 130 ns window closed before the last taps of segment 3 arrived at tt and ss_cold. These are open, and they follow the slow extracted segment 3 rather than the benches themselves.
+The benches that were written around a 100 ns period did not survive it. In the locked bench ngspice found no operating point at the deck's first op (transient op failed, timestep too small), so the supply, the preset and the bracket were never read, every replica run gave the same charge, and the bench stopped with no zero after about 50 minutes a corner. The bisection now measures both ends of its bracket first, and a locked run at tt on commit 561b82c stopped after those two runs in 19 minutes of CPU, with the same failed operating point. A sweep of its replica at tt showed that at 0.25 V segment 3 does not reach tap 8 inside the 103 ns window at all, so the replica's window and clock no longer span one calibration event of the slow segment. The loop bench, which clocks its events at 104 ns, found no operating point at ss_cold and saw no rise of cal in its first period. The ratio bench's 130 ns window closed before the last taps of segment 3 arrived at tt and ss_cold. These are open, and they follow the slow extracted segment 3 rather than the benches themselves.
