@@ -46,7 +46,7 @@ Segment 3 is drawn and extracted, and every macro bench simulates its extracted 
 | tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 3.51 | 0.79 | 5.49 | extracted segment 3 |
 | trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** | schematic |
 
-The locked bench gave no figure because its bisection found a negative pump charge over its whole bracket at every corner and stopped. Its 103 ns replica window no longer spans a calibration event of the slow extracted segment 3. The lock bench shows that the macro itself locks at tt, with the error within 40 ps of zero from period 10 on, but its last eight errors spread by 30.6 ps against the 27.7 ps that 0.05 LSB allows, so it prints 81. The loop bench saw no rise of cal in its first 104 ns event at ss_cold, and a confirming macro run of the trim search wrote no waveform at ss_cold.
+The locked bench gave no figure because ngspice found no operating point at its first op with the extracted segment 3, so its bisection never read the preset or its bracket and stopped with no zero. The lock bench shows that the macro itself locks at tt, with the error within 40 ps of zero from period 10 on, but its last eight errors spread by 30.6 ps against the 27.7 ps that 0.05 LSB allows, so it prints 81. The loop bench saw no rise of cal in its first 104 ns event at ss_cold, and a confirming macro run of the trim search wrote no waveform at ss_cold.
 
 The extracted segment 3 runs about 1.5 times slower than its schematic at the same control voltage, while the loop locks the schematic segment 2 to segment 1. The period of the whole macro is therefore about 142 ns instead of 100 ns, every segment 3 carry takes the difference, and the benches that assume a 100 ns period miss their windows. The extracted netlist carries 27.6 fF of wire on X of each coarse cell and 33 fF on each chain node, and it also gives devices whose source and drain share a net a much larger junction than the schematic (Design notes, section "Segment 3 layout"). The trim bench builds its own decks and includes the schematic segment 3, so its figures come from the schematic.
 
@@ -84,7 +84,7 @@ make test    # measurement tests, then signoff run on both configurations at onc
 
 ## Benches and CPU time
 
-Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit 54d4002 took 112 minutes of wall time and 471 minutes of CPU on 8 cores, and a second job of four simulations shared the machine for its first 45 minutes. That is far over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The times below are the elapsed times of each single-thread run in that CI run, so the runs of the first 45 minutes read long. Since that run the locked bench checks both ends of its bracket first, which stops a bracket with no zero after two replica runs instead of six.
+Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit 54d4002 took 112 minutes of wall time and 471 minutes of CPU on 8 cores, and a second job of four simulations shared the machine for its first 45 minutes. That is far over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The times below are the elapsed times of each single-thread run in that CI run, so the runs of the first 45 minutes read long. Since that run the locked bench checks both ends of its bracket first, which stops a bracket with no zero after two replica runs instead of six (19 CPU-minutes at tt on commit 561b82c).
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
