@@ -148,7 +148,9 @@ Segment 3 is drawn by one KLayout script from the sizes of the schematic netlist
 
 With the second-level mux at the end of the row the group wires extracted at 134, 195 and 121 fF, which put 0.57 and -0.51 LSB on the group carries at tt. Mux input risers 0.56 um apart coupled 8 to 10 fF to each other and spread the taps from 38 to 49 fF. The port columns are now 2 um apart with a shield between every pair of tap tracks, and each mux input has a trimmed extra run, so all taps extract at 48.3 to 48.4 fF and the group wires at 76.5 to 76.7 fF. The chain tracks first ran beside the vctrl track with 4 fF of coupling a cell, and the intervals fell from 9.18 to 7.73 ns along the line. The vctrl track now runs behind vss, farthest from the devices.
 
-The extracted segment is slow. The first two-row drawing put 59 fF of wire on X with 12.75 fF of coupling to the chain output, and the interval came out at 13.8 ns against 5.4 ns on the schematic at 0.5 V. Columns over their pins and X tracks nearest the devices brought X to 27.6 fF, but the extracted interval is still 8.10 ns against 5.27 ns on the schematic at 0.5 V and tt. The extracted netlist also gives every device whose source and drain share a net a large junction, for example 17.6 um2 and 216 um of perimeter on X of one cell against about 5 um2 from the schematic's default areas, and 2512 um2 of source and drain area over the segment against 493 um2 of diffusion drawn. Whether the extraction or the drawing is at fault was not settled. The loop locks the schematic segment 2 to segment 1, so the slow extracted segment 3 lengthens the period and lands on every carry. Wire estimates on segment 2 that match a quarter of the drawn coarse wiring, or a compact coarse cell, are the two ways out. This is open.
+The extracted segment is slow. The first two-row drawing put 59 fF of wire on X with 12.75 fF of coupling to the chain output, and the interval came out at 13.8 ns against 5.4 ns on the schematic at 0.5 V. Columns over their pins and X tracks nearest the devices brought X to 27.6 fF, but the extracted interval is still 8.10 ns against 5.27 ns on the schematic at 0.5 V and tt. The loop locks the schematic segment 2 to segment 1, so the slow extracted segment 3 lengthens the period and lands on every carry.
+
+Part of the slowness is not in the drawing. The extracted netlist gives one transistor on each net a source area and perimeter far beyond its diffusion, for example 13.7 um2 and 182 um on X of one coarse cell, whose own diffusion is about 4 um2, and 2512 um2 of source and drain area over the segment against 493 um2 of diffusion drawn. The node records of the extraction show where this comes from. The lump on each net equals that net's metal1 area and perimeter exactly (resist class 2 of the node record), and ext2spice writes it onto the first source terminal of the net. The kit's Magic extraction rules leave the resist classes of ndiff and pdiff commented out, which is the likely reason, but Magic's code was not read. The model then counts the metal1 of every net as a junction, about 18 fF on X of a coarse cell at zero bias, which the silicon does not have. The extraction belongs to signoff and to the kit, neither of which the project changes, so this stands in the pending list as a tool row.
 
 Extracted segment 3 in the macro benches
 ----------------------------------------
