@@ -26,12 +26,28 @@ ROUTE_PITCH = 1.0
 PORT_PITCH = 2.0
 
 # tap 0 has no cell around its riser, so its run is longer by the wiring that a cell adds to the others
-TAP0_EXTRA = 80.0
+TAP0_EXTRA = 51.0
 
 # extra run for each mux input, so that the extracted wiring of every tap and group is within 0.2 fF
 INPUT_EXTRA = (14.0, 3.3, 0.0, 7.5)
 
+PMOS_OFFSET = 0.0
+
+# coarse cell rows, left to right: each net's devices together, x drains left of its column and x gates right
+COARSE_ROWS = {
+    "nmos": ["Mstarved2", "Mstarved1", "Mstarve2", "Mstarve1", "Mstarve3", "Mstarve4", "Minn1", "Minn2", "Minn3",
+             "Min", "Minx1", "Minx2", "Minx3", "Msnapd1", "Msnapd2", "Msnapd3", "Msnap", "Mfoot", "Mload",
+             "Mtapng", "Mtapn", "Mtapnd1", "Mtapnd2", "Mtapnd3", "Mchainng", "Mchainn", "Mchainnd1", "Mchainnd2",
+             "Mchainnd3", "Msnapg"],
+    "pmos": [PMOS_OFFSET, "Mkeepg", "Mkeepd1", "Mkeepd2", "Mkeepd3", "Mkeep", "Mpre1", "Mpre2", "Mpre3", "Mpre4",
+             "Mtappg", "Mtapp", "Mtappd1", "Mtappd2", "Mtappd3", "Mchainpg", "Mchainp", "Mchainpd1", "Mchainpd2",
+             "Mchainpd3"],
+}
+
 DEVICE_GAP = 0.6
+
+# the coarse cell's devices stand closer, so that its own nets run shorter
+COARSE_GAP = 0.35
 GROUP_GAP = 1.2
 TAP_EVERY = 12.0
 
@@ -123,7 +139,7 @@ def draw_device(drawing, cell, shape, x, y):
 
 
 def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=(), ports_at_end=False,
-              track_order=("*",)):
+              track_order=("*",), gate_order=None, placement=None, gap=DEVICE_GAP):
     """nmos row below the pmos row, each with its gate nets in a channel above it and its
     source and drain nets in a channel below it"""
     devices = parse_subckt(netlist, name)
@@ -139,6 +155,10 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
             return 3
         return 2 if track_order[0] in nets else 0
     rows = [sorted((d for d in devices if d["kind"] == kind), key=order) for kind in ("nmos", "pmos")]
+    if placement:
+        named = {d["name"]: d for d in devices}
+        rows = [[n if isinstance(n, float) else named.pop(n) for n in placement[kind]] for kind in ("nmos", "pmos")]
+        assert not named, f"{name}: no place for {sorted(named)}"
 
     # x positions along each row, with a well tie every few devices
     plans = []
@@ -148,16 +168,19 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
         x = 0.8
         since_tap = TAP_EVERY
         for device in row:
+            if isinstance(device, float):
+                x += device
+                continue
             if since_tap >= TAP_EVERY:
                 plan.append(("tap", x))
                 x += 0.8 + GROUP_GAP
                 since_tap = 0.0
             shape = measure_device(drawing, device)
             plan.append((device, x, shape))
-            x += shape["width"] + DEVICE_GAP
-            since_tap += shape["width"] + DEVICE_GAP
-        plan.append(("tap", x + GROUP_GAP - DEVICE_GAP))
-        x += GROUP_GAP - DEVICE_GAP + 0.8 + 0.8
+            x += shape["width"] + gap
+            since_tap += shape["width"] + gap
+        plan.append(("tap", x + GROUP_GAP - gap))
+        x += GROUP_GAP - gap + 0.8 + 0.8
         plans.append(plan)
         row_width = max(row_width, x)
 
@@ -180,9 +203,10 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
                 if bus not in nets:
                     nets.append(bus)
         # the tracks nearest the devices come first; nets listed late sit far from those listed early
-        rank = lambda n: (track_order.index(n) if n in track_order else track_order.index("*"), n)
-        sd_nets.sort(key=rank)
-        gate_nets.sort(key=rank)
+        def ranking(names):
+            return lambda n: (names.index(n) if n in names else names.index("*"), n)
+        sd_nets.sort(key=ranking(track_order))
+        gate_nets.sort(key=ranking(gate_order or track_order))
         y_sd = y + 0.8
         sd = {net: y_sd + (len(sd_nets) - 1 - i) * PITCH for i, net in enumerate(sd_nets)}
         base = y_sd + (len(sd_nets) - 1) * PITCH + 0.8
@@ -341,7 +365,9 @@ def main():
     drawing = Drawing()
     coarse = draw_leaf(drawing, "mbasp_cell_x4", os.path.join(args.netlists, "mbasp_cell_x4.spice"),
                        buses=("vdd", "vss", "phib", "vb"), left="in", right="out", up=("tap",),
-                       track_order=("x", "vdd", "phib", "*", "tap", "in", "out", "vss", "vb"))
+                       track_order=("x", "out", "n1", "tap", "*", "phib", "vdd", "vss", "vb"),
+                       gate_order=("x", "vss", "in", "out", "*", "phib", "vdd", "vb"), placement=COARSE_ROWS,
+                       gap=COARSE_GAP)
     mux = draw_leaf(drawing, "mbasp_mux4", os.path.join(args.netlists, "mbasp_mux4.spice"),
                     buses=("vdd", "vss", "s0", "s1", "s2", "s3", "sb0", "sb1", "sb2", "sb3", "phi"),
                     down=("in0", "in1", "in2", "in3"), up=("out",), ports_at_end=True)
