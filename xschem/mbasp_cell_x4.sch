@@ -167,12 +167,12 @@ C {devices/lab_pin.sym} 580 600 0 0 {name=l110 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 600 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {opens the snap path during precharge} 630 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Mload l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=Mload l=1u w=2.52u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l114 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {four segment 2 loads} 830 580 0 0 0.2 0.2 {}
+T {four segment 2 loads less the drawn wiring of x, which extracts at about 20 fF} 830 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=Mchainp l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 570 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l118 sig_type=std_logic lab=x}
