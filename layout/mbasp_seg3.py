@@ -26,7 +26,7 @@ ROUTE_PITCH = 1.0
 PORT_PITCH = 2.0
 
 # tap 0 has no cell around its riser, so its run is longer by the wiring that a cell adds to the others
-TAP0_EXTRA = 51.0
+TAP0_EXTRA = 57.0
 
 # extra run for each mux input, so that the extracted wiring of every tap and group is within 0.2 fF
 INPUT_EXTRA = (14.0, 3.3, 0.0, 7.5)
@@ -43,6 +43,10 @@ COARSE_ROWS = {
              "Mtappg", "Mtapp", "Mtappd1", "Mtappd2", "Mtappd3", "Mchainpg", "Mchainp", "Mchainpd1", "Mchainpd2",
              "Mchainpd3"],
 }
+
+# devices with x on the gate alone, raised to the gate tracks to keep x's first metal short
+COARSE_RAISED = ("Mload", "Mtapng", "Mtapn", "Mtapnd1", "Mtapnd2", "Mtapnd3", "Mchainng", "Mtappg", "Mtapp",
+                 "Mtappd1", "Mtappd2", "Mtappd3", "Mchainpg")
 
 DEVICE_GAP = 0.6
 
@@ -139,7 +143,7 @@ def draw_device(drawing, cell, shape, x, y):
 
 
 def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=(), ports_at_end=False,
-              track_order=("*",), gate_order=None, placement=None, gap=DEVICE_GAP):
+              track_order=("*",), gate_order=None, placement=None, gap=DEVICE_GAP, raised=()):
     """nmos row below the pmos row, each with its gate nets in a channel above it and its
     source and drain nets in a channel below it"""
     devices = parse_subckt(netlist, name)
@@ -272,6 +276,7 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
     ends = {}
     for index, (plan, channel) in enumerate(zip(plans, channels)):
         base = channel["base"]
+        tallest = max(item[2]["top"] for item in plan if item[0] != "tap")
         pmos = []
         for item in plan:
             if item[0] == "tap":
@@ -290,13 +295,15 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
                 ends.setdefault(("sd", index, net), []).append((xc, base + 0.3))
                 continue
             device, xd, shape = item
-            cx, pad_bottom, strips = draw_device(drawing, cell, shape, xd, base)
+            # a raised device has its gate contact just under the gate tracks
+            lift = tallest - shape["top"] if device["name"] in raised else 0.0
+            cx, pad_bottom, strips = draw_device(drawing, cell, shape, xd, base + lift)
             ends.setdefault(("gate", index, device["g"]), []).append((cx, pad_bottom))
             for number, strip in enumerate(strips):
                 net = device["s"] if number % 2 == 0 else device["d"]
                 ends.setdefault(("sd", index, net), []).append((strip.center().x, strip.top))
             if device["kind"] == "pmos":
-                pmos.append(pya.DBox(xd, base, xd + shape["width"], base + shape["height"]))
+                pmos.append(pya.DBox(xd, base + lift, xd + shape["width"], base + lift + shape["height"]))
         if pmos:
             ties = [item[1] for item in plan if item[0] == "tap"]
             height = max(b.top for b in pmos)
@@ -367,7 +374,7 @@ def main():
                        buses=("vdd", "vss", "phib", "vb"), left="in", right="out", up=("tap",),
                        track_order=("x", "out", "n1", "tap", "*", "phib", "vdd", "vss", "vb"),
                        gate_order=("x", "vss", "in", "out", "*", "phib", "vdd", "vb"), placement=COARSE_ROWS,
-                       gap=COARSE_GAP)
+                       gap=COARSE_GAP, raised=COARSE_RAISED)
     mux = draw_leaf(drawing, "mbasp_mux4", os.path.join(args.netlists, "mbasp_mux4.spice"),
                     buses=("vdd", "vss", "s0", "s1", "s2", "s3", "sb0", "sb1", "sb2", "sb3", "phi"),
                     down=("in0", "in1", "in2", "in3"), up=("out",), ports_at_end=True)
