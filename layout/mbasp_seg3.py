@@ -31,15 +31,13 @@ TAP0_EXTRA = 57.0
 # extra run for each mux input, so that the extracted wiring of every tap and group is within 0.2 fF
 INPUT_EXTRA = (14.0, 3.3, 0.0, 7.5)
 
-PMOS_OFFSET = 0.0
-
 # coarse cell rows, left to right: each net's devices together, x drains left of its column and x gates right
 COARSE_ROWS = {
     "nmos": ["Mstarved2", "Mstarved1", "Mstarve2", "Mstarve1", "Mstarve3", "Mstarve4", "Minn1", "Minn2", "Minn3",
              "Min", "Minx1", "Minx2", "Minx3", "Msnapd1", "Msnapd2", "Msnapd3", "Msnap", "Mfoot", "Mload",
              "Mtapng", "Mtapn", "Mtapnd1", "Mtapnd2", "Mtapnd3", "Mchainng", "Mchainn", "Mchainnd1", "Mchainnd2",
              "Mchainnd3", "Msnapg"],
-    "pmos": [PMOS_OFFSET, "Mkeepg", "Mkeepd1", "Mkeepd2", "Mkeepd3", "Mkeep", "Mpre1", "Mpre2", "Mpre3", "Mpre4",
+    "pmos": ["Mkeepg", "Mkeepd1", "Mkeepd2", "Mkeepd3", "Mkeep", "Mpre1", "Mpre2", "Mpre3", "Mpre4",
              "Mtappg", "Mtapp", "Mtappd1", "Mtappd2", "Mtappd3", "Mchainpg", "Mchainp", "Mchainpd1", "Mchainpd2",
              "Mchainpd3"],
 }
@@ -161,7 +159,7 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
     rows = [sorted((d for d in devices if d["kind"] == kind), key=order) for kind in ("nmos", "pmos")]
     if placement:
         named = {d["name"]: d for d in devices}
-        rows = [[n if isinstance(n, float) else named.pop(n) for n in placement[kind]] for kind in ("nmos", "pmos")]
+        rows = [[named.pop(n) for n in placement[kind]] for kind in ("nmos", "pmos")]
         assert not named, f"{name}: no place for {sorted(named)}"
 
     # x positions along each row, with a well tie every few devices
@@ -172,9 +170,6 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
         x = 0.8
         since_tap = TAP_EVERY
         for device in row:
-            if isinstance(device, float):
-                x += device
-                continue
             if since_tap >= TAP_EVERY:
                 plan.append(("tap", x))
                 x += 0.8 + GROUP_GAP
