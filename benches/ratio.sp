@@ -74,7 +74,11 @@ alter vs0 dc = 0
 alter vsb0 dc = $vddv
 alter vs3 dc = $vddv
 alter vsb3 dc = 0
-tran 50p 130n
+
+* the run ends once the end edge is past, whatever the corner makes of segment 3
+stop when v(end) > $high
+tran 50p 400n
+delete all
 meas tran tm3 when v(m3)=$half rise=1
 meas tran tcal when v(cal)=$half rise=1
 meas tran trow when v(row)=$half rise=1
