@@ -18,7 +18,8 @@ PERIOD_NS = 100.0
 SETTLE = 6
 MEASURED = 3
 UNTRIMMED = 16
-LEVELS = ["mbasp_core", "mbasp_seg3", "mbasp_seg2", "mbasp_seg1", "mbasp_seg0", "mbasp_loop", "mbasp_reset", "mbasp_out"]
+# segment 3 is not a level here, signoff's netlist holds its extracted cell as in the macro benches
+LEVELS = ["mbasp_core", "mbasp_seg2", "mbasp_seg1", "mbasp_seg0", "mbasp_loop", "mbasp_reset", "mbasp_out"]
 
 
 def spiceinit(folder):
