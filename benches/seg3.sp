@@ -69,7 +69,9 @@ set half = "$&h"
 
 * vctrl for the nominal coarse interval of 16 LSB at 10 MHz, from the interval between taps 1 and 2:
 * a guess from a square law and the interval at 0.6 V, then one secant step
-tran 50p 50n
+* 100 ps steps moved step_error_max_lsb by 0.006 LSB and no interval by more than 0.013 LSB from
+* 50 ps steps at tt, in 61% of the CPU time
+tran 100p 50n
 meas tran ta when v(xseg3.tap1)=$half rise=1
 meas tran tb when v(xseg3.tap2)=$half rise=1
 let t0 = tb - ta
@@ -77,7 +79,7 @@ let v1 = 0.35 + 0.25 * sqrt(t0 / 6.25e-9)
 set t0s = "$&t0"
 set v1s = "$&v1"
 alter vctrlset dc = $v1s
-tran 50p 42.5n
+tran 100p 30n
 meas tran ta when v(xseg3.tap1)=$half rise=1
 meas tran tb when v(xseg3.tap2)=$half rise=1
 let t1 = tb - ta
@@ -87,7 +89,7 @@ set vctrlv = "$&v2"
 alter vctrlset dc = $vctrlv
 
 * one precharge and one launch a code, timed from the launch's chain output, which no select loads;
-* each run ends two intervals after the selected tap
+* each run ends about one interval after the selected tap, since every step beyond m3 costs time
 set delays = ( )
 set first = 0
 set interval = 0
@@ -101,12 +103,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alter vu$i dc = $&uv
   end
   if $code < 2
-    set tstop = 40n
+    set tstop = 25n
   else
-    let stop = 5e-9 + ($code + 2) * $interval
+    let stop = 5e-9 + ($code + 1) * $interval
     set tstop = "$&stop"
   end
-  tran 50p $tstop
+  tran 100p $tstop
   meas tran tlaunch when v(start)=$half rise=1
   meas tran tsel when v(m3)=$half rise=1
   let delay = tsel - tlaunch
@@ -128,6 +130,7 @@ let lsb = average / 16
 let error = (steps - average) / lsb
 let step_error_max = vecmax(abs(error))
 let average_ns = average * 1e9
+rusage time
 echo "vctrl_v = $vctrlv"
 echo "interval_mean_ns = $&average_ns"
 echo "step_error_max_lsb = $&step_error_max"
