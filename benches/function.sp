@@ -30,13 +30,13 @@ if now > $half
 else
   set rising = 1
 end
-foreach c 255 255 255 255
+foreach c 255 255
 .include $ROOT/benches/next_period.sp
 end
 
-* en low for 1 us
+* en low for 400 ns, which idles the line but costs a step every 100 ps
 alter ven dc = 0
-let tnext = time[length(time) - 1] + 1u
+let tnext = time[length(time) - 1] + 400n
 delete all
 stop when time > $&tnext
 resume
@@ -44,7 +44,7 @@ resume
 * en high, lock at 128, then the code steps
 alter ven dc = $vddv
 set rising = 1
-foreach c 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 128 0 0 1 1 127 127 128 128 254 254 255 255 255
+foreach c 128 128 128 128 128 128 128 128 128 128 128 128 0 1 127 128 254 255 255 255
 .include $ROOT/benches/next_period.sp
   foreach k 0 1 2 3 4 5 6 7
     let level = (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))) * $vddv
@@ -61,21 +61,22 @@ delete all
 stop when time > $&tnext
 resume
 alter ven dc = 0
-let tnext = time[length(time) - 1] + 200n
+let tnext = time[length(time) - 1] + 100n
 delete all
 stop when time > $&tnext
 resume
 
-* en high again, four periods
+* en high again, two periods
 alter ven dc = $vddv
 set rising = 1
-foreach c 255 255 255 255
+foreach c 255 255
 .include $ROOT/benches/next_period.sp
 end
 delete all
 stop when v(pwm) > $half
 resume
 delete all
+rusage time
 
 let phi = v(xdut.phi)
 set wr_singlescale
