@@ -75,9 +75,13 @@ alter vsb0 dc = $vddv
 alter vs3 dc = $vddv
 alter vsb3 dc = 0
 
-* the run ends once the end edge is past, whatever the corner makes of segment 3
-stop when v(end) > $high
+* the run ends once the end edge is past, whatever the corner makes of segment 3; end
+* sits high at the operating point, so the edge is looked for only after 40 ns
+stop when time > 40n
 tran 50p 400n
+delete all
+stop when v(end) > $high
+resume
 delete all
 meas tran tm3 when v(m3)=$half rise=1
 meas tran tcal when v(cal)=$half rise=1
