@@ -1,55 +1,54 @@
-* net pump charge over one period is zero at the locked vctrl, segment 3's share included; a
-* bracket of 160 mV around the preset is halved six times and the zero taken on the last bracket
-let vp = v(xrep.vpreset)
-let lov = vp - 0.08
-let hiv = vp + 0.08
+* the locked vctrl is the start from which the macro's own filter comes back to itself over a
+* whole period, so segment 3's load and charge are in it. Each try starts the macro from an .ic
+* with en low and reads vctrl at the ends of the first two evaluations, where it is quiet; the
+* precharge kicks vctrl by about 50 mV until shortly after the launch. A bracket of 160 mV around
+* the preset is narrowed by two false-position steps and the zero taken on the last bracket
+let lov = $preset - 0.08
+let hiv = $preset + 0.08
 set lo = "$&lov"
 set hi = "$&hiv"
-set qlo = 0
-set qhi = 0
 
-* both ends first, so that a bracket without a zero stops the bench after two runs
-alter vhold dc = $lo
-tran 50p 103n
-meas tran qlow integ i(vhold) from=2.75n to=102.75n
-set qlowv = "$&qlow"
-alter vhold dc = $hi
-tran 50p 103n
-meas tran qhigh integ i(vhold) from=2.75n to=102.75n
-set qhighv = "$&qhigh"
-if $qlowv < 0
-  echo "no zero of the pump charge inside the bracket, the locked vctrl is below $lo"
+* both ends first, so that a bracket without a zero stops the bench after two tries
+set vtry = $lo
+.include $ROOT/benches/drift.sp
+set qlo = "$&drift"
+set vtry = $hi
+.include $ROOT/benches/drift.sp
+set qhi = "$&drift"
+if $qlo < 0
+  echo "no zero of the filter drift inside the bracket, the locked vctrl is below $lo"
   quit 1
 end
-if $qhighv > 0
-  echo "no zero of the pump charge inside the bracket, the locked vctrl is above $hi"
+if $qhi > 0
+  echo "no zero of the filter drift inside the bracket, the locked vctrl is above $hi"
   quit 1
 end
 
-repeat 6
-  let m = ($lo + $hi) / 2
-  set mid = "$&m"
-  alter vhold dc = $mid
-  tran 50p 103n
-  meas tran charge integ i(vhold) from=2.75n to=102.75n
-  if charge > 0
-    set lo = $mid
-    set qlo = "$&charge"
+* false position, with the kept end's drift halved so that one end cannot stick
+set kept = 0
+repeat 2
+  let m = $lo + ($hi - $lo) * $qlo / ($qlo - $qhi)
+  set vtry = "$&m"
+.include $ROOT/benches/drift.sp
+  if drift > 0
+    set lo = $vtry
+    set qlo = "$&drift"
+    if $kept = -1
+      let half_q = $qhi / 2
+      set qhi = "$&half_q"
+    end
+    set kept = -1
   else
-    set hi = $mid
-    set qhi = "$&charge"
+    set hi = $vtry
+    set qhi = "$&drift"
+    if $kept = 1
+      let half_q = $qlo / 2
+      set qlo = "$&half_q"
+    end
+    set kept = 1
   end
 end
 
-* a zero outside the bracket stops the bench
-if $qlo = 0
-  echo "no zero of the pump charge inside the bracket, the locked vctrl is below $lo"
-  quit 1
-end
-if $qhi = 0
-  echo "no zero of the pump charge inside the bracket, the locked vctrl is above $hi"
-  quit 1
-end
 let share = $qlo / ($qlo - $qhi)
 let vz = $lo + ($hi - $lo) * share
 set vlock = "$&vz"

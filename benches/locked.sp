@@ -7,34 +7,36 @@ mbasp locked linearity, ripple and supply current
 .include $ROOT/spice/mbasp_seg0.sp
 .include $ROOT/spice/mbasp_reset.sp
 .include $ROOT/spice/mbasp_out.sp
-.include $ROOT/benches/calloop.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=128 trim=16 enable=0 supply0=1 tramp=1n rise=0 ten=2n vstart=0.45
+.param code=128 trim=16 enable=0 supply0=1 tramp=1n rise=0 ten=2n vstart=0.5
 .include $ROOT/benches/macro.sp
-.include $ROOT/benches/replica.sp
 
-* the operating point of the macro run holds the filter at the bisection's zero
+* each run starts with the filter at vstart, held by the .ic through the operating point with
+* en low; en rises 10 ps into the run, so the preset gate has no time to pull vctrl away
 .ic v(xdut.vctrl)={vstart}
 
 .control
 set num_threads=1
-save v(ref) v(xrep.vpreset) v(xdut.phi) v(xdut.start) v(xdut.end) v(pwm) v(sync) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd) i(vhold) v(xdut.vctrl)
-op
-let h = v(ref) / 2
-let vr = v(ref)
+save v(ref) v(xdut.vpreset) v(xdut.phi) v(xdut.start) v(xdut.end) v(pwm) v(sync) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd) v(xdut.vctrl)
+
+* supply and preset from the first transient point, with en low; a separate op finds no
+* operating point with the .ic on vctrl
+tran 10p 20p
+let h = v(ref)[0] / 2
+let vr = v(ref)[0]
+let vp = v(xdut.vpreset)[0]
 set vddv = "$&vr"
 set half = "$&h"
-.include $ROOT/benches/bisect.sp
-
-* whole macro from its operating point with en low and vctrl held at the zero, the replica
-* unpowered; en rises at once, so the preset gate has no time to pull vctrl away
-alterparam vstart = $vlock
-alterparam replica = 0
+set preset = "$&vp"
 alterparam rise = 1
 alterparam ten = 1e-11
+.include $ROOT/benches/bisect.sp
+
+* the measured run from the zero
+alterparam vstart = $vlock
 reset
 stop when time > 1n
-tran 50p 4u
+tran 50p 8u
 let sync = v(sync)
 let now = sync[length(sync) - 1]
 if now > $half
@@ -42,7 +44,7 @@ if now > $half
 else
   set rising = 1
 end
-foreach c 128 128 128 128 128 128 128 128 128 128 0 3 4 15 16 63 64 127 128 191 192 255 255 255
+foreach c 128 128 128 128 128 128 128 128 0 3 4 15 16 63 64 127 191 192 255 255
 .include $ROOT/benches/next_period.sp
   foreach k 0 1 2 3 4 5 6 7
     let level = (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))) * $vddv
