@@ -22,7 +22,7 @@ PINS = [f"d{bit}" for bit in range(8)]
 
 
 def measure(path, settle, vdd):
-    waves = read_wrdata(path, need=["pwm", "phi", *PINS, "i(vdd)", "start", "end"])
+    waves = read_wrdata(path, need=["pwm", "phi", *PINS, "i(vdd)", "start", "end", "vctrl"])
     t = waves["time"]
     launch = launches(t, waves["phi"], vdd)
     count = len(launch) - 1
@@ -35,6 +35,10 @@ def measure(path, settle, vdd):
     end = first_in_periods(crossings(t, waves["end"], vdd / 2), launch)
     durations = np.diff(launch)
 
+    # vctrl at the end of each evaluation, before the precharge kicks it
+    rises = first_in_periods(crossings(t, waves["phi"], vdd / 2), launch)
+    quiet = np.interp(rises, t, waves["vctrl"])
+
     # every measured period must be whole
     measured = range(settle, count)
     ripple = range(settle, settle + RIPPLE_PERIODS)
@@ -44,6 +48,8 @@ def measure(path, settle, vdd):
             raise MeasureError(f"period {n + 1}: {pulse[n].fault}")
         if np.isnan(start[n]) or np.isnan(end[n]):
             raise MeasureError(f"period {n + 1}: no rise of {'start' if np.isnan(start[n]) else 'end'}")
+        if np.isnan(rises[n]):
+            raise MeasureError(f"period {n + 1}: no rise of phi before the next launch")
     for n in ripple:
         if code[n] != RIPPLE_CODE:
             raise MeasureError(f"period {n + 1}: code {code[n]} in the ripple block, {RIPPLE_CODE} expected")
@@ -84,9 +90,11 @@ def measure(path, settle, vdd):
     report.figure("lsb_ps", step * 1e12)
     report.figure("t_dead_ns", dead * 1e9)
     report.figure("t_off_ns", width[0] * 1e9)
+    report.figure("vctrl_drift_mv", (quiet[ripple[-1]] - quiet[ripple[0]]) * 1e3)
     for n in range(count):
         shown = "-" if code[n] is None else code[n]
-        report.table("period", n + 1, "code", shown, "pw_ns", number(pulse[n].width), "t_ns", number(durations[n]))
+        report.table("period", n + 1, "code", shown, "pw_ns", number(pulse[n].width), "t_ns", number(durations[n]),
+                     "vctrl_mv", number(quiet[n], 1e3, 4))
     return report
 
 

@@ -51,7 +51,7 @@ STEPS = [(0, 0.0), (3, 0.1), (4, 0.15), (3, -0.1), (15, 0.0), (16, -0.2), (63, 0
 T_OFF = 0.1 * NS
 
 
-def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None):
+def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None, with_vctrl=True):
     plan = SETTLE + [(code, T_OFF + (code + offset) * LSB, T) for code, offset in RIPPLE + steps]
     sent = [code for code, _, _ in plan]
     widths = [width for _, width, _ in plan]
@@ -67,8 +67,13 @@ def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None):
         peak = 1e-3 if len(SETTLE) <= n < len(SETTLE) + len(RIPPLE) else 3e-3
         current_t += [launch[n] + 9.5 * NS, launch[n] + 10 * NS, launch[n] + 10.5 * NS]
         current_i += [-50e-6, -50e-6 - peak, -50e-6]
+    # vctrl rises by 2 mV a microsecond
+    vctrl = (np.array([0.0, launch[-1] + 5 * NS]), np.array([0.5, 0.5 + 2e-3 * (launch[-1] + 5 * NS) / 1e-6]))
     signals = {"v(pwm)": logic(pwm), "v(phi)": logic(phi_edges(launch, lengths), high=True),
-               "v(start)": logic(start), "v(end)": logic(end), "vdd#branch": (np.array(current_t), np.array(current_i))}
+               "v(start)": logic(start), "v(end)": logic(end), "vdd#branch": (np.array(current_t), np.array(current_i)),
+               "vctrl": vctrl}
+    if not with_vctrl:
+        del signals["vctrl"]
     signals.update({f"v({pin})": edges for pin, edges in code_pins(logic, launch, lengths, sent).items()})
     write_wrdata(folder / "locked.txt", record(launch[-1] + 5 * NS, signals))
 
@@ -79,7 +84,8 @@ def test_post_locked(tmp_path, logic, record):
     assert done.returncode == 0, done.stderr
     expected = {"dnl_3_4": 0.15, "dnl_15_16": -0.2, "dnl_63_64": 0.3, "dnl_127_128": -0.4, "dnl_191_192": -0.05,
                 "dnl_seg3_max_abs": 0.4, "duty_error_pct": 0.1 + 0.3 * 100 / 256, "pw_pp_lsb": 0.08,
-                "idd_ua": 55.0, "period_ns": 100.0, "lsb_ps": 390.625, "t_dead_ns": 3.0, "t_off_ns": 0.1}
+                "idd_ua": 55.0, "period_ns": 100.0, "lsb_ps": 390.625, "t_dead_ns": 3.0, "t_off_ns": 0.1,
+                "vctrl_drift_mv": 1.4}
     assert figures.keys() == expected.keys()
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
@@ -88,11 +94,15 @@ def test_post_locked(tmp_path, logic, record):
     assert table[0].split()[:4] == ["period", "1", "code", "-"]
     assert table[2].split()[:4] == ["period", "3", "code", "128"]
     assert table[-1].split()[3] == "255"
+    # the first settle period is 80 ns long from the launch at 10 ns, and phi rises 0.1 ns before its end
+    assert float(table[0].split()[9]) == pytest.approx(500 + 2 * 89.9e-3, abs=1e-6)
 
 
-@pytest.mark.parametrize("fault", ["no code 192", "no pulse", "no file"])
+@pytest.mark.parametrize("fault", ["no code 192", "no pulse", "no vctrl", "no file"])
 def test_post_locked_fails(tmp_path, logic, record, fault):
-    if fault == "no code 192":
+    if fault == "no vctrl":
+        locked_file(tmp_path, logic, record, with_vctrl=False)
+    elif fault == "no code 192":
         locked_file(tmp_path, logic, record, steps=[step for step in STEPS if step[0] != 192])
     elif fault == "no pulse":
         locked_file(tmp_path, logic, record, drop_pulse=len(SETTLE) + len(RIPPLE) + 4)
