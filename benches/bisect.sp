@@ -1,8 +1,8 @@
 * the locked vctrl is the start from which the macro's own filter comes back to itself over a
-* whole period, so segment 3's load and charge are in it. Each try starts the macro from an .ic
-* with en low and reads vctrl at the ends of the first two evaluations, where it is quiet; the
-* precharge kicks vctrl by about 50 mV until shortly after the launch. A bracket of 160 mV around
-* the preset is narrowed by two false-position steps and the zero taken on the last bracket
+* whole period, so segment 3's load and charge are in it. Each try starts the macro with its
+* filter held at the try and compares the mean of vctrl over its first two periods. A bracket
+* of 160 mV around the preset is narrowed by two false-position steps and the zero taken on the
+* last bracket
 let lov = $preset - 0.08
 let hiv = $preset + 0.08
 set lo = "$&lov"

@@ -8,19 +8,19 @@ mbasp locked linearity, ripple and supply current
 .include $ROOT/spice/mbasp_reset.sp
 .include $ROOT/spice/mbasp_out.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=128 trim=16 enable=0 supply0=1 tramp=1n rise=0 ten=2n vstart=0.5
+.param code=128 trim=16 enable=0 supply0=1 tramp=1n rise=0 ten=2n
 .include $ROOT/benches/macro.sp
 
-* each run starts with the filter at vstart, held by the .ic through the operating point with
-* en low; en rises 10 ps into the run, so the preset gate has no time to pull vctrl away
-.ic v(xdut.vctrl)={vstart}
+* vctrl hold, a bench source that each run closes on the stopped transient while en is low and
+* opens once en has risen; ngspice finds no operating point at ss_cold with an .ic on vctrl
+vhold hold 0 pwl(0 0 1n 0)
+rhold hold xdut.vctrl 1e12
 
 .control
 set num_threads=1
 save v(ref) v(xdut.vpreset) v(xdut.phi) v(xdut.start) v(xdut.end) v(pwm) v(sync) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd) v(xdut.vctrl)
 
-* supply and preset from the first transient point, with en low; a separate op finds no
-* operating point with the .ic on vctrl
+* supply and preset from the first transient point, with en low
 tran 10p 20p
 let h = v(ref)[0] / 2
 let vr = v(ref)[0]
@@ -29,14 +29,12 @@ set vddv = "$&vr"
 set half = "$&h"
 set preset = "$&vp"
 alterparam rise = 1
-alterparam ten = 1e-11
 .include $ROOT/benches/bisect.sp
 
 * the measured run from the zero
-alterparam vstart = $vlock
-reset
-stop when time > 1n
-tran 50p 8u
+set vtry = $vlock
+set tstop = 8u
+.include $ROOT/benches/hold.sp
 let sync = v(sync)
 let now = sync[length(sync) - 1]
 if now > $half
