@@ -6,22 +6,22 @@ set tstop = 2u
 stop when v(xdut.phi) < $half
 resume
 delete all
-let t1 = time[length(time) - 1]
+let tfirst = time[length(time) - 1]
 stop when v(xdut.phi) > $half
 resume
 delete all
 stop when v(xdut.phi) < $half
 resume
 delete all
-let t2 = time[length(time) - 1]
+let tsecond = time[length(time) - 1]
 stop when v(xdut.phi) > $half
 resume
 delete all
 stop when v(xdut.phi) < $half
 resume
 delete all
-let t3 = time[length(time) - 1]
-meas tran first avg v(xdut.vctrl) from=$&t1 to=$&t2
-meas tran second avg v(xdut.vctrl) from=$&t2 to=$&t3
+let tthird = time[length(time) - 1]
+meas tran first avg v(xdut.vctrl) from=$&tfirst to=$&tsecond
+meas tran second avg v(xdut.vctrl) from=$&tsecond to=$&tthird
 let drift = second - first
 echo "start $vtry, drift $&drift"
