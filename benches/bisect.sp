@@ -12,9 +12,11 @@ set hi = "$&hiv"
 set vtry = $lo
 .include $ROOT/benches/drift.sp
 set qlo = "$&drift"
+set dlo = $qlo
 set vtry = $hi
 .include $ROOT/benches/drift.sp
 set qhi = "$&drift"
+set dhi = $qhi
 if $qlo < 0
   echo "no zero of the filter drift inside the bracket, the locked vctrl is below $lo"
   quit 1
@@ -24,7 +26,7 @@ if $qhi > 0
   quit 1
 end
 
-* false position, with the kept end's drift halved so that one end cannot stick
+* false position, with the kept end's drift halved for the next try so that one end cannot stick
 set kept = 0
 repeat 2
   let m = $lo + ($hi - $lo) * $qlo / ($qlo - $qhi)
@@ -33,6 +35,7 @@ repeat 2
   if drift > 0
     set lo = $vtry
     set qlo = "$&drift"
+    set dlo = $qlo
     if $kept = -1
       let half_q = $qhi / 2
       set qhi = "$&half_q"
@@ -41,6 +44,7 @@ repeat 2
   else
     set hi = $vtry
     set qhi = "$&drift"
+    set dhi = $qhi
     if $kept = 1
       let half_q = $qlo / 2
       set qlo = "$&half_q"
@@ -49,7 +53,8 @@ repeat 2
   end
 end
 
-let share = $qlo / ($qlo - $qhi)
+* the zero on the last bracket uses the measured drifts, not the halved ones
+let share = $dlo / ($dlo - $dhi)
 let vz = $lo + ($hi - $lo) * share
 set vlock = "$&vz"
 echo "vctrl_locked_v = $vlock"
