@@ -42,7 +42,8 @@ if now > $half
 else
   set rising = 1
 end
-foreach c 128 128 128 128 128 128 128 128 0 3 4 15 16 63 64 127 191 192 255 255
+* a code set here is used two periods later, so the last two entries only close the run
+foreach c 128 128 128 128 128 128 128 0 3 4 15 16 63 64 127 191 192 255 255 255
 .include $ROOT/benches/next_period.sp
   foreach k 0 1 2 3 4 5 6 7
     let level = (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))) * $vddv
