@@ -7,34 +7,34 @@ mbasp locked linearity, ripple and supply current
 .include $ROOT/spice/mbasp_seg0.sp
 .include $ROOT/spice/mbasp_reset.sp
 .include $ROOT/spice/mbasp_out.sp
-.include $ROOT/benches/calloop.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=128 trim=16 enable=0 supply0=1 tramp=1n rise=0 ten=2n vstart=0.45
+.param code=128 trim=16 enable=0 supply0=1 tramp=1n rise=0 ten=2n
 .include $ROOT/benches/macro.sp
-.include $ROOT/benches/replica.sp
 
-* the operating point of the macro run holds the filter at the bisection's zero
-.ic v(xdut.vctrl)={vstart}
+* vctrl hold, a bench source that each run closes on the stopped transient while en is low and
+* opens once en has risen; ngspice finds no operating point at ss_cold with an .ic on vctrl
+vhold hold 0 pwl(0 0 1n 0)
+rhold hold xdut.vctrl 1e12
 
 .control
 set num_threads=1
-save v(ref) v(xrep.vpreset) v(xdut.phi) v(xdut.start) v(xdut.end) v(pwm) v(sync) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd) i(vhold) v(xdut.vctrl)
-op
-let h = v(ref) / 2
-let vr = v(ref)
+save v(ref) v(xdut.vpreset) v(xdut.phi) v(xdut.start) v(xdut.end) v(pwm) v(sync) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd) v(xdut.vctrl)
+
+* supply and preset from the first transient point, with en low
+tran 10p 20p
+let h = v(ref)[0] / 2
+let vr = v(ref)[0]
+let vp = v(xdut.vpreset)[0]
 set vddv = "$&vr"
 set half = "$&h"
+set preset = "$&vp"
+alterparam rise = 1
 .include $ROOT/benches/bisect.sp
 
-* whole macro from its operating point with en low and vctrl held at the zero, the replica
-* unpowered; en rises at once, so the preset gate has no time to pull vctrl away
-alterparam vstart = $vlock
-alterparam replica = 0
-alterparam rise = 1
-alterparam ten = 1e-11
-reset
-stop when time > 1n
-tran 50p 4u
+* the measured run from the zero
+set vtry = $vlock
+set tstop = 8u
+.include $ROOT/benches/hold.sp
 let sync = v(sync)
 let now = sync[length(sync) - 1]
 if now > $half
@@ -42,7 +42,8 @@ if now > $half
 else
   set rising = 1
 end
-foreach c 128 128 128 128 128 128 128 128 128 128 0 3 4 15 16 63 64 127 128 191 192 255 255 255
+* a code set here is used two periods later, so the last two entries only close the run
+foreach c 128 128 128 128 128 128 128 0 3 4 15 16 63 64 127 191 192 255 255 255
 .include $ROOT/benches/next_period.sp
   foreach k 0 1 2 3 4 5 6 7
     let level = (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))) * $vddv
