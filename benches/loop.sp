@@ -14,9 +14,9 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* three calibration events on a free filter, started 20 mV under the preset; the period is the
-* macro's, so that segment 3 fires through every event and its leakage counts for a whole period
-vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1n 104n)
+* three calibration events on a free filter, started 20 mV under the preset; the period is as long
+* as the macro's at ss_cold, so that segment 3 reaches tap 8 in every event at every corner
+vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1n 200n)
 xrep vdd 0 clk t0 t1 t2 t3 t4 vctrl cal row calloop
 xwirevctrl vctrl 0 cparasitic c=20f
 .ic v(vctrl)={vstart}
@@ -29,7 +29,7 @@ let vs = v(xrep.vpreset) - 0.02
 set vstart = "$&vs"
 alterparam vstart = $vstart
 reset
-tran 50p 320n
+tran 50p 610n
 rusage time
 let phi = v(xrep.phi)
 set wr_singlescale
