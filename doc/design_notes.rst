@@ -158,3 +158,23 @@ Extracted segment 3 in the macro benches
 In the CI run of commit 54d4002 every macro bench simulated the extracted segment 3 for the first time, together with the pump at 2.5 times its reference current. The macro still locked at tt, where vctrl settled at 0.541 V and the period came out at 142 ns, because segment 3 is about 1.5 times slower than its schematic. The lock bench printed 81 at tt because its last eight errors spread by 30.6 ps against the 27.7 ps that 0.05 LSB of a 142 ns period allows, although the error stayed within 40 ps of zero from period 10 on.
 
 The benches that were written around a 100 ns period did not survive it. In the locked bench ngspice found no operating point at the deck's first op (transient op failed, timestep too small), so the supply, the preset and the bracket were never read, every replica run gave the same charge, and the bench stopped with no zero after about 50 minutes a corner. The bisection now measures both ends of its bracket first, and a locked run at tt on commit 561b82c stopped after those two runs in 19 minutes of CPU, with the same failed operating point. A sweep of its replica at tt showed that at 0.25 V segment 3 does not reach tap 8 inside the 103 ns window at all, so the replica's window and clock no longer span one calibration event of the slow segment. The loop bench, which clocks its events at 104 ns, found no operating point at ss_cold and saw no rise of cal in its first period. The ratio bench's 130 ns window closed before the last taps of segment 3 arrived at tt and ss_cold. These are open, and they follow the slow extracted segment 3 rather than the benches themselves.
+
+Compact coarse cell drawing
+---------------------------
+
+The coarse cell's X devices were spread along both device rows, and the starving transistors sat between unrelated groups, so X carried 27.6 fF of drawn wiring and the chain output 33 fF. Each net's devices are now placed together, X drains left of X's column and X gates right of it, 0.35 um apart (0.25 um failed DRC), and the small devices that have X on the gate alone stand up at their gate tracks, which removed 2.6 um metal1 stubs. A vss gate track runs between the X and chain gate tracks, which had coupled by 4.6 fF. X now extracts at 19.7 fF, n1 at 5.0 fF, the chain output at 27.7 fF and a tap at 41.6 fF, and the segment measures 1144.2 um by 138.2 um. The drawn wiring of X now stands in for part of the MOS load, which was cut from four segment 2 loads to 2.52 um on three fingers, sized on runs with the extraction fault removed (signoff sim of the ratio bench at tt on a scratch copy of the extracted netlist, branch wiring). Those runs give 0.99 to 1.00 of four segment 2 cells at tt, but 1.04 at ss_cold and 0.91 to 0.92 at ff_hot, because the wire capacitance stays fixed while the MOS load moves with the corner. A quarter of the coarse wiring on the segment 2 cells instead, with the full MOS load, gave 0.91 at tt in one run. This is open.
+
+Time step of the macro benches
+------------------------------
+
+A settled whole-macro run at tt from the same start was compared at maximum steps of 50, 100 and 200 ps, one period each at codes 3 to 191 of the locked list (code 192 fell outside the run). The pulse widths at 100 ps and 200 ps differed from the 50 ps run by up to 0.33 and 0.41 LSB, and 200 ps with trtol=1 by 0.14 LSB, all at code 191, against the 0.02 LSB that a change of step needs. The differences do not grow steadily with the step, so part of them is the loop settling differently in each run. No step was adopted and the locked bench keeps 50 ps. KLU gave no gain on segment 3 alone, where each time point costs about 24 ms of device evaluation. The segment 3 bench alone runs at 100 ps, which moved its figure by 0.006 LSB against 50 ps, and ends each code one interval after its tap, so it takes 4.6 CPU-minutes at tt instead of 10.
+
+Locked start on the macro itself
+--------------------------------
+
+The locked deck's operating point fails whenever vctrl carries an .ic while en is low, with or without the replica, and converges in 8 s at tt without it. A held vctrl also cannot see segment 3's charge, because each precharge kicks vctrl up by about 55 mV and the kick fades within about 10 ns of the launch, so readings at the launch gave +51 mV a period where the real drift was -4 mV. The replica is gone. The bench now reads the supply and the preset from a 20 ps transient, and each try of its bisection runs the whole macro from a fresh operating point with a bench source pulling the filter to the try's value until en has risen, then compares the mean of vctrl over the first and second periods. At tt the tries gave +7.5, -4.5, -1.49 and -0.32 mV of drift at 0.407, 0.567, 0.507 and 0.491 V, and the macro locks at about 0.487 V with a period of about 148 ns. At ss_cold the whole macro deck finds no operating point at its first transient even without an .ic, and dynamic gmin, true gmin, source stepping and the transient operating point all stop with a time step too small. The supply ramp with uic that would avoid the operating point was not tried. This is open, and each try costs about 5 CPU-minutes.
+
+Loop bench at ss_cold
+---------------------
+
+With the loop bench's events clocked at 104 ns, segment 3 at ss_cold did not reach tap 8 inside an event at the bench's start 20 mV under the preset, so neither cal nor row rose and the bench gave no figure. The events are now 200 ns apart, and the loop gain at ss_cold is 0.40 a period (signoff sim on commit 4d2e43c).
