@@ -26,29 +26,32 @@ MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a har
 
 ## Results
 
-Segment 3 is drawn and extracted, and every macro bench simulates its extracted netlist. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit 54d4002 (`.ci/run` on a clean clone, 2026-12-22, 8 cores, with a second job of four simulations on the same machine for the first 45 minutes). A figure in bold misses its limit, and "no figure" means that the bench gave none at that corner. Every such row stands in `signoff/pending` with its reason.
+Segment 3 is drawn and extracted, and every macro bench simulates its extracted netlist. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit 0fe1979 (`.ci/run` on a clean clone, 2026-12-22, 8 cores). A figure in bold misses its limit, and "no figure" means that the bench gave none at that corner. Every such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| DNL 3/4, 15/16, 63/64, 127/128, 191/192 (LSB) | within 0.5 | **no figure** | **no figure** | **no figure** | extracted segment 3 |
-| duty error, locked (%) | 1.5 | **no figure** | **no figure** | **no figure** | extracted segment 3 |
-| pulse width ripple at code 128 (LSB) | 0.2 | **no figure** | **no figure** | **no figure** | extracted segment 3 |
-| supply current at code 128 (uA) | 200 (tt) | **no figure** | | | extracted segment 3 |
-| duty error, cold start to code steps (%) | 1.0 (tt) | **1.83** | | | extracted segment 3 |
-| first period after enable (ns) | 250 | 142 | 186 | 111 | extracted segment 3 |
+| DNL 3/4 (LSB) | within 0.5 | 0.06 | **no figure** | -0.11 | extracted segment 3 |
+| DNL 15/16 (LSB) | within 0.5 | **4.22** | **no figure** | **4.26** | extracted segment 3 |
+| DNL 63/64 (LSB) | within 0.5 | **1.64** | **no figure** | 0.12 | extracted segment 3 |
+| DNL 127/128 (LSB) | within 0.5 | **0.53** | **no figure** | **-2.45** | extracted segment 3 |
+| DNL 191/192 (LSB) | within 0.5 | **2.23** | **no figure** | **0.63** | extracted segment 3 |
+| duty error, locked (%) | 1.5 | **2.55** | **no figure** | **2.82** | extracted segment 3 |
+| pulse width ripple at code 128 (LSB) | 0.2 | **3.25** | **no figure** | **4.21** | extracted segment 3 |
+| supply current at code 128 (uA) | 200 (tt) | 133.6 | | | extracted segment 3 |
+| duty error, cold start to code steps (%) | 1.0 (tt) | **1.79** | | | extracted segment 3 |
+| first period after enable (ns) | 250 | 110.0 | 145.7 | 85.4 | extracted segment 3 |
 | lock (periods) | 80 | **81** | **81** | **81** | extracted segment 3 |
-| loop gain per period | 0.02 to 1 | 0.31 | **no figure** | 0.26 | extracted segment 3 |
-| frequency error, trimmed (%) | within 3 | -0.004 (code 15) | **no figure** | -0.81 (code 8) | schematic segment 3 |
-| frequency error, untrimmed (%) | printed | 1.75 | no figure | 19.31 | schematic segment 3 |
-| drift of a 27 C trim (%) | printed | -0.004 | no figure | 16.54 | schematic segment 3 |
-| segment 3 step through the mux tree (LSB) | 0.5 | **1.14** | **0.62** | **2.25** | extracted segment 3 alone |
-| coarse delay sigma over mean, 20 samples (%) | own, 1.4 | **2.5** | | | schematic |
-| tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 3.51 | 0.79 | 5.49 | extracted segment 3 |
+| loop gain per period | 0.02 to 1 | 0.33 | 0.40 | 0.33 | extracted segment 3 |
+| frequency error, trimmed (%) | within 3 | -0.68 (code 24) | **-22.07 (code 31)** | -0.45 (code 10) | extracted segment 3 |
+| frequency error, untrimmed (%) | printed | -12.49 | -33.42 | 12.99 | extracted segment 3 |
+| drift of a 27 C trim (%) | printed | -0.68 | -22.07 | 17.83 | extracted segment 3 |
+| segment 3 step through the mux tree (LSB) | 0.5 | **1.99** | 0.34 | **2.89** | extracted segment 3 alone |
+| coarse delay sigma over mean, 20 samples (%) | own, 1.4 | **2.66** | | | schematic |
+| coarse interval over four segment 2 cells (%) | own, 1.0 (stretch) | 18.0 | 28.4 | 5.1 | extracted segment 3 |
+| tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 2.99 | 0.81 | 4.31 | extracted segment 3 |
 | trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** | schematic |
 
-The locked bench gave no figure because ngspice found no operating point at its first op with the extracted segment 3, so its bisection never read the preset or its bracket and stopped with no zero. The lock bench shows that the macro itself locks at tt, with the error within 40 ps of zero from period 10 on, but its last eight errors spread by 30.6 ps against the 27.7 ps that 0.05 LSB allows, so it prints 81. The loop bench saw no rise of cal in its first 104 ns event at ss_cold, and a confirming macro run of the trim search wrote no waveform at ss_cold.
-
-The extracted segment 3 runs about 1.5 times slower than its schematic at the same control voltage, while the loop locks the schematic segment 2 to segment 1. The period of the whole macro is therefore about 142 ns instead of 100 ns, every segment 3 carry takes the difference, and the benches that assume a 100 ns period miss their windows. The extracted netlist carries 27.6 fF of wire on X of each coarse cell and 33 fF on each chain node, and it also gives devices whose source and drain share a net a much larger junction than the schematic (Design notes, section "Segment 3 layout"). The trim bench builds its own decks and includes the schematic segment 3, so its figures come from the schematic.
+The locked bench now finds its locked vctrl on the whole macro, with segment 3's load and charge, and starts its measured run there. At ss_cold ngspice finds no operating point for the whole macro deck at its first transient, so that corner gives no figure. At tt and ff_hot the 15/16 carry takes the step from tap 0 to tap 1 of segment 3, and the other carries take the coarse ratio, which the extraction fault below moves by 15 to 18% at tt. The ripple at code 128 is read on the eight periods after a two-period settle, and vctrl still moved by 2.1 mV (tt) and 3.8 mV (ff_hot) over them, so the start is not yet locked closely enough for the ripple row. The lock bench prints 81 at every corner, because the last eight errors of its 32-period run spread by 40 ps at tt and ss_cold and 19 ps at ff_hot, more than the 0.05 LSB (17 to 22 ps) that a settled run may move, although at tt they stay within 40 ps of zero. The trim search runs out of range at ss_cold, where code 31 still leaves the period at 128.3 ns.
 
 The corner crossings, review finding 11 and the capture window of the code register were run once outside CI, and are recorded in Corner crossings and review finding 11.
 
@@ -56,7 +59,9 @@ The corner crossings, review finding 11 and the capture window of the code regis
 
 ![Segment 3](doc/mbasp_seg3.png)
 
-Segment 3 is drawn by `layout/mbasp_seg3.py` from the sizes of the schematic netlists. It has sixteen coarse cells with a dummy at each end, four first-level muxes and a second level above the middle, and tap and group wires of equal length between grounded shields. It measures 1335.5 um by 137.4 um. In the same CI run it passed the kit's KLayout DRC with no violation and matched its schematic in LVS (947 devices and 25 ports), and the extraction gave 4560 fF of wiring. The taps extract at 48.3 to 48.4 fF and the group wires at 76.5 to 76.7 fF.
+Segment 3 is drawn by `layout/mbasp_seg3.py` from the sizes of the schematic netlists. It has sixteen coarse cells with a dummy at each end, four first-level muxes and a second level above the middle, and tap and group wires of equal length between grounded shields. Each coarse cell places the devices of a net together, so X carries 19.7 fF of drawn wiring, and its MOS load is cut to match. The segment measures 1144.2 um by 138.2 um. A `signoff run --only drc,lvs,pex` of segment 3 on the drawing branch (commit 1a2a944) passed DRC and LVS and gave 4017.7 fF of wiring, with the taps at 41.62 to 41.76 fF and the group wires at 67.69 to 67.89 fF.
+
+The extraction that signoff runs writes the metal1 area and perimeter of each net as the source junction of one transistor on that net, about 12.6 um2 and 168 um on X of a coarse cell against about 4 um2 of diffusion. This slows the extracted segment 3 by 15 to 18% at tt against the same netlist without those areas, so every figure marked "extracted segment 3" carries it. It stands in `signoff/pending` as a tool row (Design notes, section "Segment 3 layout").
 
 ## Use
 
@@ -84,20 +89,19 @@ make test    # measurement tests, then signoff run on both configurations at onc
 
 ## Benches and CPU time
 
-Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit 54d4002 took 112 minutes of wall time and 471 minutes of CPU on 8 cores, and a second job of four simulations shared the machine for its first 45 minutes. That is far over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The times below are the elapsed times of each single-thread run in that CI run, so the runs of the first 45 minutes read long. Since that run the locked bench checks both ends of its bracket first, which stops a bracket with no zero after two replica runs instead of six (19 CPU-minutes at tt on commit 561b82c).
+Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit 0fe1979 took 84.5 minutes of wall time and 420 minutes of CPU (user time) on 8 cores. That is far over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The table gives each run's CPU time in minutes, from ngspice's total analysis time, or from the times of its run folder where ngspice printed none (ratio, mismatch and trim_dac).
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| locked | replica bisection, then 24 whole-macro periods | 52 min | 51 min | 40 min |
-| lock | 32 whole-macro periods from enable | 58 min | 74 min | 34 min |
-| function | supply ramp, 1 us disable, about 45 periods | 85 min | | |
-| trim | block search, then up to four macro runs | 18 min | 1 min | 44 min |
-| ratio | segments 2 and 3 at the locked vctrl | 5 min | 6 min | 5 min |
-| loop | three calibration events at the macro's period | 4 min | 9 min | 4 min |
-| mismatch | 20 samples of two segment 2 and four coarse cells | 4.5 min in all | | |
-| trim_dac | 32 operating points and a start-up transient | under 1 min | under 1 min | under 1 min |
-| seg3 | segment 3 alone, sixteen codes through the mux tree | 26 min | 25 min | 18 min |
-| pfd_swap fault | the loop bench with the detector reversed | 9 min in all, wall | | |
-| long_tap_wire fault | the seg3 bench on the faulty layout | 23 min, wall | | |
+| locked | bisection on the macro, then 20 whole-macro periods | 31.3 | 1.1 (no operating point) | 26.7 |
+| lock | 32 whole-macro periods from enable | 34.4 | 46.7 | 29.1 |
+| function | supply ramp, 400 ns disable, about 25 periods | 39.4 | | |
+| trim | block search, then up to four macro runs | 25.1 | 32.4 | 32.4 |
+| ratio | segments 2 and 3 at the locked vctrl | 4.5 | 5.0 | 4.2 |
+| loop | three calibration events of 200 ns | 5.7 | 5.8 | 5.2 |
+| mismatch | 20 samples of two segment 2 and four coarse cells | 3.9 in all | | |
+| trim_dac | 32 operating points and a start-up transient | under 0.1 | under 0.1 | under 0.1 |
+| seg3 | segment 3 alone, sixteen codes through the mux tree | 5.7 | 5.7 | 6.0 |
+| faults | pfd_swap (the loop bench) and long_tap_wire (the seg3 bench) at three corners each | 30.6 in all | | |
 
-DRC of segment 3 took 39 s, LVS 5 s and extraction 5 s.
+In the same CI run segment 3 passed DRC with no violation in 16 s, matched its schematic in LVS in 4 s, and was extracted in 3 s.
