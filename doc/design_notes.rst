@@ -178,3 +178,9 @@ Loop bench at ss_cold
 ---------------------
 
 With the loop bench's events clocked at 104 ns, segment 3 at ss_cold did not reach tap 8 inside an event at the bench's start 20 mV under the preset, so neither cal nor row rose and the bench gave no figure. The events are now 200 ns apart, and the loop gain at ss_cold is 0.40 a period (signoff sim on commit 4d2e43c).
+
+Reversed detector fault at ss_cold
+----------------------------------
+
+The pfd_swap fault reverses the detector's inputs and must fail the loop gain row. In the CI run of commit 0fe1979 the faulty loop bench gave -0.40 a period at tt and -1.13 at ff_hot, both outside the row, but at ss_cold ngspice found no operating point for the faulty deck, so the row became an error and signoff did not count the fault as caught. The clean loop bench finds its operating point at ss_cold. This is open.
+

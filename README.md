@@ -26,7 +26,7 @@ MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a har
 
 ## Results
 
-Segment 3 is drawn and extracted, and every macro bench simulates its extracted netlist. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit 0fe1979 (`.ci/run` on a clean clone, 2026-12-22, 8 cores). A figure in bold misses its limit, and "no figure" means that the bench gave none at that corner. Every such row stands in `signoff/pending` with its reason.
+Segment 3 is drawn and extracted, and every macro bench simulates its extracted netlist. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit 0fe1979 (`.ci/run` on a clean clone, 2026-12-22, 8 cores). A figure in bold misses its limit, and "no figure" means that the bench gave none at that corner. Every such row stands in `signoff/pending` with its reason. That run ended SIGNOFF OPEN for segment 3 and SIGNOFF FAIL for the macro, only because the pfd_swap fault was not counted as caught. With the detector reversed the loop bench gave -0.40 a period at tt and -1.13 at ff_hot, but no operating point at ss_cold, so signoff read the row as an error rather than a miss. The fault is now in `signoff/pending`, and the whole CI has not been run again since.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
