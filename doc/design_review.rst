@@ -105,7 +105,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 19
      - The locked bench starts from vpreset and settles ten periods, so the 0.85 LSB of pulse-width drift at code 128 is settling, not ripple.
      - high
-     - The macro starts from the bisection's zero with an .ic and no uic, and the bisection's replica carries segment 3. The replica's zero still misses the macro's own lock, so this stays open (Design notes, section "Bench start at the locked vctrl").
+     - The bisection runs on the whole macro, so segment 3's load and charge are in it, and compares the mean of vctrl over its first two periods. A bench source holds the filter at each try until en has risen and then opens. At ss_cold the whole macro deck still finds no operating point, and at tt vctrl still moves by 2.1 mV over the ripple periods, so this stays open (Design notes, section "Locked start on the macro itself").
      - locked bench prints the pulse width and vctrl of every period at every corner.
    * - 20
      - Lock judged against the replica's zero prints 81 although the macro settles, because the replica leaves out segment 3's charge.
@@ -130,7 +130,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 24
      - CI took 66 minutes and 381 CPU-minutes on 8 cores, past the 120-minute limit on a 2-core machine.
      - high
-     - The lock run is 32 periods and the function bench settles 20 periods before its code steps. The 200 ps step is not adopted, because its settled comparison has not been run, and the time-scaled coarse cell made each period about 1.5 times as costly, so this stays open with the CPU time recorded in the README.
+     - The lock run is 32 periods, the function bench is about 25 periods, and segment 3 alone runs at 100 ps. The settled comparison at tt missed 0.02 LSB at 100 ps and 200 ps (Design notes, section "Time step of the macro benches"), so the macro benches keep their steps. The CI run of commit 0fe1979 took 420 CPU-minutes, so this stays open with the CPU time recorded in the README.
      - the CPU time of every bench and of the whole CI run, recorded in the README.
    * - 25
      - A starving NMOS of 4 um2 spreads a coarse delay by 2 to 3% (sigma), which puts the worst endpoint INL of 20 sets near 1.6 to 1.8 LSB.
