@@ -12,7 +12,7 @@ mbasp locked linearity, ripple and supply current
 .include $ROOT/benches/macro.sp
 
 * vctrl hold, a bench source that each run closes on the stopped transient while en is low and
-* opens once en has risen; ngspice finds no operating point at ss_cold with an .ic on vctrl
+* opens once en has risen; ngspice finds no operating point with an .ic on vctrl while en is low
 vhold hold 0 pwl(0 0 1n 0)
 rhold hold xdut.vctrl 1e12
 

@@ -156,11 +156,12 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
         if right in nets:
             return 3
         return 2 if track_order[0] in nets else 0
-    rows = [sorted((d for d in devices if d["kind"] == kind), key=order) for kind in ("nmos", "pmos")]
     if placement:
         named = {d["name"]: d for d in devices}
         rows = [[named.pop(n) for n in placement[kind]] for kind in ("nmos", "pmos")]
         assert not named, f"{name}: no place for {sorted(named)}"
+    else:
+        rows = [sorted((d for d in devices if d["kind"] == kind), key=order) for kind in ("nmos", "pmos")]
 
     # x positions along each row, with a well tie every few devices
     plans = []
