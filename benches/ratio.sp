@@ -52,13 +52,18 @@ set low = "$&hl"
 set high = "$&hh"
 set hi = "$&hv"
 
-* bisection on vctrl for cal at row
+* bisection on vctrl for cal at row, each try stopped once row has risen after the precharge
 set lo = 0.25
 repeat 12
   let m = ($lo + $hi) / 2
   set mid = "$&m"
   alter vctrl $mid
+  stop when time > 4n
   tran 50p 20n
+  delete all
+  stop when v(row) > $high
+  resume
+  delete all
   meas tran trow when v(row)=$half rise=1
   meas tran calatrow find v(cal) at=trow
   if calatrow < $half
