@@ -26,25 +26,20 @@ ROUTE_PITCH = 1.0
 PORT_PITCH = 2.0
 
 # tap 0 has no cell around its riser, so its run is longer by the wiring that a cell adds to the others
-TAP0_EXTRA = 57.0
+TAP0_EXTRA = 40.3
 
 # extra run for each mux input, so that the extracted wiring of every tap and group is within 0.2 fF
 INPUT_EXTRA = (14.0, 3.3, 0.0, 7.5)
 
 # coarse cell rows, left to right: each net's devices together, x drains left of its column and x gates right
 COARSE_ROWS = {
-    "nmos": ["Mstarved2", "Mstarved1", "Mstarve2", "Mstarve1", "Mstarve3", "Mstarve4", "Minn1", "Minn2", "Minn3",
-             "Min", "Minx1", "Minx2", "Minx3", "Msnapd1", "Msnapd2", "Msnapd3", "Msnap", "Mfoot", "Mload",
-             "Mtapng", "Mtapn", "Mtapnd1", "Mtapnd2", "Mtapnd3", "Mchainng", "Mchainn", "Mchainnd1", "Mchainnd2",
-             "Mchainnd3", "Msnapg"],
-    "pmos": ["Mkeepg", "Mkeepd1", "Mkeepd2", "Mkeepd3", "Mkeep", "Mpre1", "Mpre2", "Mpre3", "Mpre4",
-             "Mtappg", "Mtapp", "Mtappd1", "Mtappd2", "Mtappd3", "Mchainpg", "Mchainp", "Mchainpd1", "Mchainpd2",
-             "Mchainpd3"],
+    "nmos": ["Mstarved", "Mstarve2", "Mstarve1", "Minn", "Min", "Minx", "Msnapd", "Msnap", "Mfoot", "Mload",
+             "Mgaten", "Mtapn", "Mtapnd", "Mchainn", "Mchainnd", "Msnapg"],
+    "pmos": ["Mkeepg", "Mkeepd", "Mkeep", "Mpre", "Mgatep", "Mtapp", "Mtappd", "Mchainp", "Mchainpd"],
 }
 
 # devices with x on the gate alone, raised to the gate tracks to keep x's first metal short
-COARSE_RAISED = ("Mload", "Mtapng", "Mtapn", "Mtapnd1", "Mtapnd2", "Mtapnd3", "Mchainng", "Mtappg", "Mtapp",
-                 "Mtappd1", "Mtappd2", "Mtappd3", "Mchainpg")
+COARSE_RAISED = ("Mload", "Mgaten", "Mtapn", "Mtapnd", "Mgatep", "Mtapp", "Mtappd")
 
 DEVICE_GAP = 0.6
 
@@ -257,11 +252,15 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
     for net in sorted(wanted, key=lambda n: (n not in ports_out, n not in buses, n)):
         xs = sorted(x for (kind, index, n), points in pins.items() if n == net for x in points)
         target = xs[len(xs) // 2] if xs and net not in buses else row_width / 2
+        # the right port's column stays clear of the left port's end of the shared chain track
+        floor = 0.6
+        if net == right and ("gate", 0, left) in pins:
+            floor = max(pins[("gate", 0, left)]) + 0.95
         for step in range(400):
             x = round(target + (step + 1) // 2 * PITCH * (1 if step % 2 else -1), 3)
             clear = all(abs(x - other) >= (PORT_PITCH if net in ports_out and name in ports_out else PITCH)
                         for name, other in columns.items())
-            if clear and 0.6 < x < row_width - 0.6:
+            if clear and floor < x < row_width - 0.6:
                 columns[net] = x
                 break
         else:
