@@ -553,7 +553,8 @@ def write_png(gds, png):
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1800, 220)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    view.save_image(png, 1800, round(1800 * box.height() / box.width()))
 
 
 if __name__ == "__main__":

@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l29 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l31 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {two segment 2 starving nmos side by side, stacked twice, so one device's current with four times its channel charge; upper half} 1230 -20 0 0 0.2 0.2 {}
+T {upper half of a stack of two segment 2 starving nmos side by side, which carries one device's current with four times its channel charge} 1230 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mstarve2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l33 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=vb}
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l37 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {two more starving drains on n1, off and long enough not to leak} 430 180 0 0 0.2 0.2 {}
+T {two more starving drains on n1 in one device, off and long enough not to leak} 430 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=Msnap l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l41 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l42 sig_type=std_logic lab=out}
