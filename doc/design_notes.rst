@@ -184,3 +184,12 @@ Reversed detector fault at ss_cold
 
 The pfd_swap fault reverses the detector's inputs and must fail the loop gain row. In the CI run of commit 0fe1979 the faulty loop bench gave -0.40 a period at tt and -1.13 at ff_hot, both outside the row, but at ss_cold ngspice found no operating point for the faulty deck, so the row became an error and signoff did not count the fault as caught. The clean loop bench finds its operating point at ss_cold. This is open.
 
+
+Transistor count of the coarse cell
+-----------------------------------
+
+The time-scaled coarse cell drew every capacitance copy as a device of its own, so it extracted as 63 transistors and segment 3 as 1199 of the macro's 2135. Every whole-macro bench is limited by device evaluation, which took 157 s of a 180 s run of 300 ns at tt. Parallel copies with identical terminals are now one device each, the starving stack is two 4 um x 2 um devices in series with the same current, channel charge and mismatch area as before, and the gate dummies are single fingers. A coarse cell extracts as 25 transistors and segment 3 as 515, and the same 300 ns run took 118 s (branch dummies, commit 05910b0, the lock deck at tt with segment 3 replaced).
+
+The compact cell carries less drawn wiring (X 12.6 fF, n1 2.7 fF and the chain output 17.2 fF, against 19.7, 5.0 and 27.7 fF), and the segment now measures 572.7 um by 142.4 um. With the 2.52 um MOS load of the old drawing the coarse interval fell to 0.78 of four segment 2 cells at tt on the extraction with its junction lumps set back to each device's own diffusion. The load is four segment 2 loads again (4 um x 1 um), which gives 0.998 to 1.004 at tt, 0.970 to 0.973 at ss_cold and 0.990 to 1.000 at ff_hot on that corrected netlist. On signoff's extraction, which keeps the lumps, the ratio bench gives 1.092 to 1.116 at tt, 1.087 to 1.109 at ss_cold and 1.059 to 1.085 at ff_hot, so the extraction fault now adds about 10% at tt instead of 15 to 18%. The tap 0 step fell from 2.99 to 1.74 LSB at tt and from 4.31 to 2.94 LSB at ff_hot, but the seg3 bench's worst step rose from 0.34 to 0.51 LSB at ss_cold. The 3% at ss_cold and the tap 0 step are open.
+
+The first redraw stopped on the script's overlap assertion for the chain track, because the out column landed among the input gates. The out column is now kept clear of them. Tap 0 then extracted 2.3 fF above the other taps, and its extra run is now 40.3 um, which puts every tap within 0.2 fF of the others.

@@ -59,9 +59,9 @@ The corner crossings, review finding 11 and the capture window of the code regis
 
 ![Segment 3](doc/mbasp_seg3.png)
 
-Segment 3 is drawn by `layout/mbasp_seg3.py` from the sizes of the schematic netlists. It has sixteen coarse cells with a dummy at each end, four first-level muxes and a second level above the middle, and tap and group wires of equal length between grounded shields. Each coarse cell places the devices of a net together, so X carries 19.7 fF of drawn wiring, and its MOS load is cut to match. The segment measures 1144.2 um by 138.2 um. A `signoff run --only drc,lvs,pex` of segment 3 on the drawing branch (commit 1a2a944) passed DRC and LVS and gave 4017.7 fF of wiring, with the taps at 41.62 to 41.76 fF and the group wires at 67.69 to 67.89 fF.
+Segment 3 is drawn by `layout/mbasp_seg3.py` from the sizes of the schematic netlists. It has sixteen coarse cells with a dummy at each end, four first-level muxes and a second level above the middle, and tap and group wires of equal length between grounded shields. Each coarse cell draws parallel copies as one device and places the devices of a net together, so a coarse cell extracts as 25 transistors and X carries 12.6 fF of drawn wiring. The segment measures 572.7 um by 142.4 um. A `signoff run` of segment 3 on the branch that redrew it (commit 05910b0) passed DRC and LVS and gave 2395.2 fF of wiring, with the taps at 29.44 to 29.61 fF and the group wires at 41.47 to 41.66 fF.
 
-The extraction that signoff runs writes the metal1 area and perimeter of each net as the source junction of one transistor on that net, about 12.6 um2 and 168 um on X of a coarse cell against about 4 um2 of diffusion. This slows the extracted segment 3 by 15 to 18% at tt against the same netlist without those areas, so every figure marked "extracted segment 3" carries it. It stands in `signoff/pending` as a tool row (Design notes, section "Segment 3 layout").
+The extraction that signoff runs writes the metal1 area and perimeter of each net as the source junction of one transistor on that net, 12.6 um2 and 168 um on X of a coarse cell of the earlier, wider drawing against about 4 um2 of diffusion. This slows the extracted segment 3 by about 10% at tt against the same netlist without those areas, so every figure marked "extracted segment 3" carries it. It stands in `signoff/pending` as a tool row (Design notes, sections "Segment 3 layout" and "Transistor count of the coarse cell").
 
 ## Use
 
