@@ -12,6 +12,7 @@ import numpy as np
 
 from mbasp import MeasureError
 from mbasp.edges import crossings, first_in_periods, launches
+from mbasp.metrics import period_on_line
 from mbasp.waves import read_wrdata
 
 PERIOD_NS = 100.0
@@ -195,10 +196,16 @@ def main():
         period_27, dead_27 = macro_period_ns(folder, UNTRIMMED, vdd, temp=27)
         found_27 = search(folder, 27, vdd, row_target_ns(folder, 27, vdd, period_27, dead_27))
 
-    # found codes confirmed on the whole macro
-    for code in (found, found_27):
-        if code not in periods:
-            periods[code] = macro_period_ns(folder, code, vdd)
+    # the corner's period at the 27 C code is an estimate on the line through the corner's
+    # macro runs in row time, unless one of them ran that code
+    if found_27 in periods:
+        period_27c = periods[found_27][0]
+        estimated = 0
+    else:
+        known = sorted(periods)
+        rows = [row_time_ns(folder, code, temp, vdd) for code in known]
+        period_27c = period_on_line(row_time_ns(folder, found_27, temp, vdd), rows, [periods[code][0] for code in known], dead)
+        estimated = 1
 
     print(f"trim_code = {found}")
     print(f"trim_code_27c = {found_27}")
@@ -206,7 +213,9 @@ def main():
     print(f"period_ns = {periods[found][0]:.4f}")
     print(f"freq_error_pct = {error_pct(periods[found][0]):.4f}")
     print(f"untrimmed_error_pct = {error_pct(period_16):.4f}")
-    print(f"drift_27c_pct = {error_pct(periods[found_27][0]):.4f}")
+    print(f"drift_27c_pct = {error_pct(period_27c):.4f}")
+    print(f"drift_27c_estimated = {estimated}")
+    print(f"macro_runs = {len(periods) + (temp != 27)}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import pytest
 
 from mbasp import MeasureError
 from mbasp.metrics import (NOT_LOCKED, dnl, duty_error_pct, inl_endpoint, lock_against_settled, lock_periods, loop_gain, lsb, max_abs,
-                           mean_current_ua, pp_lsb)
+                           mean_current_ua, period_on_line, pp_lsb)
 
 NS = 1e-9
 T = 100 * NS
@@ -168,3 +168,37 @@ def test_settled_lock_garbled_input():
         lock_against_settled(errors[:5], LSB, np.full(5, 0.5), 1.2, minimum=48)
     errors[-3] = np.nan
     assert lock_against_settled(errors, LSB, np.full(48, 0.5), 1.2, minimum=48)[0] == 81
+
+
+def test_period_on_line():
+    # period 16 x 16 x 1.1 x row plus a 2 ns dead time
+    row = np.array([5.0, 6.0, 7.5])
+    period = 2.0 + 281.6 * row / 16
+    assert period_on_line(6.6, row[:2], period[:2]) == pytest.approx(2.0 + 281.6 * 6.6 / 16)
+    assert period_on_line(6.6, row[1::-1], period[1::-1]) == pytest.approx(2.0 + 281.6 * 6.6 / 16)
+    assert period_on_line(4.0, row, period) == pytest.approx(2.0 + 281.6 * 4.0 / 16)
+
+
+def test_period_on_line_takes_the_nearest_runs():
+    # a bent curve, so the two runs either side of the row time give a different line than the far pair
+    row = np.array([4.0, 6.0, 7.0])
+    period = np.array([70.0, 100.0, 120.0])
+    assert period_on_line(6.5, row, period) == pytest.approx(110.0)
+    assert period_on_line(6.5, row[::-1], period[::-1]) == pytest.approx(110.0)
+    assert period_on_line(5.0, row, period) == pytest.approx(85.0)
+
+
+def test_period_on_line_from_one_run():
+    assert period_on_line(3.0, [6.0], [102.0], dead=2.0) == pytest.approx(52.0)
+    assert period_on_line(3.0, [6.0, 6.0], [102.0, 102.0], dead=2.0) == pytest.approx(52.0)
+    with pytest.raises(MeasureError):
+        period_on_line(3.0, [6.0], [102.0])
+
+
+def test_period_on_line_garbled_input():
+    with pytest.raises(MeasureError):
+        period_on_line(3.0, [], [])
+    with pytest.raises(MeasureError):
+        period_on_line(3.0, [6.0, 7.0], [102.0])
+    with pytest.raises(MeasureError):
+        period_on_line(3.0, [6.0, np.nan], [102.0, 110.0])

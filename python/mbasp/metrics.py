@@ -109,3 +109,29 @@ def lock_against_settled(errors, step, vctrl, vdd, tolerance=0.1, tail=8, moveme
     if np.any(end < rail) or np.any(end > vdd - rail):
         return NOT_LOCKED, e_final
     return lock_periods(errors, e_final, step, tolerance, tail, minimum), e_final
+
+
+def period_on_line(row, rows, periods, dead=None):
+    """Period at a row time, from macro runs at other row times.
+
+    Takes the line through the two runs nearest in row time, or with a single distinct row time
+    scales that run's period past the dead time in proportion to the row time.
+    """
+    rows = np.asarray(rows, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if len(rows) != len(periods) or len(rows) == 0:
+        raise MeasureError(f"{len(rows)} row times and {len(periods)} periods, at least one run of each is needed")
+    if not (np.all(np.isfinite(rows)) and np.all(np.isfinite(periods)) and np.isfinite(row)):
+        raise MeasureError("a row time or period is not a number")
+    nearest = np.argsort(np.abs(rows - row), kind="stable")
+    first = nearest[0]
+    others = [index for index in nearest[1:] if rows[index] != rows[first]]
+    if others:
+        second = others[0]
+        slope = (periods[second] - periods[first]) / (rows[second] - rows[first])
+        return float(periods[first] + slope * (row - rows[first]))
+    if dead is None or not np.isfinite(dead):
+        raise MeasureError("one row time only, and no dead time to scale the period past")
+    if rows[first] <= 0:
+        raise MeasureError(f"row time {rows[first]} is not positive")
+    return float(dead + (periods[first] - dead) * row / rows[first])
