@@ -7,7 +7,7 @@ mbasp power-up, disable, lock, code steps and disable mid-pulse
 .include $ROOT/spice/mbasp_loop.sp
 .include $ROOT/spice/mbasp_reset.sp
 .include $ROOT/spice/mbasp_out.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param code=255 trim=16 enable=1 supply0=0 tramp=100n rise=0 ten=2n
 .include $ROOT/benches/macro.sp
 
@@ -34,9 +34,9 @@ foreach c 255 255
 .include $ROOT/benches/next_period.sp
 end
 
-* en low for 400 ns, which idles the line but costs a step every 100 ps
+* en low for 100 ns, which idles the line but costs a step at every maximum step
 alter ven dc = 0
-let tnext = time[length(time) - 1] + 400n
+let tnext = time[length(time) - 1] + 100n
 delete all
 stop when time > $&tnext
 resume
@@ -61,7 +61,7 @@ delete all
 stop when time > $&tnext
 resume
 alter ven dc = 0
-let tnext = time[length(time) - 1] + 100n
+let tnext = time[length(time) - 1] + 50n
 delete all
 stop when time > $&tnext
 resume
