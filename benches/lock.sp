@@ -20,12 +20,13 @@ let vr = v(ref)
 set vddv = "$&vr"
 set half = "$&h"
 
-* en rises at 2 ns, then 32 periods at code 128; lock is judged against the run's own last
-* eight periods, so a loop that locks after period 24 prints 81
+* en rises at 2 ns, then 20 periods at code 128; lock is judged against the run's own last
+* eight periods, so a loop that locks after period 12 prints 81. At a 100 ps step the error
+* wandered by 0.125 LSB over the last eight periods at tt where 50 ps settled within 0.03 LSB
 stop when time > 3n
-tran 100p 6u
+tran 50p 6u
 set rising = 1
-repeat 32
+repeat 20
 .include $ROOT/benches/next_period.sp
 end
 
