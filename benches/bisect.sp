@@ -1,60 +1,49 @@
 * the locked vctrl is the start from which the macro's own filter comes back to itself over a
-* whole period, so segment 3's load and charge are in it. Each try starts the macro with its
-* filter held at the try and compares the mean of vctrl over its first two periods. A bracket
-* of 160 mV around the preset is narrowed by two false-position steps and the zero taken on the
-* last bracket
-let lov = $preset - 0.08
-let hiv = $preset + 0.08
-set lo = "$&lov"
-set hi = "$&hiv"
-
-* both ends first, so that a bracket without a zero stops the bench after two tries
-set vtry = $lo
+* whole period, so segment 3's load and charge are in it. A secant from the preset takes three
+* tries, and the zero is taken on the last two
+set vtry = $preset
 .include $ROOT/benches/drift.sp
-set qlo = "$&drift"
-set dlo = $qlo
-set vtry = $hi
-.include $ROOT/benches/drift.sp
-set qhi = "$&drift"
-set dhi = $qhi
-if $qlo < 0
-  echo "no zero of the filter drift inside the bracket, the locked vctrl is below $lo"
-  quit 1
+let v0 = $vtry
+let d0 = drift
+if d0 > 0
+  let v1 = v0 + 0.03
+else
+  let v1 = v0 - 0.03
 end
-if $qhi > 0
-  echo "no zero of the filter drift inside the bracket, the locked vctrl is above $hi"
+set vtry = "$&v1"
+.include $ROOT/benches/drift.sp
+let d1 = drift
+
+* the drift must fall as vctrl rises, or the loop is not a loop
+let slope = (d1 - d0) / (v1 - v0)
+if slope >= 0
+  echo "the drift does not fall as vctrl rises, $&d0 at $&v0 V and $&d1 at $&v1 V"
   quit 1
 end
 
-* false position, with the kept end's drift halved for the next try so that one end cannot stick
-set kept = 0
-repeat 2
-  let m = $lo + ($hi - $lo) * $qlo / ($qlo - $qhi)
-  set vtry = "$&m"
-.include $ROOT/benches/drift.sp
-  if drift > 0
-    set lo = $vtry
-    set qlo = "$&drift"
-    set dlo = $qlo
-    if $kept = -1
-      let half_q = $qhi / 2
-      set qhi = "$&half_q"
-    end
-    set kept = -1
-  else
-    set hi = $vtry
-    set qhi = "$&drift"
-    set dhi = $qhi
-    if $kept = 1
-      let half_q = $qlo / 2
-      set qlo = "$&half_q"
-    end
-    set kept = 1
-  end
+* secant, each step kept within 100 mV
+let v2 = v1 - d1 * (v1 - v0) / (d1 - d0)
+if v2 > v1 + 0.1
+  let v2 = v1 + 0.1
 end
-
-* the zero on the last bracket uses the measured drifts, not the halved ones
-let share = $dlo / ($dlo - $dhi)
-let vz = $lo + ($hi - $lo) * share
+if v2 < v1 - 0.1
+  let v2 = v1 - 0.1
+end
+set vtry = "$&v2"
+.include $ROOT/benches/drift.sp
+let d2 = drift
+if d2 - d1 = 0
+  echo "equal drifts at $&v1 V and $&v2 V, no secant"
+  quit 1
+end
+let vz = v2 - d2 * (v2 - v1) / (d2 - d1)
+if vz > v2 + 0.1
+  let vz = v2 + 0.1
+end
+if vz < v2 - 0.1
+  let vz = v2 - 0.1
+end
 set vlock = "$&vz"
+let last_mv = d2 * 1e3
 echo "vctrl_locked_v = $vlock"
+echo "drift_last_try_mv = $&last_mv"

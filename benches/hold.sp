@@ -1,13 +1,22 @@
-* the macro from a fresh operating point with en low, its filter pulled to vtry by the hold from
-* 0.4 ns to 1.4 ns, en rising at 2 ns and the hold open at 2.2 ns, before the first launch
-reset
-stop when time > 0.2n
-tran 50p $tstop
-let vnow = v(xdut.vctrl)[length(v(xdut.vctrl)) - 1]
-alter @vhold[pwl] = [ 0 $&vnow 4e-10 $&vnow 1.4e-9 $vtry ]
+* en falls, the hold pulls vctrl to vtry while the line sits in precharge, then en rises and the
+* hold opens before the first launch, so every try and the measured run start alike. en is high
+* on entry
+let tnow = time[length(time) - 1]
+let vnow = v(xdut.vctrl)[length(time) - 1]
+let tfall = tnow + 100p
+let tpulled = tnow + 1.4n
+let trise = tnow + 10n
+let tup = trise + 100p
+let topen = trise + 0.2n
+alter @vrise[pwl] = [ 0 $vddv $&tnow $vddv $&tfall 0 ]
+alter @vhold[pwl] = [ 0 $&vnow $&tfall $&vnow $&tpulled $vtry ]
 alter rhold resistance = 1
 delete all
-stop when time > 2.2n
+stop when time > $&trise
+resume
+alter @vrise[pwl] = [ 0 0 $&trise 0 $&tup $vddv ]
+delete all
+stop when time > $&topen
 resume
 alter rhold resistance = 1e12
 delete all

@@ -11,7 +11,7 @@ from mbasp import MeasureError
 from mbasp.edges import codes, crossings, first_in_periods, launches, pulses
 from mbasp.metrics import dnl, duty_error_pct, lsb, max_abs, mean_current_ua, pp_lsb
 from mbasp.report import Report, number, run
-from mbasp.waves import read_wrdata
+from mbasp.waves import Waves, read_wrdata
 
 LISTED = (0, 3, 4, 15, 16, 63, 64, 127, 128, 191, 192, 255)
 STEPS = ((3, 4), (15, 16), (63, 64), (127, 128), (191, 192))
@@ -22,7 +22,14 @@ PINS = [f"d{bit}" for bit in range(8)]
 
 
 def measure(path, settle, vdd):
-    waves = read_wrdata(path, need=["pwm", "phi", *PINS, "i(vdd)", "start", "end", "vctrl"])
+    waves = read_wrdata(path, need=["en", "pwm", "phi", *PINS, "i(vdd)", "start", "end", "vctrl"])
+
+    # the measured run starts at the last rise of en, the search's tries come before it
+    enable = crossings(waves["time"], waves["en"], vdd / 2)
+    if len(enable) == 0:
+        raise MeasureError(f"{path}: en never rises")
+    first = max(np.searchsorted(waves["time"], enable[-1]) - 1, 0)
+    waves = Waves({name: wave[first:] for name, wave in waves.items()}, path)
     t = waves["time"]
     launch = launches(t, waves["phi"], vdd)
     count = len(launch) - 1
