@@ -51,7 +51,7 @@ STEPS = [(0, 0.0), (3, 0.1), (4, 0.15), (3, -0.1), (15, 0.0), (16, -0.2), (63, 0
 T_OFF = 0.1 * NS
 
 
-def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None, with_vctrl=True):
+def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None, with_vctrl=True, early_try=False, with_en=True):
     plan = SETTLE + [(code, T_OFF + (code + offset) * LSB, T) for code, offset in RIPPLE + steps]
     sent = [code for code, _, _ in plan]
     widths = [width for _, width, _ in plan]
@@ -69,17 +69,26 @@ def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None, with_vctrl=
         current_i += [-50e-6, -50e-6 - peak, -50e-6]
     # vctrl rises by 2 mV a microsecond
     vctrl = (np.array([0.0, launch[-1] + 5 * NS]), np.array([0.5, 0.5 + 2e-3 * (launch[-1] + 5 * NS) / 1e-6]))
-    signals = {"v(pwm)": logic(pwm), "v(phi)": logic(phi_edges(launch, lengths), high=True),
+    # en rises 4 ns before the first launch; a search try before it has a launch and a pulse of its own
+    enable, phi = [6 * NS], phi_edges(launch, lengths)
+    if early_try:
+        enable = [2 * NS, 4 * NS] + enable
+        phi = [3 * NS, 3.5 * NS] + phi
+        pwm = [3.05 * NS, 3.2 * NS] + pwm
+    signals = {"v(en)": logic(enable), "v(pwm)": logic(pwm), "v(phi)": logic(phi, high=True),
                "v(start)": logic(start), "v(end)": logic(end), "vdd#branch": (np.array(current_t), np.array(current_i)),
                "vctrl": vctrl}
     if not with_vctrl:
         del signals["vctrl"]
+    if not with_en:
+        del signals["v(en)"]
     signals.update({f"v({pin})": edges for pin, edges in code_pins(logic, launch, lengths, sent).items()})
     write_wrdata(folder / "locked.txt", record(launch[-1] + 5 * NS, signals))
 
 
-def test_post_locked(tmp_path, logic, record):
-    locked_file(tmp_path, logic, record)
+@pytest.mark.parametrize("early_try", [False, True])
+def test_post_locked(tmp_path, logic, record, early_try):
+    locked_file(tmp_path, logic, record, early_try=early_try)
     done, figures = post("post_locked.py", tmp_path, "--settle", "2")
     assert done.returncode == 0, done.stderr
     expected = {"dnl_3_4": 0.15, "dnl_15_16": -0.2, "dnl_63_64": 0.3, "dnl_127_128": -0.4, "dnl_191_192": -0.05,
@@ -98,10 +107,12 @@ def test_post_locked(tmp_path, logic, record):
     assert float(table[0].split()[9]) == pytest.approx(500 + 2 * 89.9e-3, abs=1e-6)
 
 
-@pytest.mark.parametrize("fault", ["no code 192", "no pulse", "no vctrl", "no file"])
+@pytest.mark.parametrize("fault", ["no code 192", "no pulse", "no vctrl", "no en", "no file"])
 def test_post_locked_fails(tmp_path, logic, record, fault):
     if fault == "no vctrl":
         locked_file(tmp_path, logic, record, with_vctrl=False)
+    elif fault == "no en":
+        locked_file(tmp_path, logic, record, with_en=False)
     elif fault == "no code 192":
         locked_file(tmp_path, logic, record, steps=[step for step in STEPS if step[0] != 192])
     elif fault == "no pulse":
