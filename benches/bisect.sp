@@ -3,47 +3,48 @@
 * tries, and the zero is taken on the last two
 set vtry = $preset
 .include $ROOT/benches/drift.sp
-let v0 = $vtry
-let d0 = drift
-if d0 > 0
-  let v1 = v0 + 0.03
+let try0 = $vtry
+let drift0 = drift
+if drift0 > 0
+  let try1 = try0 + 0.03
 else
-  let v1 = v0 - 0.03
+  let try1 = try0 - 0.03
 end
-set vtry = "$&v1"
+set vtry = "$&try1"
 .include $ROOT/benches/drift.sp
-let d1 = drift
+let drift1 = drift
 
 * the drift must fall as vctrl rises, or the loop is not a loop
-let slope = (d1 - d0) / (v1 - v0)
+let slope = (drift1 - drift0) / (try1 - try0)
 if slope >= 0
-  echo "the drift does not fall as vctrl rises, $&d0 at $&v0 V and $&d1 at $&v1 V"
+  echo "the drift does not fall as vctrl rises, $&drift0 at $&try0 V and $&drift1 at $&try1 V"
   quit 1
 end
 
 * secant, each step kept within 100 mV
-let v2 = v1 - d1 * (v1 - v0) / (d1 - d0)
-if v2 > v1 + 0.1
-  let v2 = v1 + 0.1
+let try2 = try1 - drift1 / slope
+if try2 > try1 + 0.1
+  let try2 = try1 + 0.1
 end
-if v2 < v1 - 0.1
-  let v2 = v1 - 0.1
+if try2 < try1 - 0.1
+  let try2 = try1 - 0.1
 end
-set vtry = "$&v2"
+set vtry = "$&try2"
 .include $ROOT/benches/drift.sp
-let d2 = drift
-if d2 - d1 = 0
-  echo "equal drifts at $&v1 V and $&v2 V, no secant"
+let drift2 = drift
+let slope = (drift2 - drift1) / (try2 - try1)
+if slope >= 0
+  echo "the drift does not fall as vctrl rises, $&drift1 at $&try1 V and $&drift2 at $&try2 V"
   quit 1
 end
-let vz = v2 - d2 * (v2 - v1) / (d2 - d1)
-if vz > v2 + 0.1
-  let vz = v2 + 0.1
+let zero = try2 - drift2 / slope
+if zero > try2 + 0.1
+  let zero = try2 + 0.1
 end
-if vz < v2 - 0.1
-  let vz = v2 - 0.1
+if zero < try2 - 0.1
+  let zero = try2 - 0.1
 end
-set vlock = "$&vz"
-let last_mv = d2 * 1e3
+set vlock = "$&zero"
+let last_mv = drift2 * 1e3
 echo "vctrl_locked_v = $vlock"
 echo "drift_last_try_mv = $&last_mv"
