@@ -8,24 +8,29 @@ mbasp lock from enable with vctrl at its preset
 .include $ROOT/spice/mbasp_reset.sp
 .include $ROOT/spice/mbasp_out.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=128 trim=16 enable=0 supply0=1 tramp=1n rise=1 ten=2n
+.param code=128 trim=16 enable=0 supply0=0 tramp=5n rise=1 ten=340n
 .include $ROOT/benches/macro.sp
 
 .control
 set num_threads=1
 save v(ref) v(en) v(xdut.phi) v(xdut.cal) v(xdut.row) v(pwm) v(sync) v(xdut.vctrl)
-op
-let h = v(ref) / 2
-let vr = v(ref)
+* supply ramp from zero, because the whole macro has no operating point at ss_cold; en rises at
+* 340 ns once the bias has started, then 20 periods at code 128. Lock is judged against the run's
+* own last eight periods, so a loop that locks after period 12 prints 81. At a 100 ps step the
+* error wandered by 0.125 LSB over the last eight periods at tt where 50 ps settled within 0.03 LSB
+stop when time > 341n
+tran 50p 8u uic
+let h = v(ref)[length(time) - 1] / 2
+let vr = v(ref)[length(time) - 1]
 set vddv = "$&vr"
 set half = "$&h"
-
-* en rises at 2 ns, then 20 periods at code 128; lock is judged against the run's own last
-* eight periods, so a loop that locks after period 12 prints 81. At a 100 ps step the error
-* wandered by 0.125 LSB over the last eight periods at tt where 50 ps settled within 0.03 LSB
-stop when time > 3n
-tran 50p 6u
-set rising = 1
+let sync = v(sync)
+let now = sync[length(sync) - 1]
+if now > $half
+  set rising = 0
+else
+  set rising = 1
+end
 repeat 20
 .include $ROOT/benches/next_period.sp
 end

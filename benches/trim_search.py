@@ -117,16 +117,23 @@ def macro_period_ns(folder, code, vdd, temp=None):
     """the whole macro from its preset at this trim code, mean period and dead time after settling"""
     levels = "\n".join(f".include {ROOT}/spice/{level}.sp" for level in LEVELS)
     name = f"macro_{code}" if temp is None else f"macro_{temp:g}_{code}"
+    # a supply ramp with uic, because the whole macro has no operating point at ss_cold
     deck = f"""mbasp whole macro at trim code {code}
 {header(temp)}{levels}
-.param code=128 trim={code} enable=0 supply0=1 tramp=1n rise=1 ten=2n
+.param code=128 trim={code} enable=0 supply0=0 tramp=5n rise=1 ten=340n
 .include {ROOT}/benches/macro.sp
 .control
 save v(xdut.phi) v(xdut.start) v(xdut.end) v(sync)
-stop when time > 3n
-tran 100p 3u
+stop when time > 341n
+tran 100p 5u uic
 set half = {vdd / 2}
-set rising = 1
+let sync = v(sync)
+let now = sync[length(sync) - 1]
+if now > $half
+  set rising = 0
+else
+  set rising = 1
+end
 repeat {SETTLE + MEASURED + 1}
 .include {ROOT}/benches/next_period.sp
 end

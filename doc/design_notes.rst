@@ -193,3 +193,24 @@ The time-scaled coarse cell drew every capacitance copy as a device of its own, 
 The compact cell carries less drawn wiring (X 12.6 fF, n1 2.7 fF and the chain output 17.2 fF, against 19.7, 5.0 and 27.7 fF), and the segment now measures 572.7 um by 142.4 um. With the 2.52 um MOS load of the old drawing the coarse interval fell to 0.78 of four segment 2 cells at tt on the extraction with its junction lumps set back to each device's own diffusion. The load is four segment 2 loads again (4 um x 1 um), which gives 0.998 to 1.004 at tt, 0.970 to 0.973 at ss_cold and 0.990 to 1.000 at ff_hot on that corrected netlist. On signoff's extraction, which keeps the lumps, the ratio bench gives 1.092 to 1.116 at tt, 1.087 to 1.109 at ss_cold and 1.059 to 1.085 at ff_hot, so the extraction fault now adds about 10% at tt instead of 15 to 18%. The tap 0 step fell from 2.99 to 1.74 LSB at tt and from 4.31 to 2.94 LSB at ff_hot, but the seg3 bench's worst step rose from 0.34 to 0.51 LSB at ss_cold. The 3% at ss_cold and the tap 0 step are open.
 
 The first redraw stopped on the script's overlap assertion for the chain track, because the out column landed among the input gates. The out column is now kept clear of them. Tap 0 then extracted 2.3 fF above the other taps, and its extra run is now 40.3 um, which puts every tap within 0.2 fF of the others.
+
+Start from a supply ramp
+------------------------
+
+At ss_cold the locked deck's transient operating point failed with every node voltage NaN after gmin stepping, source stepping and the transient operating point, and the loop deck with the reversed detector of the planted fault failed the same way. Both benches now start from a 5 ns supply ramp with uic and take no operating point. The bias is slow to come up from zero. At tt vfine stays near 0.05 V until about 70 ns and is still rising at 200 ns, because the reference node creeps with a time constant of about 40 ns, and a 40 uA boost of the reference for 30 ns overshot and left a tail. Both benches therefore hold en low for the first 340 ns, which costs about 290 s of CPU a run in the locked bench. The loop bench now gives 0.304, 0.414 and 0.326 a period at tt, ss_cold and ff_hot, and with the reversed detector -1.143 at ss_cold, a miss, so the fault is caught at every corner (branch coldstart, commit 5843e92, segment 3 of commit 015c218).
+
+Secant search for the locked vctrl
+----------------------------------
+
+The locked vctrl is now found by a secant from the preset over three tries in one transient. Each try drops en, pulls vctrl to the try through the hold source, raises en 10 ns later and opens the hold 0.2 ns after that, and compares the mean of vctrl over two whole periods. A drift read 20 ns after the first and second launch gave -0.002 mV at 0.4875 V and -0.91 mV at 0.4575 V at tt, a slope of the wrong sign, so the one-period reading was dropped. The search's vectors first carried the names d0 and d1, which ngspice resolved to the code pins' node vectors, so the slope check read pin waveforms. They are renamed. The post-processor measures only from the last rise of en.
+
+The start is still not quite locked at tt. From the zero, vctrl falls from 487.5 to 485.5 mV over periods 1 to 9 and the period grows from 113.0 to 115.4 ns, against 0.38 mV at ss_cold. en low clears the code register, so the first period of every try runs code 0 and the second code 128, and the two means are taken over periods whose pump events sit at different times. Reading vctrl at the phi rise of periods 1 and 2 would span one code 128 cycle at the same cost, and has not been run. This is open. The three tries cost about 12 CPU-minutes at tt and the measured run 20 periods at 50 ps, so the bench took 44.9 CPU-minutes at tt and 54.6 at ss_cold on segment 3 of commit 015c218.
+
+Time step of the lock and trim benches
+--------------------------------------
+
+The lock bench at a 100 ps step printed 81 at tt because its error wandered. On the same 20-period run at tt the last eight errors spread by 56.3 ps (0.125 LSB) at 100 ps, 37.1 ps at 200 ps and 13.0 ps (0.029 LSB) at 50 ps, and the 50 ps run locked at period 9. At ss_cold a 50 ps run of 16 periods spread by 17.7 ps (0.030 LSB) and locked at period 6. The lock bench now runs 20 periods at 50 ps. A 25 ps run that would show 50 ps itself converged has not been made.
+
+A 200 ps step moved the trim bench's period by 0.4 to 0.7 ns against 100 ps (-12.02% against -12.49% at tt at code 16) and the lock error by up to 0.13 LSB, so neither bench takes it. The trim bench also reads its period before the loop has settled. From the preset at code 16 at tt the period rises from 110.4 ns to 115.6 ns over 15 periods, and the mean of periods 7 to 9 that the bench uses lies 1.0 ns below the settled period at 50 ps, which puts 0.7 to 0.8% of bias on the trimmed and untrimmed errors. A settled figure needs about 15 settling periods a run. This is open. At ss_cold and ff_hot the period at the code of a 27 C trim is now estimated on the line through the corner's own macro runs rather than confirmed in a further run, and the bench prints that the drift is an estimate. At ff_hot the estimate gave 17.05% against the 17.83% that the confirming run gave in CI.
+
+The function bench's disable is now 100 ns and its disable inside a pulse 50 ns. After the supply ramp with en high the first period lasts 2.05 us, because vctrl starts near ground and only the small preset NMOS pulls it up. That period is the largest single cost of the bench and is part of the cold start that the bench shows.
