@@ -90,7 +90,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 16
      - One coarse interval over four segment 2 cells is 1.005 at tt, 0.961 at ss_cold and 1.054 at ff_hot, because the coarse cell scales only the ramp capacitance and counts the fixed delay once where four segment 2 cells count it four times, which puts 0.87 to 0.93 LSB on every carry at ff_hot.
      - high
-     - The coarse cell is a time-scaled copy of the segment 2 cell, with a stack of four segment 2 starving NMOS and three dummy copies of every device on each node. The worst interval is now 1.24% off at tt, 1.26% at ss_cold and 2.35% at ff_hot, so ff_hot stays open.
+     - The coarse cell is a time-scaled copy of the segment 2 cell, with a stack of four segment 2 starving NMOS and three dummy copies of every device on each node. The worst interval on the schematic was 1.24% off at tt, 1.26% at ss_cold and 2.35% at ff_hot. On the drawn segment, redrawn with merged copies, the interval without the extraction fault is 0.998 to 1.004 of four segment 2 cells at tt, 0.970 to 0.973 at ss_cold and 0.990 to 1.000 at ff_hot, so ss_cold stays open.
      - ratio bench at every corner (Design notes, section "Coarse ratio").
    * - 17
      - Tap 0 of segment 3 is a sharp launch edge while every later tap follows a slow coarse edge, so tap 1 - tap 0 is 0.45 LSB long at tt, and tap 0 of segments 2 and 0 is a mux input rather than a cell's tap.
@@ -105,18 +105,18 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 19
      - The locked bench starts from vpreset and settles ten periods, so the 0.85 LSB of pulse-width drift at code 128 is settling, not ripple.
      - high
-     - The bisection runs on the whole macro, so segment 3's load and charge are in it, and compares the mean of vctrl over its first two periods. A bench source holds the filter at each try until en has risen and then opens. At ss_cold the whole macro deck still finds no operating point, and at tt vctrl still moves by 2.1 mV over the ripple periods, so this stays open (Design notes, section "Locked start on the macro itself").
+     - The bench starts from a supply ramp with uic and finds the locked vctrl by a secant of three tries on the whole macro, so segment 3's load and charge are in it. A bench source holds the filter at each try until en has risen and then opens. Every corner now gives a figure, but vctrl still moves by 1.4 mV at tt and 3.0 mV at ff_hot over the ripple periods, so this stays open (Design notes, sections "Start from a supply ramp" and "Secant search for the locked vctrl").
      - locked bench prints the pulse width and vctrl of every period at every corner.
    * - 20
      - Lock judged against the replica's zero prints 81 although the macro settles, because the replica leaves out segment 3's charge.
      - high
-     - Lock is judged against the run's own last eight periods. A run whose last eight periods spread by more than 0.05 LSB, or whose vctrl lies within 0.15 V of a rail, prints 81, so finding 15's cases still fail. The run is 32 periods long.
+     - Lock is judged against the run's own last eight periods. A run whose last eight periods spread by more than 0.05 LSB, or whose vctrl lies within 0.15 V of a rail, prints 81, so finding 15's cases still fail. The run is 20 periods long at a 50 ps step, because at 100 ps the error wandered by 0.125 LSB (Design notes, section "Time step of the lock and trim benches").
      - lock bench at every corner, with the measurement tests for the gain of 0.03 and the stuck loop.
    * - 21
      - At ss_cold the replica bisection's low end leaves segment 2 silent inside its 16 ns window, and the failed measure voids the locked and lock runs.
      - medium
-     - The bisection integrates the pump charge over a whole period and measures no edge.
-     - locked bench at ss_cold.
+     - The bisection integrates the pump charge over a whole period and measures no edge. The whole macro then found no operating point at ss_cold, so the locked, lock, loop and trim benches now start from a supply ramp with uic.
+     - locked, lock, loop and trim benches at ss_cold.
    * - 22
      - The loop bench leaves segment 3 off vctrl and prints 0.33 a period where the macro settles at about 0.2.
      - medium
@@ -130,7 +130,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 24
      - CI took 66 minutes and 381 CPU-minutes on 8 cores, past the 120-minute limit on a 2-core machine.
      - high
-     - The lock run is 32 periods, the function bench is about 25 periods, and segment 3 alone runs at 100 ps. The settled comparison at tt missed 0.02 LSB at 100 ps and 200 ps (Design notes, section "Time step of the macro benches"), so the macro benches keep their steps. The CI run of commit 0fe1979 took 420 CPU-minutes, so this stays open with the CPU time recorded in the README.
+     - The coarse cell draws its parallel copies as one device, which cut a whole-macro time point by a third (Design notes, section "Transistor count of the coarse cell"). The trim bench estimates the 27 C drift from runs already made, and the function bench idles for less. Larger steps failed their comparisons (Design notes, sections "Time step of the macro benches" and "Time step of the lock and trim benches"), and the lock bench moved to 50 ps. The whole CI is still over 150 CPU-minutes, so this stays open with the CPU time recorded in the README.
      - the CPU time of every bench and of the whole CI run, recorded in the README.
    * - 25
      - A starving NMOS of 4 um2 spreads a coarse delay by 2 to 3% (sigma), which puts the worst endpoint INL of 20 sets near 1.6 to 1.8 LSB.
