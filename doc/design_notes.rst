@@ -214,3 +214,10 @@ The lock bench at a 100 ps step printed 81 at tt because its error wandered. On 
 A 200 ps step moved the trim bench's period by 0.4 to 0.7 ns against 100 ps (-12.02% against -12.49% at tt at code 16) and the lock error by up to 0.13 LSB, so neither bench takes it. The trim bench also reads its period before the loop has settled. From the preset at code 16 at tt the period rises from 110.4 ns to 115.6 ns over 15 periods, and the mean of periods 7 to 9 that the bench uses lies 1.0 ns below the settled period at 50 ps, which puts 0.7 to 0.8% of bias on the trimmed and untrimmed errors. A settled figure needs about 15 settling periods a run. This is open. At ss_cold and ff_hot the period at the code of a 27 C trim is now estimated on the line through the corner's own macro runs rather than confirmed in a further run, and the bench prints that the drift is an estimate. At ff_hot the estimate gave 17.05% against the 17.83% that the confirming run gave in CI.
 
 The function bench's disable is now 100 ns and its disable inside a pulse 50 ns. After the supply ramp with en high the first period lasts 2.05 us, because vctrl starts near ground and only the small preset NMOS pulls it up. That period is the largest single cost of the bench and is part of the cold start that the bench shows.
+
+Lock from the supply ramp
+-------------------------
+
+With the redrawn segment 3 the whole macro found no operating point at ss_cold in the lock and trim benches as well, so both now start from the same supply ramp with uic and raise en at 340 ns. The preset that the pump reaches in that time is lower than the operating point's, so at tt the error at period 1 is 1.9 ns where it was -0.27 ns. It falls by about 0.7 a period and stays within 0.1 LSB of its end from period 12, but over the last eight of the 20 periods it still moves from 18 ps to -25 ps, more than the 21 ps that a settled run may move, and the bench prints 81 at every corner (CI run of commit 066e6ef). The trim DAC bench shows vfine settling 260 ns after the supply at tt and 306 ns at ff_hot, so part of this tail may be the bias still moving. A longer run or a longer bias start has not been tried. This is open.
+
+The ratio bench's bisection tries now stop once row has risen after the precharge, which gave the same figures at tt as the full 20 ns tries (18.00% and 2.99 LSB on the earlier drawing, commit 1e3b9e0) in less time.

@@ -26,34 +26,34 @@ MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a har
 
 ## Results
 
-Segment 3 is drawn and extracted, and every macro bench simulates its extracted netlist. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit 0fe1979 (`.ci/run` on a clean clone, 2026-12-22, 8 cores). A figure in bold misses its limit, and "no figure" means that the bench gave none at that corner. Every such row stands in `signoff/pending` with its reason. That run ended SIGNOFF OPEN for segment 3 and SIGNOFF FAIL for the macro, only because the pfd_swap fault was not counted as caught. With the detector reversed the loop bench gave -0.40 a period at tt and -1.13 at ff_hot, but no operating point at ss_cold, so signoff read the row as an error rather than a miss. The fault is now in `signoff/pending`, and the whole CI has not been run again since.
+Segment 3 is drawn and extracted, and every macro bench simulates its extracted netlist. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit 066e6ef (`.ci/run` on a clean clone, 2026-12-23, 8 cores), which ended SIGNOFF OPEN for both configurations. A figure in bold misses its limit, and every such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| DNL 3/4 (LSB) | within 0.5 | 0.06 | **no figure** | -0.11 | extracted segment 3 |
-| DNL 15/16 (LSB) | within 0.5 | **4.22** | **no figure** | **4.26** | extracted segment 3 |
-| DNL 63/64 (LSB) | within 0.5 | **1.64** | **no figure** | 0.12 | extracted segment 3 |
-| DNL 127/128 (LSB) | within 0.5 | **0.53** | **no figure** | **-2.45** | extracted segment 3 |
-| DNL 191/192 (LSB) | within 0.5 | **2.23** | **no figure** | **0.63** | extracted segment 3 |
-| duty error, locked (%) | 1.5 | **2.55** | **no figure** | **2.82** | extracted segment 3 |
-| pulse width ripple at code 128 (LSB) | 0.2 | **3.25** | **no figure** | **4.21** | extracted segment 3 |
-| supply current at code 128 (uA) | 200 (tt) | 133.6 | | | extracted segment 3 |
-| duty error, cold start to code steps (%) | 1.0 (tt) | **1.79** | | | extracted segment 3 |
-| first period after enable (ns) | 250 | 110.0 | 145.7 | 85.4 | extracted segment 3 |
+| DNL 3/4 (LSB) | within 0.5 | 0.12 | 0.14 | -0.07 | extracted segment 3 |
+| DNL 15/16 (LSB) | within 0.5 | **3.15** | **2.19** | **3.73** | extracted segment 3 |
+| DNL 63/64 (LSB) | within 0.5 | **1.16** | **1.11** | **0.82** | extracted segment 3 |
+| DNL 127/128 (LSB) | within 0.5 | 0.26 | **0.95** | **-0.73** | extracted segment 3 |
+| DNL 191/192 (LSB) | within 0.5 | **1.35** | **1.05** | **0.89** | extracted segment 3 |
+| duty error, locked (%) | 1.5 | **2.26** | **2.45** | **2.25** | extracted segment 3 |
+| pulse width ripple at code 128 (LSB) | 0.2 | **2.17** | **0.62** | **2.17** | extracted segment 3 |
+| supply current at code 128 (uA) | 200 (tt) | 127.3 | | | extracted segment 3 |
+| duty error, cold start to code steps (%) | 1.0 (tt) | **1.66** | | | extracted segment 3 |
+| first period after enable (ns) | 250 | 131.3 | 166.1 | 110.5 | extracted segment 3 |
 | lock (periods) | 80 | **81** | **81** | **81** | extracted segment 3 |
-| loop gain per period | 0.02 to 1 | 0.33 | 0.40 | 0.33 | extracted segment 3 |
-| frequency error, trimmed (%) | within 3 | -0.68 (code 24) | **-22.07 (code 31)** | -0.45 (code 10) | extracted segment 3 |
-| frequency error, untrimmed (%) | printed | -12.49 | -33.42 | 12.99 | extracted segment 3 |
-| drift of a 27 C trim (%) | printed | -0.68 | -22.07 | 17.83 | extracted segment 3 |
-| segment 3 step through the mux tree (LSB) | 0.5 | **1.99** | 0.34 | **2.89** | extracted segment 3 alone |
-| coarse delay sigma over mean, 20 samples (%) | own, 1.4 | **2.66** | | | schematic |
-| coarse interval over four segment 2 cells (%) | own, 1.0 (stretch) | 18.0 | 28.4 | 5.1 | extracted segment 3 |
-| tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 2.99 | 0.81 | 4.31 | extracted segment 3 |
+| loop gain per period | 0.02 to 1 | 0.32 | 0.43 | 0.32 | extracted segment 3 |
+| frequency error, trimmed (%) | within 3 | 0.26 (code 25) | **-16.27 (code 31)** | -0.38 (code 13) | extracted segment 3 |
+| frequency error, untrimmed (%) | printed | -11.72 | -25.96 | 5.58 | extracted segment 3 |
+| drift of a 27 C trim (%) | printed | 0.26 | -16.27 | 10.84 (estimate) | extracted segment 3 |
+| segment 3 step through the mux tree (LSB) | 0.5 | **1.54** | **0.51** | **1.91** | extracted segment 3 alone |
+| coarse delay sigma over mean, 20 samples (%) | own, 1.4 | **2.34** | | | schematic |
+| coarse interval over four segment 2 cells (%) | own, 1.0 (stretch) | 11.6 | 10.9 | 8.5 | extracted segment 3 |
+| tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 1.74 | 0.39 | 2.94 | extracted segment 3 |
 | trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** | schematic |
 
-The locked bench now finds its locked vctrl on the whole macro, with segment 3's load and charge, and starts its measured run there. At ss_cold ngspice finds no operating point for the whole macro deck at its first transient, so that corner gives no figure. At tt and ff_hot the 15/16 carry takes the step from tap 0 to tap 1 of segment 3, and the other carries take the coarse ratio, which the extraction fault below moves by 15 to 18% at tt. The ripple at code 128 is read on the eight periods after a two-period settle, and vctrl still moved by 2.1 mV (tt) and 3.8 mV (ff_hot) over them, so the start is not yet locked closely enough for the ripple row. The lock bench prints 81 at every corner, because the last eight errors of its 32-period run spread by 40 ps at tt and ss_cold and 19 ps at ff_hot, more than the 0.05 LSB (17 to 22 ps) that a settled run may move, although at tt they stay within 40 ps of zero. The trim search runs out of range at ss_cold, where code 31 still leaves the period at 128.3 ns.
+The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and starts its measured run there, so every corner now gives a figure. The 15/16 carry takes the step from tap 0 to tap 1 of segment 3, and the other carries take the coarse ratio, which the extraction fault below moves by about 10% at tt. vctrl still moved by 1.4 mV (tt) and 3.0 mV (ff_hot) over the ripple periods, so the start is not yet locked closely enough for the ripple row. The lock bench prints 81 at every corner. From the supply ramp its error falls from about 1.9 ns at tt and is within 0.1 LSB of its end from period 12, but it still moves by more than 0.05 LSB over the last eight of its 20 periods. The trim search runs out of range at ss_cold, where code 31 still leaves the period at 119.4 ns. At ff_hot the drift of a 27 C trim is estimated on the line through that corner's own macro runs. With the detector reversed, the loop bench gave -0.39, -1.15 and -0.58 a period at the three corners, so that fault is caught, and the long tap wire cannot be caught while the segment 3 row fails without it.
 
-The corner crossings, review finding 11 and the capture window of the code register were run once outside CI, and are recorded in Corner crossings and review finding 11.
+The corner crossings, review finding 11 and the capture window of the code register were run once outside CI, on the earlier drawing of segment 3, and are recorded in Corner crossings and review finding 11.
 
 ## Layout
 
@@ -89,19 +89,20 @@ make test    # measurement tests, then signoff run on both configurations at onc
 
 ## Benches and CPU time
 
-Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit 0fe1979 took 84.5 minutes of wall time and 420 minutes of CPU (user time) on 8 cores. That is far over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The table gives each run's CPU time in minutes, from ngspice's total analysis time, or from the times of its run folder where ngspice printed none (ratio, mismatch and trim_dac).
+Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit 066e6ef took 61.0 minutes of wall time and 312.6 minutes of CPU (user time) on 8 cores, against 84.5 and 420 minutes for commit 0fe1979. That is still over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The table gives each run's CPU time in minutes, from ngspice's total analysis time, or from the times of its run folder where ngspice printed none (ratio, mismatch and trim_dac).
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| locked | bisection on the macro, then 20 whole-macro periods | 31.3 | 1.1 (no operating point) | 26.7 |
-| lock | 32 whole-macro periods from enable | 34.4 | 46.7 | 29.1 |
-| function | supply ramp, 400 ns disable, about 25 periods | 39.4 | | |
-| trim | block search, then up to four macro runs | 25.1 | 32.4 | 32.4 |
-| ratio | segments 2 and 3 at the locked vctrl | 4.5 | 5.0 | 4.2 |
-| loop | three calibration events of 200 ns | 5.7 | 5.8 | 5.2 |
-| mismatch | 20 samples of two segment 2 and four coarse cells | 3.9 in all | | |
+| locked | supply ramp, three search tries, then 20 whole-macro periods at 50 ps | 31.1 | 34.0 | 26.5 |
+| lock | supply ramp, then 20 whole-macro periods from enable at 50 ps | 22.7 | 26.4 | 20.2 |
+| function | supply ramp, 100 ns disable, about 25 periods | 24.1 | | |
+| trim | block search, then three macro runs | 23.7 | 24.3 | 23.9 |
+| ratio | segments 2 and 3 at the locked vctrl | 2.3 | 2.2 | 1.7 |
+| loop | supply ramp, then three calibration events of 200 ns | 5.0 | 5.2 | 5.2 |
+| mismatch | 20 samples of two segment 2 and four coarse cells | 2.7 in all | | |
 | trim_dac | 32 operating points and a start-up transient | under 0.1 | under 0.1 | under 0.1 |
-| seg3 | segment 3 alone, sixteen codes through the mux tree | 5.7 | 5.7 | 6.0 |
-| faults | pfd_swap (the loop bench) and long_tap_wire (the seg3 bench) at three corners each | 30.6 in all | | |
+| seg3 | segment 3 alone, sixteen codes through the mux tree | 2.5 | 2.4 | 2.3 |
+| pfd_swap fault | the loop bench with the detector reversed | 4.5 | 4.4 | 4.2 |
+| long_tap_wire fault | the seg3 bench with one tap wire drawn long | 2.7 | 2.5 | 2.8 |
 
-In the same CI run segment 3 passed DRC with no violation in 16 s, matched its schematic in LVS in 4 s, and was extracted in 3 s.
+In the same CI run segment 3 passed DRC with no violation in 158 s, matched its schematic in LVS in 2 s, and was extracted in 2 s.
