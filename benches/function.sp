@@ -23,13 +23,7 @@ set vddv = "$&vr"
 * supply ramps with en high and the code at 255
 stop when time > 150n
 tran 100p 20u
-let sync = v(sync)
-let now = sync[length(sync) - 1]
-if now > $half
-  set rising = 0
-else
-  set rising = 1
-end
+.include $ROOT/benches/sync_level.sp
 foreach c 255 255
 .include $ROOT/benches/next_period.sp
 end

@@ -24,13 +24,7 @@ let h = v(ref)[length(time) - 1] / 2
 let vr = v(ref)[length(time) - 1]
 set vddv = "$&vr"
 set half = "$&h"
-let sync = v(sync)
-let now = sync[length(sync) - 1]
-if now > $half
-  set rising = 0
-else
-  set rising = 1
-end
+.include $ROOT/benches/sync_level.sp
 repeat 20
 .include $ROOT/benches/next_period.sp
 end

@@ -127,13 +127,7 @@ save v(xdut.phi) v(xdut.start) v(xdut.end) v(sync)
 stop when time > 341n
 tran 100p 5u uic
 set half = {vdd / 2}
-let sync = v(sync)
-let now = sync[length(sync) - 1]
-if now > $half
-  set rising = 0
-else
-  set rising = 1
-end
+.include {ROOT}/benches/sync_level.sp
 repeat {SETTLE + MEASURED + 1}
 .include {ROOT}/benches/next_period.sp
 end
