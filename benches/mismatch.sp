@@ -1,6 +1,6 @@
 mbasp segment 2 and segment 3 cell delays under mismatch
 .include $ROOT/spice/mbasp_seg2.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply and the typical locked control voltage, held so that each delay shows its own mismatch
 vdd vdd 0 {vdd}

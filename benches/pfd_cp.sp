@@ -1,8 +1,4 @@
 pfd and charge pump, charge per event against skew
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-
 
 * supplies, bias and preset replica
 vdd vdd 0 {vdd}

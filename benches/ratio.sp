@@ -2,7 +2,7 @@ mbasp segment 3 coarse intervals against segment 2
 .include $ROOT/spice/mbasp_seg3.sp
 .include $ROOT/spice/mbasp_seg2.sp
 .include $ROOT/spice/mbasp_seg1.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supply, reference and trim at code 11, near 390 ps a fine cell
 vdd vdd 0 {vdd}

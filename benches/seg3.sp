@@ -1,7 +1,7 @@
 mbasp segment 3 alone at a fixed vctrl, tap to tap through the mux tree
 .include $ROOT/spice/mbasp_seg3.sp
 .include $ROOT/build/xschem/mbasp_cell.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 
