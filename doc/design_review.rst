@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below names a failing case that was worked through by hand, the fix that the plan now carries, and the bench or run that covers it. A second reading of the plan added finding 15. Findings 16 to 25 come from a review of the first whole-macro run and its figures, and were fixed or left open as the table says. No limit of the specification was eased for any of them.
+The plan was read before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below names a failing case that was worked through by hand, the fix that the plan now carries, and the bench or run that covers it. A second reading of the plan added finding 15. Findings 16 to 25 come from a review of the first whole-macro run and its figures, and were fixed or left open as the table says. Findings 26 to 30 come from a second review of the plan after segment 3 was drawn and the corners were run, and repairs 31 to 38 from the figures of that run. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,28 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
      - high
      - Open. The spread comes as much from the inverter thresholds as from the starving device (Design notes, section "Mismatch of the coarse delay").
      - mismatch bench, 20 fixed seeds at tt.
+   * - 26
+     - The new input stages lengthen the dead time and the m0 path, and the duty budget had no margin: a dead time of 2.0 ns with the offset 0.15 ns off its half gives 1.15% at code 0 against the 1.0% function row, and 3.0 ns at ss_cold gives 1.65% against 1.5%.
+     - high
+     - The dead time is held to 1.6 ns at tt and 2.6 ns at ss_cold with the stages inside, the offset to half the dead time within 0.1 ns, and m0 to 200 ps before the replica end at code 255.
+     - locked bench t_dead_ns and t_off_ns at every corner, function bench at tt. Repair 34.
+   * - 27
+     - The carry errors summed to 0.71 LSB (ratio 1%, first intervals 0.25 and 0.1, vctrl 0.5 mV). An input stage on segment 2 but not on segment 1 shifts the lock by one stage delay. Fixed wiring on X does not scale with the devices, so the ratio was 0.970 at ss_cold even with the time-scaled core.
+     - high
+     - A carry budget of 0.37 LSB (ratio within 0.75%, first intervals 0.1 and 0.05 LSB, vctrl 0.25 mV). Segment 1 gets the same input stage as segment 2. Wire and device capacitance of each scaled node are matched to four times segment 2's each on its own.
+     - ratio bench and first-step bench at every corner, then the five DNL rows. Repairs 31 and 32.
+   * - 28
+     - At 1.55 LSB of pulse width per mV and a loop gain of 0.3, a start that passes at 0.05 mV a period still moves 0.11 mV (0.17 LSB) over the eight ripple periods. The simulator scatters vctrl by about 0.3 mV a period at reltol 1e-3.
+     - high
+     - The locked start settles until the drift predicted over the window is under 0.02 LSB, and the simulator's own scatter of the pulse width is shown well below 0.05 LSB with vctrl held.
+     - locked bench vctrl and pulse width of every period, held-vctrl scatter run. Taken up with the loop after the edge repairs.
+   * - 29
+     - A pump that delivers nothing leaves the error flat at the preset, and a first-order fit then reports lock from the first period.
+     - high
+     - A run also prints 81 when the settled error exceeds 0.5 LSB, and it lasts the lock period plus eight at the design's own gain.
+     - lock measurement tests and the lock bench at every corner. Taken up with the loop after the edge repairs.
+   * - 30
+     - About 205 whole-macro periods at 60 s of CPU each, plus 55 CPU-minutes of block benches and faults, is over the 150 CPU-minutes of a 2-core machine before the added stages make a period dearer.
+     - high
+     - Each bench gets a measured CPU allocation summing under 150 CPU-minutes, faults run on the shortest bench that shows them, and a larger step is adopted only after a comparison with vctrl held against a 25 ps run.
+     - the CPU time of every bench and of the whole CI in the README. Taken up with the loop after the edge repairs.
