@@ -221,3 +221,31 @@ Lock from the supply ramp
 With the redrawn segment 3 the whole macro found no operating point at ss_cold in the lock and trim benches as well, so both now start from the same supply ramp with uic and raise en at 340 ns. The preset that the pump reaches in that time is lower than the operating point's, so at tt the error at period 1 is 1.9 ns where it was -0.27 ns. It falls by about 0.7 a period and stays within 0.1 LSB of its end from period 12, but over the last eight of the 20 periods it still moves from 18 ps to -25 ps, more than the 21 ps that a settled run may move, and the bench prints 81 at every corner (CI run of commit 066e6ef). The trim DAC bench shows vfine settling 260 ns after the supply at tt and 306 ns at ff_hot, so part of this tail may be the bias still moving. A longer run or a longer bias start has not been tried. This is open.
 
 The ratio bench's bisection tries now stop once row has risen after the precharge, which gave the same figures at tt as the full 20 ns tries (18.00% and 2.99 LSB on the earlier drawing, commit 1e3b9e0) in less time.
+
+Project extraction of segment 3
+-------------------------------
+
+signoff's Magic extraction writes each net's metal1 area and perimeter as the junction of one transistor terminal on that net, up to 449 um2 and 5.57 mm on a vss NMOS, and gives other terminals of the same net zero. The macro benches now simulate the project's own netlist, in which a short script (python/mbasp/junctions.py) sets every source and drain junction that is lumped or zero back to the drawn diffusion of the kit's PCell and leaves every other line unchanged. The PCell's diffusion was measured in KLayout. An end diffusion of a device at least 0.3 um wide is 0.34 w in area with a perimeter of 2(w + 0.34), and a diffusion shared by two fingers is 0.38 w, which Magic splits evenly between them. A terminal that agrees with one of these within 0.5% is kept, and any other value stops the script. On the drawing of main 814 junctions agree with Magic's own and 216 are replaced (make layout on commit aca1f42). signoff still checks that the netlist matches the schematic and holds Magic's capacitance. The signoff extract command refuses a configuration whose extracted netlist is not built yet, so the Makefile runs it from a copy of the configuration without that key.
+
+Output stage and segment input stages
+-------------------------------------
+
+The output stage of the revised plan was built and sized on branch edges (commit f89ceab and the integration that follows it), and is not yet in main for the reason given at the end of this note. Every cell ends in an inverter pair whose middle node carries the tap inverter, the coarse cell is the time-scaled segment 2 core followed by four segment 2 output stages, and each segment's input passes through a new leaf mbasp_stage whose tap is tap 0.
+
+The first cell of each segment first ran long, for two reasons. With plain inverters the next cell's input stayed high for about 300 ps into the precharge, so the input switch charged the internal node to about 0.5 V, which then drained only through the starving NMOS. The precharge PMOS also kicked X about 25 mV above vdd, and the weak keeper let that decay over about 10 ns in the coarse cell. A cell fired soon after the precharge therefore started from a different state, and the first coarse interval came out 1.15 ns long at tt. The first gate of every output stage is now a NAND with phib, which pulls every cell input low as the precharge starts, a hold PMOS with its gate on the cell input holds X at vdd until the input rises, and the precharge PMOS is 0.15 um wide. On a scratch deck at tt the first coarse interval against the others went from +0.52 ns with the NAND alone to +0.34 ns with the precharge PMOS halved and -0.05 ns with the hold PMOS. The first-step bench then gives +0.011, +0.005 and +0.027 LSB for segment 2 and +0.011, -0.001 and +0.030 LSB for segment 0 at tt, ss_cold and ff_hot (signoff sim of first_step on commit 67105e8, schematic), against 105, 76 and 134 ps before.
+
+The stack of two 4 um x 2 um starving devices carried about 22% more current than the 2 um x 2 um segment 2 device. The coarse cell now uses the segment 2 device itself, with dummy gates on vctrl that keep four segment 2 gate areas on the filter and dummy drains on the internal node. On the schematic with the drawn wiring added, the coarse interval is then 1.037 to 1.040 of four segment 2 cells at tt, 1.005 to 1.008 at ss_cold and 1.076 to 1.081 at ff_hot, with the tap 0 step at -0.061, -0.016 and -0.031 LSB (scratch copy of the ratio bench on commit f89ceab). The spread within a corner is under 0.4%, but the ratio moves by 7% over the corners, so the 0.75% of the budget is not met. Three sizings were tried: the stacked device with a 2.8 um load gave 0.906 to 0.918 at tt and 0.866 to 0.873 at ss_cold, the segment 2 device with the full load 1.121 to 1.124 and 1.079 to 1.083, and the load trimmed to 2.27 um the figures above. The likely remaining cause is the core output, whose edge is four times slower in the coarse cell and drives an unscaled stage. This has not been confirmed.
+
+The output stage adds about 80 ps to a fine cell at tt and 115 ps at ss_cold. A row of the new fine cells gives 500, 376 and 319 ps at trim codes 0, 16 and 31 at tt, 632, 499 and 440 ps at ss_cold, and 384, 276 and 228 ps at ff_hot (scratch deck of the launch, a stage and segment 1 on commit 67105e8). Fitted as a + b/I, the part that does not depend on current is 308 ps at ss_cold against 133 ps at tt, so no fine current inside the trim range reaches the 375 ps that ss_cold needs. Doubling the trim DAC's output mirrors gave 452 ps at code 31, no help. A fine cell with a shorter fixed delay is needed.
+
+Segment 3 was redrawn from the new coarse cell and passes DRC and LVS, with the taps at 34.37 to 34.51 fF and the group wires at 58.18 to 58.38 fF on the project's extraction (signoff run of segment 3, drc, lvs and pex only, on the integration of branch edges). The coarse cell has 56 devices, so segment 3 extracts as 1081 transistors against 515, and the macro has about 2210 against 1451. The ratio bench took over 6 CPU-minutes a corner against 2.3, and the locked bench, which took about 48 CPU-minutes at tt with the old cell on the project's extraction, is expected near 75. A whole CI at that cost is near 550 CPU-minutes, past both the 312 CPU-minutes of the last run and the time left for a run before the work was stopped, so the revision stays on its branch until it is cut down and the loop and CPU work gives the benches their allocations.
+
+Replica shorter than the path it stands for
+-------------------------------------------
+
+At code 255 the locked bench's period stretches by 0.7 ns at tt. On a deck of the reset loop with the last coarse cells, the mux tree loaded by the extracted wires and the segment 2 and 0 paths (scratch deck of branch edges-reset, 20 ps step), the replica of four bare muxes took 0.49 ns at tt while the path it stands for took 0.90 ns, 0.20 ns from the chain output to the tap into its 48 fF wire, 0.45 ns through the first mux into the 77 fF group wire and 0.25 ns through the top mux. In lock, row and cal at d[7:4] = 15 and m0 at d = 255 therefore reached the AND about 0.47 ns after the replica end. The named cut was a buffer launch on phib (0.29 to 0.10 ns) and a NAND4 into a NAND2 without the hold buffer (AND, hold and release from 1.13 to 0.59 ns), about 0.8 ns in all. With a replica that copies the tap, group wire and input stage path, which takes 1.30 ns at tt, the dead time is 2.32, 3.99 and 1.56 ns at tt, ss_cold and ff_hot, the offset is within 0.02 ns of half of it at every corner through a set path of a stage and a mux, and m0 and row reach the AND at least 215 ps before the replica end at code 255. Three attempts at tt on that deck: the NAND logic with the bare replica gave a loop of about 1.78 ns but let m0 arrive after the replica end, the tracking replica gave 2.32 ns, and phi on buf_8 with phib on inv_16 gave 2.33 ns. The 1.6 ns at tt needs the segment 3 path from a tap to m3 under about 0.4 ns, with the tap inverter and the mux output buffer sized for their wires, so that the replica copies a faster path. This design sits on branch edges with the output stage and is open.
+
+Kicks on vctrl
+--------------
+
+The sources of the kicks on vctrl were separated on scratch decks at tt (branch edges-extract). The pump and detector put under 1 uV on a 3 pF load at phi, and the wiring couples under 0.05 mV an event, so neither matters. The 72 mV kick at phi comes from the precharge, while the input switch is still on and charges the internal node to about 0.55 V, so that the channel and gate-drain charge of each starving stack push about 10 fC into vctrl, about 15% of which is left at the launch. The 4 mV kick of each coarse cell is its own charge sharing and is alike for every cell. In the locked bench at tt on the project's extraction with the old cell (commit 8040649), the mean of vctrl over a coarse cell's interval spread by 1.58 mV from cell to cell and by 1.47 mV from code to code, against 0.25 mV. The coarse cell that fires alongside segment 2 sits 0.9 to 1.3 mV above the others. On a 16-cell chain with four segment 2 cells on one held vctrl, the new cell with its NAND input brings cell 0 to 0.18 mV below the others (0.55 mV with the old cell), so what is left is segment 2's firing. A reset NMOS on the internal node, gated by phi, moved cell 0 from -0.25 to -0.71 mV. The dummy starving drains' gate moved from vss to phi gave -107 mV at the start. A filter MIM of 100 um x 100 um brought the spread to 0.23 mV, but needs about six times the pump current to keep the loop gain, which has not been run on the loop bench. This is open. The locked bench's print of these two spreads is on branch edges, with the chain edges it needs.
