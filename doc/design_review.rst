@@ -162,3 +162,43 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
      - high
      - Each bench gets a measured CPU allocation summing under 150 CPU-minutes, faults run on the shortest bench that shows them, and a larger step is adopted only after a comparison with vctrl held against a 25 ps run.
      - the CPU time of every bench and of the whole CI in the README. Taken up with the loop after the edge repairs.
+   * - 31
+     - Every coarse chain edge is about four times slower than the launch, because the time-scaled cell scales its chain output too, so the first coarse interval is 0.7 to 1.9 LSB long over the corners.
+     - high
+     - Every cell ends in an output stage that drives the next cell and the tap inverter, and the coarse cell is the time-scaled core followed by four segment 2 output stages. Built on branch edges, where the tap 0 step is -0.061, -0.016 and -0.031 LSB on the schematic, but the coarse ratio moves by 7% over the corners and the added devices cost about 1.5 times the CPU of a macro period, so it is not in main (Design notes, section "Output stage and segment input stages"). Open.
+     - ratio bench and seg3 bench at every corner.
+   * - 32
+     - Tap 0 of segments 2 and 0 is the mux input rather than a cell's tap inverter, so their first steps are 105, 76 and 134 ps long.
+     - high
+     - Each segment's input passes through one output stage, whose tap inverter gives tap 0. On branch edges the first steps are within 0.03 LSB at every corner on the schematic. Open in main.
+     - first-step bench at every corner, on branch edges.
+   * - 33
+     - signoff's extraction writes each net's metal1 as the junction of one transistor, which slows the extracted coarse cell by about 10% at tt.
+     - high
+     - The macro and segment 3 benches simulate the project's extraction, in which every lumped or zero junction is set back to its PCell diffusion by a tested script (Design notes, section "Project extraction of segment 3").
+     - junction tests in the measurement tests, the ratio, seg3 and locked benches at every corner.
+   * - 34
+     - The dead time is 2.46, 4.01 and 1.67 ns with the offset at 0.74 of it, and at code 255 the period stretches by 0.7 ns at tt, because the replica is shorter than the tap and mux path it stands for.
+     - high
+     - On branch edges the replica copies that path and the set path is a stage and a mux, which gives an offset within 0.02 ns of half the dead time and 215 ps of m0 margin at every corner, but a dead time of 2.32 ns at tt and 3.99 ns at ss_cold (Design notes, section "Replica shorter than the path it stands for"). Open.
+     - locked bench t_dead_ns and t_off_ns, function bench at tt.
+   * - 35
+     - The coarse cells see vctrl differently, and the cell that fires alongside segment 2 sees 0.9 to 1.3 mV more, against the 0.25 mV of the carry budget.
+     - medium
+     - The sources are the precharge charge of the starving stacks and segment 2's firing (Design notes, section "Kicks on vctrl"). A larger filter capacitor with a stronger pump was sized but not run on the loop bench. Open.
+     - locked bench vctrl spread from cell to cell and from code to code, on branch edges.
+   * - 36
+     - Code 16 gives -11.7% at tt, and the search runs out of range at ss_cold.
+     - high
+     - On branch edges the trim DAC's fine replica is 0.35 um and code 16 comes within 0.6% of the target fine delay at tt, with every step between 1.56% and 1.93% at the three corners. The fine cell with its output stage cannot reach the ss_cold delay inside the range (Design notes, section "Output stage and segment input stages"). Open.
+     - trim_dac bench and trim bench at every corner.
+   * - 37
+     - A coarse delay spreads by 2.34% (sigma over mean), against 1.4%.
+     - high
+     - Not yet sized. With sharp input edges the starving stack and the inverter on X are what is left. Open.
+     - mismatch bench, 20 fixed seeds at tt.
+   * - 38
+     - The pfd_cp deck loaded the typical libraries itself, so its slow and fast runs were typical runs, and four decks named a fixed kit path.
+     - medium
+     - Every deck takes its models from signoff's header and its kit paths from PDK_ROOT.
+     - pfd_cp bench at every corner.
