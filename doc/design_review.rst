@@ -175,7 +175,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 33
      - signoff's extraction writes each net's metal1 as the junction of one transistor, which slows the extracted coarse cell by about 10% at tt.
      - high
-     - The macro and segment 3 benches simulate the project's extraction, in which every lumped or zero junction is set back to its PCell diffusion by a tested script (Design notes, section "Project extraction of segment 3").
+     - The project's extraction, in which a tested script sets every lumped or zero junction back to its PCell diffusion, is built on branch edges-extraction. It raised the CPU of a macro period by about 60%, so it waits for the CPU work (Design notes, section "Project extraction of segment 3"). Open.
      - junction tests in the measurement tests, the ratio, seg3 and locked benches at every corner.
    * - 34
      - The dead time is 2.46, 4.01 and 1.67 ns with the offset at 0.74 of it, and at code 255 the period stretches by 0.7 ns at tt, because the replica is shorter than the tap and mux path it stands for.
