@@ -24,22 +24,22 @@ xb1 phi clk vdd 0 sg13g2_buf_4
 xb2 phib clk vdd 0 sg13g2_inv_8
 xwirephib phib 0 cparasitic c=60f
 
-* launch biased from vdd as in the reset block, with the set flop on tap 0; segment 3 at tap 0 for
+* launch biased from vdd as in the reset block, with the set flop on its tap; segment 3 at tap 0 for
 * the search and at tap 3 for the intervals, so taps 0 to 2 carry equal loads
-xlaunch vdd 0 phib phib vdd start tap0 mbasp_cell
-xsetload setq setqn tap0 vdd vdd vdd 0 sg13g2_dfrbp_1
+xlaunch vdd 0 phib phib vdd start ltap mbasp_cell
+xsetload setq setqn ltap vdd vdd vdd 0 sg13g2_dfrbp_1
 vs0 s0 0 {vdd}
 vs3 s3 0 0
 vsb0 sb0 0 0
 vsb3 sb3 0 {vdd}
-xseg3 vdd 0 start tap0 phi phib vctrl s0 0 0 s3 sb0 vdd vdd sb3 vdd 0 0 0 0 vdd vdd vdd end m3 mbasp_seg3
+xseg3 vdd 0 start phi phib vctrl s0 0 0 s3 sb0 vdd vdd sb3 vdd 0 0 0 0 vdd vdd vdd end m3 mbasp_seg3
 xseg2 vdd 0 m3 phi phib vctrl vdd 0 0 0 0 vdd vdd vdd cal m2 mbasp_seg2
 xseg1 vdd 0 m3 phib vfine row mbasp_seg1
 xload m2 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save v(xseg3.c1) v(xseg3.c2) v(xseg3.c3) v(xseg3.c4) v(xseg3.c5) v(xseg3.c6) v(xseg3.c7) v(xseg3.c8) v(xseg3.c9) v(xseg3.c10) v(xseg3.c11) v(xseg3.c12) v(xseg3.c13) v(xseg3.c14) v(xseg3.c15) v(vdd) v(start) v(tap0) v(m3) v(cal) v(row) v(end) v(xseg3.tap1) v(xseg3.tap2) v(xseg3.tap3) v(xseg3.tap4) v(xseg3.tap5) v(xseg3.tap6) v(xseg3.tap7) v(xseg3.tap8) v(xseg3.tap9) v(xseg3.tap10) v(xseg3.tap11) v(xseg3.tap12) v(xseg3.tap13) v(xseg3.tap14) v(xseg3.tap15)
+save v(xseg3.c0) v(xseg2.c0) v(xseg1.c0) v(xseg3.c1) v(xseg3.c2) v(xseg3.c3) v(xseg3.c4) v(xseg3.c5) v(xseg3.c6) v(xseg3.c7) v(xseg3.c8) v(xseg3.c9) v(xseg3.c10) v(xseg3.c11) v(xseg3.c12) v(xseg3.c13) v(xseg3.c14) v(xseg3.c15) v(vdd) v(start) v(xseg3.tap0) v(m3) v(cal) v(row) v(end) v(xseg3.tap1) v(xseg3.tap2) v(xseg3.tap3) v(xseg3.tap4) v(xseg3.tap5) v(xseg3.tap6) v(xseg3.tap7) v(xseg3.tap8) v(xseg3.tap9) v(xseg3.tap10) v(xseg3.tap11) v(xseg3.tap12) v(xseg3.tap13) v(xseg3.tap14) v(xseg3.tap15)
 op
 let h = v(vdd) / 2
 let hv = v(vdd) - 0.25
@@ -91,7 +91,7 @@ delete all
 meas tran tm3 when v(m3)=$half rise=1
 meas tran tcal when v(cal)=$half rise=1
 meas tran trow when v(row)=$half rise=1
-meas tran tap0 when v(tap0)=$half rise=1
+meas tran tap0 when v(xseg3.tap0)=$half rise=1
 meas tran tap1 when v(xseg3.tap1)=$half rise=1
 meas tran tap2 when v(xseg3.tap2)=$half rise=1
 meas tran tap3 when v(xseg3.tap3)=$half rise=1
@@ -107,6 +107,9 @@ meas tran tap12 when v(xseg3.tap12)=$half rise=1
 meas tran tap13 when v(xseg3.tap13)=$half rise=1
 meas tran tap14 when v(xseg3.tap14)=$half rise=1
 meas tran tap15 when v(xseg3.tap15)=$half rise=1
+meas tran in2 when v(xseg2.c0)=$half rise=1
+meas tran in1 when v(xseg1.c0)=$half rise=1
+meas tran out0 when v(xseg3.c0)=$half rise=1
 meas tran out1 when v(xseg3.c1)=$half rise=1
 meas tran out2 when v(xseg3.c2)=$half rise=1
 meas tran out3 when v(xseg3.c3)=$half rise=1
@@ -125,31 +128,32 @@ meas tran out15 when v(xseg3.c15)=$half rise=1
 meas tran out16 when v(end)=$half rise=1
 meas tran edge1 trig v(xseg3.tap1) val=$low rise=1 targ v(xseg3.tap1) val=$high rise=1
 meas tran edge2 trig v(xseg3.tap2) val=$low rise=1 targ v(xseg3.tap2) val=$high rise=1
-let t2x4 = (tcal - tm3) * 1e9
-let t1x16 = (trow - tm3) * 1e9
+let t2x4 = (tcal - in2) * 1e9
+let t1x16 = (trow - in1) * 1e9
 echo "vctrl_v = $vlock"
 echo "seg2_4cells_ns = $&t2x4"
 echo "seg1_16cells_ns = $&t1x16"
 
-* coarse intervals, chain side, over four segment 2 cells; the last cell only ends the period
+* coarse intervals, chain side, over four segment 2 cells, from the input stage's output on; the
+* last cell only ends the period
 let chain = vector(16)
-let chain[0] = out1
-let chain[1] = out2
-let chain[2] = out3
-let chain[3] = out4
-let chain[4] = out5
-let chain[5] = out6
-let chain[6] = out7
-let chain[7] = out8
-let chain[8] = out9
-let chain[9] = out10
-let chain[10] = out11
-let chain[11] = out12
-let chain[12] = out13
-let chain[13] = out14
-let chain[14] = out15
-let chain[15] = out16
-let steps = chain[1,14] - chain[0,13]
+let chain[0] = out0
+let chain[1] = out1
+let chain[2] = out2
+let chain[3] = out3
+let chain[4] = out4
+let chain[5] = out5
+let chain[6] = out6
+let chain[7] = out7
+let chain[8] = out8
+let chain[9] = out9
+let chain[10] = out10
+let chain[11] = out11
+let chain[12] = out12
+let chain[13] = out13
+let chain[14] = out14
+let chain[15] = out15
+let steps = chain[1,15] - chain[0,14]
 let ratio = steps / t2x4 * 1e9
 let ratio_err = abs(ratio - 1) * 100
 let ratio_min = vecmin(ratio)

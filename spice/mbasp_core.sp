@@ -4,7 +4,7 @@
 xtrim vdd vss iref t0 t1 t2 t3 t4 vfine vpreset icp mbasp_trim
 
 * delay line and its calibration loop
-xseg3 vdd vss start tap0 phi phib vctrl c0 c1 c2 c3 cb0 cb1 cb2 cb3 e0 e1 e2 e3 eb0 eb1 eb2 eb3 end m3 mbasp_seg3
+xseg3 vdd vss start phi phib vctrl c0 c1 c2 c3 cb0 cb1 cb2 cb3 e0 e1 e2 e3 eb0 eb1 eb2 eb3 end m3 mbasp_seg3
 xloop vdd vss m3 phi phib vfine vpreset icp en enb b0 b1 b2 b3 bb0 bb1 bb2 bb3 vctrl cal row m2 mbasp_loop
 xseg0 vdd vss m2 phi phib vfine a0 a1 a2 a3 ab0 ab1 ab2 ab3 m0 mbasp_seg0
 

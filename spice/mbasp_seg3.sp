@@ -1,11 +1,14 @@
-.subckt mbasp_seg3 vdd vss start tap0 phi phib vctrl s0 s1 s2 s3 sb0 sb1 sb2 sb3 u0 u1 u2 u3 ub0 ub1 ub2 ub3 end m3
+.subckt mbasp_seg3 vdd vss start phi phib vctrl s0 s1 s2 s3 sb0 sb1 sb2 sb3 u0 u1 u2 u3 ub0 ub1 ub2 ub3 end m3
 
 * end dummies, held in precharge by a low input
 xdummy0 vdd vss vss phib vctrl dummy0_out dummy0_tap mbasp_cell_x4
 xdummy1 vdd vss vss phib vctrl dummy1_out dummy1_tap mbasp_cell_x4
 
+* input stage, whose tap is tap 0
+xstage vdd vss start c0 tap0 mbasp_stage
+
 * coarse cells
-xcell0 vdd vss start phib vctrl c1 tap1 mbasp_cell_x4
+xcell0 vdd vss c0 phib vctrl c1 tap1 mbasp_cell_x4
 xcell1 vdd vss c1 phib vctrl c2 tap2 mbasp_cell_x4
 xcell2 vdd vss c2 phib vctrl c3 tap3 mbasp_cell_x4
 xcell3 vdd vss c3 phib vctrl c4 tap4 mbasp_cell_x4
