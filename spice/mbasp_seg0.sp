@@ -1,7 +1,7 @@
 .subckt mbasp_seg0 vdd vss m2 phi phib vfine s0 s1 s2 s3 sb0 sb1 sb2 sb3 m0
 
 * input stage, whose tap is tap 0
-xstage vdd vss m2 c0 tap0 mbasp_stage
+xstage vdd vss m2 phib c0 tap0 mbasp_stage
 
 * four 1-lsb cells, the last one loads the third
 xcell0 vdd vss c0 phib vfine c1 tap1 mbasp_cell

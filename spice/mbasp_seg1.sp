@@ -1,7 +1,7 @@
 .subckt mbasp_seg1 vdd vss m3 phib vfine row
 
 * input stage as in segment 2, its tap loaded as segment 2's tap 0
-xstage vdd vss m3 c0 tap0 mbasp_stage
+xstage vdd vss m3 phib c0 tap0 mbasp_stage
 xwire0 tap0 vss cparasitic c=2f
 xmuxin tap0 vss cparasitic c=2f
 

@@ -1,7 +1,7 @@
 .subckt mbasp_seg2 vdd vss m3 phi phib vctrl s0 s1 s2 s3 sb0 sb1 sb2 sb3 cal m2
 
 * input stage, alike in segment 1 so that the loop compares the cells alone
-xstage vdd vss m3 c0 tap0 mbasp_stage
+xstage vdd vss m3 phib c0 tap0 mbasp_stage
 
 * four 4-lsb cells
 xcell0 vdd vss c0 phib vctrl c1 tap1 mbasp_cell

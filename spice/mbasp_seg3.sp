@@ -5,7 +5,7 @@ xdummy0 vdd vss vss phib vctrl dummy0_out dummy0_tap mbasp_cell_x4
 xdummy1 vdd vss vss phib vctrl dummy1_out dummy1_tap mbasp_cell_x4
 
 * input stage, whose tap is tap 0
-xstage vdd vss start c0 tap0 mbasp_stage
+xstage vdd vss start phib c0 tap0 mbasp_stage
 
 * coarse cells
 xcell0 vdd vss c0 phib vctrl c1 tap1 mbasp_cell_x4
