@@ -27,7 +27,7 @@ xwirephib phib 0 cparasitic c=60f
 * the launch as in the reset block, a tap inverter behind an output stage as on a coarse cell, and
 * two mux levels as in segment 3's tree, so that m3 is a mux output edge
 xlaunch vdd 0 phib phib vdd start ltap mbasp_cell
-xsrc vdd 0 start src srctap mbasp_stage
+xsrc vdd 0 start phib src srctap mbasp_stage
 xsrcload src 0 cparasitic c=10f
 xmuxa vdd 0 srctap 0 0 0 vdd 0 0 0 0 vdd vdd vdd phi group mbasp_mux4
 xmuxb vdd 0 group 0 0 0 vdd 0 0 0 0 vdd vdd vdd phi m3 mbasp_mux4

@@ -13,7 +13,7 @@ xphib phib clk vdd 0 sg13g2_inv_8
 xwirephib phib 0 cparasitic c=60f
 
 * launch as in the reset block, then six coarse cells; the first and the last only shape the edges
-xlaunch vdd 0 phib phib vdd start tap0 mbasp_cell
+xlaunch vdd 0 phib phib vdd start ltap mbasp_cell
 xc0 vdd 0 start phib vctrl c1 t1 mbasp_cell_x4
 xc1 vdd 0 c1 phib vctrl c2 t2 mbasp_cell_x4
 xc2 vdd 0 c2 phib vctrl c3 t3 mbasp_cell_x4

@@ -1,6 +1,7 @@
 mbasp segment 3 alone at a fixed vctrl, tap to tap through the mux tree
 .include $ROOT/spice/mbasp_seg3.sp
 .include $ROOT/build/xschem/mbasp_cell.spice
+.include $ROOT/build/xschem/mbasp_stage.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
@@ -17,7 +18,7 @@ xb1 phi clk vdd 0 sg13g2_buf_4
 xb2 phib clk vdd 0 sg13g2_inv_8
 
 * launch as in the reset block: a fine cell biased from vdd, fired by phib
-xlaunch vdd 0 phib phib vdd start tap0 mbasp_cell
+xlaunch vdd 0 phib phib vdd start ltap mbasp_cell
 
 * select lines through 1k and a buffer, as the code register drives them
 vs0 s0_src 0 0
@@ -53,10 +54,12 @@ xub1 ub1 u1_in vdd 0 sg13g2_inv_2
 xub2 ub2 u2_in vdd 0 sg13g2_inv_2
 xub3 ub3 u3_in vdd 0 sg13g2_inv_2
 
-* segment 3 and the first cells of segments 2 and 1, which m3 drives
-xseg3 vdd 0 start tap0 phi phib vctrl s0 s1 s2 s3 sb0 sb1 sb2 sb3 u0 u1 u2 u3 ub0 ub1 ub2 ub3 end m3 mbasp_seg3
-xnext2 vdd 0 m3 phib vctrl next2 nexttap2 mbasp_cell
-xnext1 vdd 0 m3 phib vctrl next1 nexttap1 mbasp_cell
+* segment 3, and the input stages of segments 2 and 1 with their first cells, which m3 drives
+xseg3 vdd 0 start phi phib vctrl s0 s1 s2 s3 sb0 sb1 sb2 sb3 u0 u1 u2 u3 ub0 ub1 ub2 ub3 end m3 mbasp_seg3
+xin2 vdd 0 m3 phib in2 intap2 mbasp_stage
+xin1 vdd 0 m3 phib in1 intap1 mbasp_stage
+xnext2 vdd 0 in2 phib vctrl next2 nexttap2 mbasp_cell
+xnext1 vdd 0 in1 phib vctrl next1 nexttap1 mbasp_cell
 
 .control
 set num_threads=1
