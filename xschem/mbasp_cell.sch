@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l23 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {snaps x low once o rises} 430 -20 0 0 0.2 0.2 {}
+T {snaps x low once o rises, wide enough for a quick regeneration} 430 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=Mfoot l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l25 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l26 sig_type=std_logic lab=phib}
@@ -58,25 +58,25 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {mos load on x, keeps the charge shared with n1 a small part of the ramp} 1230 -20 0 0 0.2 0.2 {}
+T {mos load on x, sized for about 385 ps a fine cell near trim code 16 at tt} 1230 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mchainp l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l35 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {inverter on x, the only gate on the slow ramp} 30 180 0 0 0.2 0.2 {}
+T {inverter on x, the only gate on the slow ramp; a strong pmos so that it switches early and o rises fast} 30 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=Mchainn l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l37 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l38 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {inverter on x} 430 180 0 0 0.2 0.2 {}
+T {inverter on x, a weak nmos that only resets o in precharge} 430 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=Ms1p l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l42 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l43 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {output stage, first gate, a nand with phib} 830 180 0 0 0.2 0.2 {}
+T {output stage, first gate, a nand with phib; small pmos, ob rises only in precharge} 830 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=Ms1q l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l46 sig_type=std_logic lab=phib}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l51 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {output stage, first gate} 30 380 0 0 0.2 0.2 {}
+T {output stage, first gate; the nmos pair wide so that ob falls fast as o rises} 30 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Ms1m l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l53 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l54 sig_type=std_logic lab=phib}
@@ -100,19 +100,19 @@ C {devices/lab_pin.sym} 820 370 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l58 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l59 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {output stage, second inverter, drives the next input switch} 830 380 0 0 0.2 0.2 {}
+T {output stage, second inverter, a strong pmos for a sharp rising out into the next input} 830 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=Ms2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l61 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l62 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {output stage, second inverter} 1230 380 0 0 0.2 0.2 {}
+T {output stage, second inverter, a weak nmos that resets out in precharge} 1230 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mtapp l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l66 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l67 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {tap inverter on ob, so tap rises and the mux load stays off the chain} 30 580 0 0 0.2 0.2 {}
+T {tap inverter on ob, so tap rises and the mux load stays off the chain; strong pmos for a sharp rising tap} 30 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=Mtapn l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l69 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l70 sig_type=std_logic lab=ob}

@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 20 970 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1000 0 0 {name=l98 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l99 sig_type=std_logic lab=ob1}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {segment 2 output stage 1, first gate, a nand with phib} 30 980 0 0 0.2 0.2 {}
+T {segment 2 output stage 1, first gate, a nand with phib; small pmos, ob rises only in precharge} 30 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=Ms11q l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l102 sig_type=std_logic lab=phib}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 820 970 0 0 {name=l105 sig_type=std_logic lab=ob1}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l106 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 820 1030 0 0 {name=l107 sig_type=std_logic lab=sn1}
 C {devices/lab_pin.sym} 820 1000 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {segment 2 output stage 1, first gate} 830 980 0 0 0.2 0.2 {}
+T {segment 2 output stage 1, first gate; the nmos pair wide so that ob falls fast as o rises} 830 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Ms11m l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l109 sig_type=std_logic lab=sn1}
 C {devices/lab_pin.sym} 1180 1000 0 0 {name=l110 sig_type=std_logic lab=phib}
@@ -184,13 +184,13 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l114 sig_type=std_logic lab=ob1}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l115 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l116 sig_type=std_logic lab=vdd}
-T {segment 2 output stage 1, second inverter, drives the next input switch} 30 1180 0 0 0.2 0.2 {}
+T {segment 2 output stage 1, second inverter, a strong pmos for a sharp rising out into the next input} 30 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=Ms12n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l117 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l118 sig_type=std_logic lab=ob1}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {segment 2 output stage 1, second inverter} 430 1180 0 0 0.2 0.2 {}
+T {segment 2 output stage 1, second inverter, a weak nmos that resets out in precharge} 430 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=Mobd1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l122 sig_type=std_logic lab=ob1}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 20 1370 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l130 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 20 1430 0 0 {name=l131 sig_type=std_logic lab=ob2}
 C {devices/lab_pin.sym} 20 1400 0 0 {name=l132 sig_type=std_logic lab=vdd}
-T {segment 2 output stage 2, first gate, a nand with phib} 30 1380 0 0 0.2 0.2 {}
+T {segment 2 output stage 2, first gate, a nand with phib; small pmos, ob rises only in precharge} 30 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=Ms21q l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1370 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l134 sig_type=std_logic lab=phib}
@@ -220,7 +220,7 @@ C {devices/lab_pin.sym} 820 1370 0 0 {name=l137 sig_type=std_logic lab=ob2}
 C {devices/lab_pin.sym} 780 1400 0 0 {name=l138 sig_type=std_logic lab=q1}
 C {devices/lab_pin.sym} 820 1430 0 0 {name=l139 sig_type=std_logic lab=sn2}
 C {devices/lab_pin.sym} 820 1400 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {segment 2 output stage 2, first gate} 830 1380 0 0 0.2 0.2 {}
+T {segment 2 output stage 2, first gate; the nmos pair wide so that ob falls fast as o rises} 830 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=Ms21m l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1370 0 0 {name=l141 sig_type=std_logic lab=sn2}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l142 sig_type=std_logic lab=phib}
@@ -232,13 +232,13 @@ C {devices/lab_pin.sym} 20 1570 0 0 {name=l145 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l146 sig_type=std_logic lab=ob2}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l147 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l148 sig_type=std_logic lab=vdd}
-T {segment 2 output stage 2, second inverter, drives the next input switch} 30 1580 0 0 0.2 0.2 {}
+T {segment 2 output stage 2, second inverter, a strong pmos for a sharp rising out into the next input} 30 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=Ms22n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l149 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l150 sig_type=std_logic lab=ob2}
 C {devices/lab_pin.sym} 420 1630 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 1600 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {segment 2 output stage 2, second inverter} 430 1580 0 0 0.2 0.2 {}
+T {segment 2 output stage 2, second inverter, a weak nmos that resets out in precharge} 430 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=Mobd2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1570 0 0 {name=l153 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l154 sig_type=std_logic lab=ob2}
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 20 1770 0 0 {name=l161 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l162 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l163 sig_type=std_logic lab=ob3}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l164 sig_type=std_logic lab=vdd}
-T {segment 2 output stage 3, first gate, a nand with phib} 30 1780 0 0 0.2 0.2 {}
+T {segment 2 output stage 3, first gate, a nand with phib; small pmos, ob rises only in precharge} 30 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1800 0 0 {name=Ms31q l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l165 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l166 sig_type=std_logic lab=phib}
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 820 1770 0 0 {name=l169 sig_type=std_logic lab=ob3}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l170 sig_type=std_logic lab=q2}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l171 sig_type=std_logic lab=sn3}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {segment 2 output stage 3, first gate} 830 1780 0 0 0.2 0.2 {}
+T {segment 2 output stage 3, first gate; the nmos pair wide so that ob falls fast as o rises} 830 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=Ms31m l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1770 0 0 {name=l173 sig_type=std_logic lab=sn3}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l174 sig_type=std_logic lab=phib}
@@ -280,13 +280,13 @@ C {devices/lab_pin.sym} 20 1970 0 0 {name=l177 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 2000 0 0 {name=l178 sig_type=std_logic lab=ob3}
 C {devices/lab_pin.sym} 20 2030 0 0 {name=l179 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=l180 sig_type=std_logic lab=vdd}
-T {segment 2 output stage 3, second inverter, drives the next input switch} 30 1980 0 0 0.2 0.2 {}
+T {segment 2 output stage 3, second inverter, a strong pmos for a sharp rising out into the next input} 30 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=Ms32n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1970 0 0 {name=l181 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 380 2000 0 0 {name=l182 sig_type=std_logic lab=ob3}
 C {devices/lab_pin.sym} 420 2030 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 2000 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {segment 2 output stage 3, second inverter} 430 1980 0 0 0.2 0.2 {}
+T {segment 2 output stage 3, second inverter, a weak nmos that resets out in precharge} 430 1980 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2000 0 0 {name=Mobd3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 1970 0 0 {name=l185 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 2000 0 0 {name=l186 sig_type=std_logic lab=ob3}
@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} 20 2170 0 0 {name=l193 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l194 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l195 sig_type=std_logic lab=ob4}
 C {devices/lab_pin.sym} 20 2200 0 0 {name=l196 sig_type=std_logic lab=vdd}
-T {segment 2 output stage 4, first gate, a nand with phib} 30 2180 0 0 0.2 0.2 {}
+T {segment 2 output stage 4, first gate, a nand with phib; small pmos, ob rises only in precharge} 30 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 2200 0 0 {name=Ms41q l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 2170 0 0 {name=l197 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 2200 0 0 {name=l198 sig_type=std_logic lab=phib}
@@ -316,7 +316,7 @@ C {devices/lab_pin.sym} 820 2170 0 0 {name=l201 sig_type=std_logic lab=ob4}
 C {devices/lab_pin.sym} 780 2200 0 0 {name=l202 sig_type=std_logic lab=q3}
 C {devices/lab_pin.sym} 820 2230 0 0 {name=l203 sig_type=std_logic lab=sn4}
 C {devices/lab_pin.sym} 820 2200 0 0 {name=l204 sig_type=std_logic lab=vss}
-T {segment 2 output stage 4, first gate} 830 2180 0 0 0.2 0.2 {}
+T {segment 2 output stage 4, first gate; the nmos pair wide so that ob falls fast as o rises} 830 2180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=Ms41m l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2170 0 0 {name=l205 sig_type=std_logic lab=sn4}
 C {devices/lab_pin.sym} 1180 2200 0 0 {name=l206 sig_type=std_logic lab=phib}
@@ -328,19 +328,19 @@ C {devices/lab_pin.sym} 20 2370 0 0 {name=l209 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l210 sig_type=std_logic lab=ob4}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l211 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l212 sig_type=std_logic lab=vdd}
-T {segment 2 output stage 4, second inverter, drives the next input switch} 30 2380 0 0 0.2 0.2 {}
+T {segment 2 output stage 4, second inverter, a strong pmos for a sharp rising out into the next input} 30 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=Ms42n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 2370 0 0 {name=l213 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 380 2400 0 0 {name=l214 sig_type=std_logic lab=ob4}
 C {devices/lab_pin.sym} 420 2430 0 0 {name=l215 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 2400 0 0 {name=l216 sig_type=std_logic lab=vss}
-T {segment 2 output stage 4, second inverter} 430 2380 0 0 0.2 0.2 {}
+T {segment 2 output stage 4, second inverter, a weak nmos that resets out in precharge} 430 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2400 0 0 {name=Mtapp l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 2370 0 0 {name=l217 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=l218 sig_type=std_logic lab=ob4}
 C {devices/lab_pin.sym} 820 2430 0 0 {name=l219 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l220 sig_type=std_logic lab=vdd}
-T {tap inverter on ob, so tap rises and the mux load stays off the chain} 830 2380 0 0 0.2 0.2 {}
+T {tap inverter on ob, so tap rises and the mux load stays off the chain; strong pmos for a sharp rising tap} 830 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=Mtapn l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 0 {name=l221 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l222 sig_type=std_logic lab=ob4}

@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {output stage, first gate, a nand with phib} 30 -220 0 0 0.2 0.2 {}
+T {output stage, first gate, a nand with phib; small pmos, ob rises only in precharge} 30 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=Ms1q l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l6 sig_type=std_logic lab=phib}
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 820 -230 0 0 {name=l9 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l10 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l11 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {output stage, first gate} 830 -220 0 0 0.2 0.2 {}
+T {output stage, first gate; the nmos pair wide so that ob falls fast as o rises} 830 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=Ms1m l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l13 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l14 sig_type=std_logic lab=phib}
@@ -39,19 +39,19 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l19 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {output stage, second inverter, drives the next input switch} 30 -20 0 0 0.2 0.2 {}
+T {output stage, second inverter, a strong pmos for a sharp rising out into the next input} 30 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=Ms2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {output stage, second inverter} 430 -20 0 0 0.2 0.2 {}
+T {output stage, second inverter, a weak nmos that resets out in precharge} 430 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=Mtapp l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l26 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l27 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {tap inverter on ob, so tap rises and the mux load stays off the chain} 830 -20 0 0 0.2 0.2 {}
+T {tap inverter on ob, so tap rises and the mux load stays off the chain; strong pmos for a sharp rising tap} 830 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mtapn l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l29 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 sig_type=std_logic lab=ob}
