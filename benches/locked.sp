@@ -18,6 +18,8 @@ rhold hold xdut.vctrl 1
 
 .control
 set num_threads=1
+* the coarse chain, for the mean of vctrl over each coarse cell
+save v(xdut.xseg3.c0) v(xdut.xseg3.c1) v(xdut.xseg3.c2) v(xdut.xseg3.c3) v(xdut.xseg3.c4) v(xdut.xseg3.c5) v(xdut.xseg3.c6) v(xdut.xseg3.c7) v(xdut.xseg3.c8) v(xdut.xseg3.c9) v(xdut.xseg3.c10) v(xdut.xseg3.c11) v(xdut.xseg3.c12) v(xdut.xseg3.c13) v(xdut.xseg3.c14) v(xdut.xseg3.c15)
 save v(ref) v(en) v(xdut.vpreset) v(xdut.phi) v(xdut.start) v(xdut.end) v(pwm) v(sync) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd) v(xdut.vctrl)
 
 * supply ramp from zero, because the whole macro has no operating point at ss_cold; en stays low
@@ -61,5 +63,22 @@ let vctrl = v(xdut.vctrl)
 set wr_singlescale
 set wr_vecnames
 wrdata locked.txt v(en) v(pwm) phi start end vctrl v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd)
+let c0 = v(xdut.xseg3.c0)
+let c1 = v(xdut.xseg3.c1)
+let c2 = v(xdut.xseg3.c2)
+let c3 = v(xdut.xseg3.c3)
+let c4 = v(xdut.xseg3.c4)
+let c5 = v(xdut.xseg3.c5)
+let c6 = v(xdut.xseg3.c6)
+let c7 = v(xdut.xseg3.c7)
+let c8 = v(xdut.xseg3.c8)
+let c9 = v(xdut.xseg3.c9)
+let c10 = v(xdut.xseg3.c10)
+let c11 = v(xdut.xseg3.c11)
+let c12 = v(xdut.xseg3.c12)
+let c13 = v(xdut.xseg3.c13)
+let c14 = v(xdut.xseg3.c14)
+let c15 = v(xdut.xseg3.c15)
+wrdata locked_chain.txt vctrl c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 end
 .endc
 .end

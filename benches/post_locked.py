@@ -19,6 +19,33 @@ CARRIES = ((15, 16), (63, 64), (127, 128), (191, 192))
 RIPPLE_CODE = 128
 RIPPLE_PERIODS = 8
 PINS = [f"d{bit}" for bit in range(8)]
+COARSE = [*[f"c{k}" for k in range(16)], "end"]
+
+
+def read_chain(path, rows, first):
+    """vctrl and the coarse chain edges from the deck's second file, on the same time column"""
+    chain_path = Path(path).with_name("locked_chain.txt")
+    if not chain_path.exists():
+        return None
+    chain = read_wrdata(chain_path, need=["vctrl", *COARSE])
+    if len(chain["time"]) != rows:
+        raise MeasureError(f"{chain_path}: {len(chain['time'])} rows against {rows} in {path}")
+    return Waves({name: wave[first:] for name, wave in chain.items()}, chain_path)
+
+
+def cell_means(chain, launch, periods, vdd):
+    """mean of vctrl over each coarse cell's interval, one row a period"""
+    t = chain["time"]
+    edges = [first_in_periods(crossings(t, chain[name], vdd / 2), launch) for name in COARSE]
+    area = np.concatenate([[0.0], np.cumsum(np.diff(t) * (chain["vctrl"][1:] + chain["vctrl"][:-1]) / 2)])
+    means = []
+    for n in periods:
+        at = [edge[n] for edge in edges]
+        if np.any(np.isnan(at)) or np.any(np.diff(at) <= 0):
+            raise MeasureError(f"period {n + 1}: the coarse chain edges are missing or out of order")
+        integral = np.diff(np.interp(at, t, area))
+        means.append(integral / np.diff(at))
+    return np.array(means)
 
 
 def measure(path, settle, vdd):
@@ -29,6 +56,7 @@ def measure(path, settle, vdd):
     if len(enable) == 0:
         raise MeasureError(f"{path}: en never rises")
     first = max(np.searchsorted(waves["time"], enable[-1]) - 1, 0)
+    chain = read_chain(path, len(waves["time"]), first)
     waves = Waves({name: wave[first:] for name, wave in waves.items()}, path)
     t = waves["time"]
     launch = launches(t, waves["phi"], vdd)
@@ -98,6 +126,13 @@ def measure(path, settle, vdd):
     report.figure("t_dead_ns", dead * 1e9)
     report.figure("t_off_ns", width[0] * 1e9)
     report.figure("vctrl_drift_mv", (quiet[ripple[-1]] - quiet[ripple[0]]) * 1e3)
+
+    # mean vctrl of each coarse cell, spread over the cells of a period and over the codes of a cell
+    if chain is not None:
+        means = cell_means(chain, launch, measured, vdd)
+        report.figure("vctrl_cell_spread_mv", np.max(np.ptp(means, axis=1)) * 1e3)
+        by_code = [means[[i for i, n in enumerate(measured) if code[n] == listed]].mean(axis=0) for listed in LISTED]
+        report.figure("vctrl_code_spread_mv", np.max(np.ptp(by_code, axis=0)) * 1e3)
     for n in range(count):
         shown = "-" if code[n] is None else code[n]
         report.table("period", n + 1, "code", shown, "pw_ns", number(pulse[n].width), "t_ns", number(durations[n]),
