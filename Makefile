@@ -42,18 +42,18 @@ PYTHON_EXE ?= python3
 .PHONY: layout layout-png extract
 layout: build/gds/mbasp_seg3.gds build/pex/mbasp_seg3.spice
 
-build/gds/mbasp_seg3.gds: layout/mbasp_seg3.py build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_mux4.spice
+build/gds/mbasp_seg3.gds: layout/mbasp_seg3.py build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_stage.spice build/xschem/mbasp_mux4.spice
 	@mkdir -p build/gds build/pycells
 	TMPDIR=$(CURDIR)/build/pycells $(PYTHON_EXE) layout/mbasp_seg3.py --netlists build/xschem --out $@
 
 # the picture in doc/ is committed, so it is remade only on request
-layout-png: build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_mux4.spice
+layout-png: build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_stage.spice build/xschem/mbasp_mux4.spice
 	@mkdir -p build/gds build/pycells
 	TMPDIR=$(CURDIR)/build/pycells $(PYTHON_EXE) layout/mbasp_seg3.py --netlists build/xschem --out build/gds/mbasp_seg3.gds --png doc/mbasp_seg3.png
 
 # the layout is simulated from the project's extraction: magic writes a net's metal1 as the
 # junction of one terminal on it, so each junction is set back to its drawn diffusion
-SEG3_SCHEMATIC := spice/mbasp_seg3.sp build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_mux4.spice
+SEG3_SCHEMATIC := spice/mbasp_seg3.sp build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_stage.spice build/xschem/mbasp_mux4.spice
 extract: build/pex/mbasp_seg3.spice
 
 # signoff extract refuses a cell whose own netlist is not built yet, so magic runs from a copy

@@ -25,8 +25,9 @@ VIA = 0.19
 ROUTE_PITCH = 1.0
 PORT_PITCH = 2.0
 
-# tap 0 has no cell around its riser, so its run is longer by the wiring that a cell adds to the others
-TAP0_EXTRA = 40.3
+# tap 0 rises from the input stage under the row, past no cell wiring, so its run is padded to the
+# capacitance of the others
+TAP0_EXTRA = 6.7
 
 # extra run for each mux input, so that the extracted wiring of every tap and group is within 0.2 fF
 INPUT_EXTRA = (14.0, 3.3, 0.0, 7.5)
@@ -34,12 +35,14 @@ INPUT_EXTRA = (14.0, 3.3, 0.0, 7.5)
 # coarse cell rows, left to right: each net's devices together, x drains left of its column and x gates right
 COARSE_ROWS = {
     "nmos": ["Mstarved", "Mstarve2", "Mstarve1", "Minn", "Min", "Minx", "Msnapd", "Msnap", "Mfoot", "Mload",
-             "Mgaten", "Mtapn", "Mtapnd", "Mchainn", "Mchainnd", "Msnapg"],
-    "pmos": ["Mkeepg", "Mkeepd", "Mkeep", "Mpre", "Mgatep", "Mtapp", "Mtappd", "Mchainp", "Mchainpd"],
+             "Mgaten", "Mchainn", "Mchainnd", "Msnapg", "Ms1dn", "Ms11n", "Mobd1", "Ms12n", "Mqd1", "Ms21n",
+             "Mobd2", "Ms22n", "Mqd2", "Ms31n", "Mobd3", "Ms32n", "Mqd3", "Ms41n", "Mtapn", "Ms42n"],
+    "pmos": ["Mkeepg", "Mkeepd", "Mkeep", "Mpre", "Mgatep", "Mchainp", "Mchainpd", "Ms1dp", "Ms11p", "Ms12p",
+             "Ms21p", "Ms22p", "Ms31p", "Ms32p", "Ms41p", "Mtapp", "Ms42p"],
 }
 
 # devices with x on the gate alone, raised to the gate tracks to keep x's first metal short
-COARSE_RAISED = ("Mload", "Mgaten", "Mtapn", "Mtapnd", "Mgatep", "Mtapp", "Mtappd")
+COARSE_RAISED = ("Mload", "Mgaten", "Mgatep")
 
 DEVICE_GAP = 0.6
 
@@ -193,6 +196,9 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
                 gates = [item[0]["g"]]
             sd_nets += [n for n in nets if n not in sd_nets]
             gate_nets += [n for n in gates if n not in gate_nets]
+        # an output driven from drains alone still leaves on the chain track
+        if index == 0 and right and left in gate_nets and right not in gate_nets:
+            gate_nets.append(right)
         for bus in ("vdd", "vss"):
             for nets in (gate_nets, sd_nets):
                 if bus not in nets:
@@ -260,7 +266,9 @@ def draw_leaf(drawing, name, netlist, buses, left=None, right=None, up=(), down=
             x = round(target + (step + 1) // 2 * PITCH * (1 if step % 2 else -1), 3)
             clear = all(abs(x - other) >= (PORT_PITCH if net in ports_out and name in ports_out else PITCH)
                         for name, other in columns.items())
-            if clear and floor < x < row_width - 0.6:
+            # a short row lets the right port's column stand past its devices
+            reach = row_width - 0.6 + (4.0 if net == right else 0.0)
+            if clear and floor < x < reach:
                 columns[net] = x
                 break
         else:
@@ -367,14 +375,17 @@ def main():
     drawing = Drawing()
     coarse = draw_leaf(drawing, "mbasp_cell_x4", os.path.join(args.netlists, "mbasp_cell_x4.spice"),
                        buses=("vdd", "vss", "phib", "vb"), left="in", right="out", up=("tap",),
-                       track_order=("x", "out", "n1", "tap", "*", "phib", "vdd", "vss", "vb"),
-                       gate_order=("x", "vss", "in", "out", "*", "phib", "vdd", "vb"), placement=COARSE_ROWS,
+                       track_order=("x", "o", "n1", "tap", "*", "out", "phib", "vdd", "vss", "vb"),
+                       gate_order=("x", "vss", "in", "o", "*", "phib", "vdd", "vb"), placement=COARSE_ROWS,
                        gap=COARSE_GAP, raised=COARSE_RAISED)
     mux = draw_leaf(drawing, "mbasp_mux4", os.path.join(args.netlists, "mbasp_mux4.spice"),
                     buses=("vdd", "vss", "s0", "s1", "s2", "s3", "sb0", "sb1", "sb2", "sb3", "phi"),
                     down=("in0", "in1", "in2", "in3"), up=("out",), ports_at_end=True)
+    stage = draw_leaf(drawing, "mbasp_stage", os.path.join(args.netlists, "mbasp_stage.spice"),
+                      buses=("vdd", "vss"), left="in", right="out", up=("tap",),
+                      track_order=("ob", "tap", "*", "out", "vdd", "vss"), gate_order=("in", "ob", "*"))
     top = drawing.layout.create_cell("mbasp_seg3")
-    draw_segment(drawing, top, coarse, mux)
+    draw_segment(drawing, top, coarse, stage, mux)
 
     os.makedirs(os.path.dirname(args.out) or ".", exist_ok=True)
     drawing.layout.write(args.out)
@@ -382,7 +393,7 @@ def main():
         write_png(args.out, args.png)
 
 
-def draw_segment(drawing, top, coarse, mux):
+def draw_segment(drawing, top, coarse, stage, mux):
     pitch = coarse["width"]
     gap = 2.4
     chain_y = coarse["gate_y"]["in"]
@@ -415,22 +426,39 @@ def draw_segment(drawing, top, coarse, mux):
         drawing.box(top, "metal3", xc - TRACK / 2, min(chain_y, vss_gate_y) - 0.15,
                     xc + TRACK / 2, max(chain_y, vss_gate_y) + 0.15)
 
-    # start into cell 0 and end out of cell 15
-    drawing.box(top, "metal2", origins[1] - 0.8, chain_y - TRACK / 2, origins[1] + 0.1, chain_y + TRACK / 2)
-    drawing.label(top, 2, "start", origins[1] - 0.5, chain_y)
+    # end out of cell 15
     end_x = origins[16] + pitch
     drawing.box(top, "metal2", end_x - 0.1, chain_y - TRACK / 2, end_x + 0.8, chain_y + TRACK / 2)
     drawing.label(top, 2, "end", end_x + 0.5, chain_y)
     for index in range(1, 16):
         drawing.label(top, 2, f"c{index}", origins[index + 1] + 0.2, chain_y, port=False)
 
-    # tap 0 enters in the gap before cell 0 and climbs the row as a cell's tap does
+    # the input stage under the gap before cell 0, its tap column under the tap 0 riser
     tap_col = coarse["columns"]["tap"]
     row_top = coarse["top"]
     tap_x = [origins[1] - 1.2] + [origins[k] + tap_col for k in range(1, 16)]
-    tap_bottom = coarse["sd_y"]["tap"]
-    drawing.box(top, "metal3", tap_x[0] - TRACK / 2, tap_bottom - 0.15, tap_x[0] + TRACK / 2, row_top)
-    drawing.label(top, 3, "tap0", tap_x[0], tap_bottom)
+    stage_x = tap_x[0] - stage["columns"]["tap"]
+    stage_y = -1.0 - stage["top"]
+    top.insert(pya.DCellInstArray(stage["cell"].cell_index(), pya.DTrans(stage_x, stage_y)))
+    stage_chain = stage_y + stage["gate_y"]["in"]
+    drawing.label(top, 2, "start", stage_x + 0.3, stage_chain)
+    drawing.box(top, "metal3", tap_x[0] - TRACK / 2, stage_y + stage["top"] - 0.15, tap_x[0] + TRACK / 2, row_top)
+    drawing.label(top, 3, "tap0", tap_x[0], coarse["sd_y"]["tap"], port=False)
+
+    # stage output up into cell 0's input track, and its supplies up to the row's, under cell 0's
+    # left end where the cell has no third metal
+    stage_right = stage_x + stage["width"]
+    for offset, (net, y_from, y_to) in enumerate((
+            ("c0", stage_chain, chain_y),
+            ("vdd", stage_y + stage["sd_y"]["vdd"], coarse["sd_y"]["vdd"]),
+            ("vss", stage_y + stage["sd_y"]["vss"], coarse["sd_y"]["vss"]))):
+        xc = stage_right + 0.8 + offset * PITCH
+        assert xc + 0.5 < origins[1] + min(coarse["columns"].values()), "no room left of cell 0's columns"
+        drawing.box(top, "metal2", stage_right - 0.2, y_from - TRACK / 2, xc + 0.35, y_from + TRACK / 2)
+        drawing.via(top, 2, xc, y_from)
+        drawing.via(top, 2, xc, y_to)
+        drawing.box(top, "metal3", xc - TRACK / 2, y_from - 0.15, xc + TRACK / 2, y_to + 0.15)
+    drawing.label(top, 2, "c0", origins[1] + 0.2, chain_y, port=False)
 
     # first-level muxes above their four cells, the second level above the middle two
     mux_width = mux["width"]
