@@ -59,24 +59,24 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l31 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {three input switch halves on n1, its source and channel on n1} 1230 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mstarve1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mstarve1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l33 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l35 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {upper half of a stack of two segment 2 starving nmos side by side, which carries one device's current with four times its channel charge} 30 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=Mstarve2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 170 0 0 {name=l37 sig_type=std_logic lab=mid}
+T {the segment 2 starving nmos itself, so that the current and its corner drift are the same; a stack of two wider devices gave 10 to 13% more current, moving with the corner} 30 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=Mstarve2 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l38 sig_type=std_logic lab=vb}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {lower half of the stack} 430 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=Mstarved l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three more starving gates on vb, so that the filter sees four segment 2 gates as before} 430 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=Mstarved l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l41 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {two more starving drains on n1 in one device, off and long enough not to leak} 830 180 0 0 0.2 0.2 {}
+T {three more starving drains on n1 in one device, off and long enough not to leak} 830 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=Msnap l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l45 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l46 sig_type=std_logic lab=o}
@@ -101,12 +101,12 @@ C {devices/lab_pin.sym} 780 400 0 0 {name=l58 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {opens the snap path during precharge} 830 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=Mload l=1u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=Mload l=1u w=2.27u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l62 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {four segment 2 loads, trimmed on the ratio bench} 1230 380 0 0 0.2 0.2 {}
+T {four segment 2 loads less a trim on the ratio bench at tt and ss cold, schematic with estimated wiring; to be trimmed on the extraction} 1230 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mchainp l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l66 sig_type=std_logic lab=x}
