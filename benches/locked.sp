@@ -19,6 +19,7 @@ rhold hold xdut.vctrl 1
 .control
 set num_threads=1
 save v(ref) v(en) v(xdut.vpreset) v(xdut.phi) v(xdut.start) v(xdut.end) v(pwm) v(sync) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd) v(xdut.vctrl)
+save v(xdut.xseg3.c0)
 
 * supply ramp from zero, because the whole macro has no operating point at ss_cold; en stays low
 * while the bias starts and rises for the last 60 ns, so that vpreset settles as the line runs
@@ -61,5 +62,9 @@ let vctrl = v(xdut.vctrl)
 set wr_singlescale
 set wr_vecnames
 wrdata locked.txt v(en) v(pwm) phi start end vctrl v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd)
+
+* segment 3's input stage output, where the dead time ends
+let c0 = v(xdut.xseg3.c0)
+wrdata locked_c0.txt c0
 .endc
 .end

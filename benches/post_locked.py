@@ -42,6 +42,12 @@ def measure(path, settle, vdd):
     end = first_in_periods(crossings(t, waves["end"], vdd / 2), launch)
     durations = np.diff(launch)
 
+    # the dead time ends at the output of segment 3's input stage, so the stage counts in it
+    staged = Path(path).with_name("locked_c0.txt")
+    if staged.is_file():
+        stage = read_wrdata(staged, need=["c0"])
+        start = first_in_periods(crossings(stage["time"], stage["c0"], vdd / 2), launch)
+
     # vctrl at the end of each evaluation, before the precharge kicks it
     rises = first_in_periods(crossings(t, waves["phi"], vdd / 2), launch)
     quiet = np.interp(rises, t, waves["vctrl"])
@@ -98,6 +104,10 @@ def measure(path, settle, vdd):
     report.figure("t_dead_ns", dead * 1e9)
     report.figure("t_off_ns", width[0] * 1e9)
     report.figure("vctrl_drift_mv", (quiet[ripple[-1]] - quiet[ripple[0]]) * 1e3)
+    for listed in LISTED:
+        found = [durations[n] for n in measured if code[n] == listed]
+        if found:
+            report.figure(f"period_{listed}_ns", np.mean(found) * 1e9)
     for n in range(count):
         shown = "-" if code[n] is None else code[n]
         report.table("period", n + 1, "code", shown, "pw_ns", number(pulse[n].width), "t_ns", number(durations[n]),

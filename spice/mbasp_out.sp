@@ -1,4 +1,4 @@
-.subckt mbasp_out vdd vss en enb phi setp m0 d0 d1 d2 d3 d4 d5 d6 d7
+.subckt mbasp_out vdd vss en enb phi phib m0 d0 d1 d2 d3 d4 d5 d6 d7
 + a0 a1 a2 a3 ab0 ab1 ab2 ab3 b0 b1 b2 b3 bb0 bb1 bb2 bb3
 + c0 c1 c2 c3 cb0 cb1 cb2 cb3 e0 e1 e2 e3 eb0 eb1 eb2 eb3 pwm sync
 
@@ -46,7 +46,13 @@ xeb2 eb2 e2 vdd vss sg13g2_inv_1
 xe3 e3 qn6 qn7 vdd vss sg13g2_nor2_1
 xeb3 eb3 e3 vdd vss sg13g2_inv_1
 
-* output, set by the launch, cleared by m0 or en low
+* set path from phib, a tap into its wire and one mux like the code 0 path, so that the pulse
+* offset stays near half the dead time as the corner moves
+xsetstage vdd vss phib setob settap mbasp_stage
+xwiresettap settap vss cparasitic c=48f
+xsetmux vdd vss settap vss vss vss vdd vss vss vss vss vdd vdd vdd phi setp mbasp_mux4
+
+* output, set by the set path, cleared by m0 or en low
 xtie high vdd vss sg13g2_tiehi
 xclear clearb m0 enb vdd vss sg13g2_nor2_1
 xpulse pulse pulsen setp high clearb vdd vss sg13g2_dfrbp_1

@@ -15,7 +15,7 @@ C {devices/ipin.sym} -400 -320 0 0 {name=p8 lab=t4}
 C {devices/opin.sym} -400 -280 0 0 {name=p9 lab=vfine}
 C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=vpreset}
 C {devices/opin.sym} -400 -200 0 0 {name=p11 lab=icp}
-T {i_fine = iref x (36 + code) / 52, the sum diode carries a quarter of it} -420 -680 0 0 0.2 0.2 {}
+T {i_fine = iref x (38 + code) / 54, the sum diode carries a quarter of it} -420 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=Msum l=1u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -590 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 180 -560 0 0 {name=l2 lab=sum}
@@ -46,54 +46,54 @@ C {devices/lab_pin.sym} 1380 -560 0 0 {name=l18 lab=pump}
 C {devices/lab_pin.sym} 1420 -530 0 1 {name=l19 lab=icp}
 C {devices/lab_pin.sym} 1420 -560 0 1 {name=l20 lab=vdd}
 T {8 x input gives 5 ua} 1340 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -360 0 0 {name=Mfinereplica l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -360 0 0 {name=Mfinereplica l=2u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -390 0 1 {name=l21 lab=vfine}
 C {devices/lab_pin.sym} 480 -360 0 0 {name=l22 lab=vfine}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 520 -360 0 1 {name=l24 lab=vss}
-T {quarter-width starving nmos, 40 ua density at code 16} 440 -320 0 0 0.2 0.2 {}
+T {0.35 of a 2 um starving nmos, so that code 16 gives 10 mhz at tt with the cell output stage} 440 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -360 0 0 {name=Mpresetreplica l=2u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -390 0 1 {name=l25 lab=vpreset}
 C {devices/lab_pin.sym} 780 -360 0 0 {name=l26 lab=vpreset}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 820 -360 0 1 {name=l28 lab=vss}
 T {segment 2 density at tt lock} 740 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=Mdiode l=5u w=7.8u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=Mdiode l=5u w=8.1u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 170 0 1 {name=l29 lab=iref}
 C {devices/lab_pin.sym} -420 200 0 0 {name=l30 lab=iref}
 C {devices/lab_pin.sym} -380 230 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} -380 200 0 1 {name=l32 lab=vss}
-T {52 fingers, one finger is 4 lsb} -460 240 0 0 0.2 0.2 {}
+T {54 fingers, one finger is 4 lsb; 54 rather than 52 keeps the top step under 2% at ff_hot} -460 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=Mbaseswitch l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -30 0 1 {name=l33 lab=sum}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} -80 30 0 1 {name=l35 lab=base_drain}
 C {devices/lab_pin.sym} -80 0 0 1 {name=l36 lab=vss}
 T {always on, copies the bit switch} -160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 160 0 0 {name=Mbase_1 l=5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 160 0 0 {name=Mbase_1 l=5u w=5.7u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 130 0 1 {name=l37 lab=base_drain}
 C {devices/lab_pin.sym} -120 160 0 0 {name=l38 lab=iref}
 C {devices/lab_pin.sym} -80 190 0 1 {name=l39 lab=base_1}
 C {devices/lab_pin.sym} -80 160 0 1 {name=l40 lab=vss}
-T {36 fingers, 36 lsb, 1 of 4} -160 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 320 0 0 {name=Mbase_2 l=5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {38 fingers, 38 lsb, 1 of 4} -160 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 320 0 0 {name=Mbase_2 l=5u w=5.7u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 290 0 1 {name=l41 lab=base_1}
 C {devices/lab_pin.sym} -120 320 0 0 {name=l42 lab=iref}
 C {devices/lab_pin.sym} -80 350 0 1 {name=l43 lab=base_2}
 C {devices/lab_pin.sym} -80 320 0 1 {name=l44 lab=vss}
-T {36 fingers, 36 lsb, 2 of 4} -160 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 480 0 0 {name=Mbase_3 l=5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {38 fingers, 38 lsb, 2 of 4} -160 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 480 0 0 {name=Mbase_3 l=5u w=5.7u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 450 0 1 {name=l45 lab=base_2}
 C {devices/lab_pin.sym} -120 480 0 0 {name=l46 lab=iref}
 C {devices/lab_pin.sym} -80 510 0 1 {name=l47 lab=base_3}
 C {devices/lab_pin.sym} -80 480 0 1 {name=l48 lab=vss}
-T {36 fingers, 36 lsb, 3 of 4} -160 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 640 0 0 {name=Mbase_4 l=5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {38 fingers, 38 lsb, 3 of 4} -160 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 640 0 0 {name=Mbase_4 l=5u w=5.7u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 610 0 1 {name=l49 lab=base_3}
 C {devices/lab_pin.sym} -120 640 0 0 {name=l50 lab=iref}
 C {devices/lab_pin.sym} -80 670 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} -80 640 0 1 {name=l52 lab=vss}
-T {36 fingers, 36 lsb, 4 of 4} -160 680 0 0 0.2 0.2 {}
+T {38 fingers, 38 lsb, 4 of 4} -160 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mbit0switch l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l53 lab=sum}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l54 lab=t0}
