@@ -104,10 +104,6 @@ def measure(path, settle, vdd):
     report.figure("t_dead_ns", dead * 1e9)
     report.figure("t_off_ns", width[0] * 1e9)
     report.figure("vctrl_drift_mv", (quiet[ripple[-1]] - quiet[ripple[0]]) * 1e3)
-    for listed in LISTED:
-        found = [durations[n] for n in measured if code[n] == listed]
-        if found:
-            report.figure(f"period_{listed}_ns", np.mean(found) * 1e9)
     for n in range(count):
         shown = "-" if code[n] is None else code[n]
         report.table("period", n + 1, "code", shown, "pw_ns", number(pulse[n].width), "t_ns", number(durations[n]),

@@ -47,9 +47,10 @@ xe3 e3 qn6 qn7 vdd vss sg13g2_nor2_1
 xeb3 eb3 e3 vdd vss sg13g2_inv_1
 
 * set path from phib, a tap into its wire and one mux like the code 0 path, so that the pulse
-* offset stays near half the dead time as the corner moves
+* offset stays near half the dead time as the corner moves; the wire is 40 fF because 48 fF put
+* the offset 0.09 ns under half the dead time at ss_cold and 30 fF put it 0.11 ns over
 xsetstage vdd vss phib setob settap mbasp_stage
-xwiresettap settap vss cparasitic c=48f
+xwiresettap settap vss cparasitic c=40f
 xsetmux vdd vss settap vss vss vss vdd vss vss vss vss vdd vdd vdd phi setp mbasp_mux4
 
 * output, set by the set path, cleared by m0 or en low
