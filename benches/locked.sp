@@ -21,6 +21,7 @@ set num_threads=1
 * the coarse chain, for the mean of vctrl over each coarse cell
 save v(xdut.xseg3.c0) v(xdut.xseg3.c1) v(xdut.xseg3.c2) v(xdut.xseg3.c3) v(xdut.xseg3.c4) v(xdut.xseg3.c5) v(xdut.xseg3.c6) v(xdut.xseg3.c7) v(xdut.xseg3.c8) v(xdut.xseg3.c9) v(xdut.xseg3.c10) v(xdut.xseg3.c11) v(xdut.xseg3.c12) v(xdut.xseg3.c13) v(xdut.xseg3.c14) v(xdut.xseg3.c15)
 save v(ref) v(en) v(xdut.vpreset) v(xdut.phi) v(xdut.start) v(xdut.end) v(pwm) v(sync) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd) v(xdut.vctrl)
+save v(xdut.xseg3.c0)
 
 * supply ramp from zero, because the whole macro has no operating point at ss_cold; en stays low
 * while the bias starts and rises for the last 60 ns, so that vpreset settles as the line runs

@@ -70,6 +70,10 @@ def measure(path, settle, vdd):
     end = first_in_periods(crossings(t, waves["end"], vdd / 2), launch)
     durations = np.diff(launch)
 
+    # the dead time ends at the output of segment 3's input stage, so the stage counts in it
+    if chain is not None:
+        start = first_in_periods(crossings(chain["time"], chain["c0"], vdd / 2), launch)
+
     # vctrl at the end of each evaluation, before the precharge kicks it
     rises = first_in_periods(crossings(t, waves["phi"], vdd / 2), launch)
     quiet = np.interp(rises, t, waves["vctrl"])
