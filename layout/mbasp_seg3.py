@@ -35,10 +35,12 @@ INPUT_EXTRA = (14.0, 3.3, 0.0, 7.5)
 # coarse cell rows, left to right: each net's devices together, x drains left of its column and x gates right
 COARSE_ROWS = {
     "nmos": ["Mstarved", "Mstarve2", "Mstarve1", "Minn", "Min", "Minx", "Msnapd", "Msnap", "Mfoot", "Mload",
-             "Mgaten", "Mchainn", "Mchainnd", "Msnapg", "Ms1dn", "Ms11n", "Mobd1", "Ms12n", "Mqd1", "Ms21n",
-             "Mobd2", "Ms22n", "Mqd2", "Ms31n", "Mobd3", "Ms32n", "Mqd3", "Ms41n", "Mtapn", "Ms42n"],
-    "pmos": ["Mkeepg", "Mkeepd", "Mkeep", "Mpre", "Mgatep", "Mchainp", "Mchainpd", "Ms1dp", "Ms11p", "Ms12p",
-             "Ms21p", "Ms22p", "Ms31p", "Ms32p", "Ms41p", "Mtapp", "Ms42p"],
+             "Mgaten", "Mchainn", "Mchainnd", "Msnapg", "Ms1dn", "Ms11m", "Ms11n", "Mobd1", "Ms12n", "Mqd1",
+             "Ms21m", "Ms21n", "Mobd2", "Ms22n", "Mqd2", "Ms31m", "Ms31n", "Mobd3", "Ms32n", "Mqd3", "Ms41m",
+             "Ms41n", "Mtapn", "Ms42n"],
+    "pmos": ["Mkeepg", "Mkeepd", "Mkeep", "Mhold", "Mpre", "Mgatep", "Mchainp", "Mchainpd", "Ms1dp", "Ms11q",
+             "Ms11p", "Ms12p", "Ms21q", "Ms21p", "Ms22p", "Ms31q", "Ms31p", "Ms32p", "Ms41q", "Ms41p", "Mtapp",
+             "Ms42p"],
 }
 
 # devices with x on the gate alone, raised to the gate tracks to keep x's first metal short
@@ -382,8 +384,8 @@ def main():
                     buses=("vdd", "vss", "s0", "s1", "s2", "s3", "sb0", "sb1", "sb2", "sb3", "phi"),
                     down=("in0", "in1", "in2", "in3"), up=("out",), ports_at_end=True)
     stage = draw_leaf(drawing, "mbasp_stage", os.path.join(args.netlists, "mbasp_stage.spice"),
-                      buses=("vdd", "vss"), left="in", right="out", up=("tap",),
-                      track_order=("ob", "tap", "*", "out", "vdd", "vss"), gate_order=("in", "ob", "*"))
+                      buses=("vdd", "vss", "phib"), left="in", right="out", up=("tap",),
+                      track_order=("ob", "tap", "*", "out", "phib", "vdd", "vss"), gate_order=("in", "ob", "*", "phib"))
     top = drawing.layout.create_cell("mbasp_seg3")
     draw_segment(drawing, top, coarse, stage, mux)
 
@@ -451,7 +453,8 @@ def draw_segment(drawing, top, coarse, stage, mux):
     for offset, (net, y_from, y_to) in enumerate((
             ("c0", stage_chain, chain_y),
             ("vdd", stage_y + stage["sd_y"]["vdd"], coarse["sd_y"]["vdd"]),
-            ("vss", stage_y + stage["sd_y"]["vss"], coarse["sd_y"]["vss"]))):
+            ("vss", stage_y + stage["sd_y"]["vss"], coarse["sd_y"]["vss"]),
+            ("phib", stage_y + stage["gate_y"]["phib"], coarse["gate_y"]["phib"]))):
         xc = stage_right + 0.8 + offset * PITCH
         assert xc + 0.5 < origins[1] + min(coarse["columns"].values()), "no room left of cell 0's columns"
         drawing.box(top, "metal2", stage_right - 0.2, y_from - TRACK / 2, xc + 0.35, y_from + TRACK / 2)
