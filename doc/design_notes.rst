@@ -225,7 +225,7 @@ The ratio bench's bisection tries now stop once row has risen after the precharg
 Project extraction of segment 3
 -------------------------------
 
-signoff's Magic extraction writes each net's metal1 area and perimeter as the junction of one transistor terminal on that net, up to 449 um2 and 5.57 mm on a vss NMOS, and gives other terminals of the same net zero. On branch edges-extraction (commit aca1f42) the macro benches simulate the project's own netlist instead, in which a short script sets every source and drain junction that is lumped or zero back to the drawn diffusion of the kit's PCell and leaves every other line unchanged. The PCell's diffusion was measured in KLayout. An end diffusion of a device at least 0.3 um wide is 0.34 w in area with a perimeter of 2(w + 0.34), and a diffusion shared by two fingers is 0.38 w, which Magic splits evenly between them. A terminal that agrees with one of these within 0.5% is kept, and any other value stops the script. On the drawing of main 814 junctions agree with Magic's own and 216 are replaced (make layout on commit aca1f42). signoff still checks that the netlist matches the schematic and holds Magic's capacitance. The signoff extract command refuses a configuration whose extracted netlist is not built yet, so the Makefile runs it from a copy of the configuration without that key. That commit is not in main yet. In a CI run of it on a clean clone the lock bench took 38.4 CPU-minutes at tt and the function bench 39.2, against 22.7 and 24.1 on Magic's netlist, so by an estimate from those times the whole CI would have taken about 100 minutes on 8 cores. The lock bench still printed 81 at tt, with the error moving by 43 ps over the last eight periods, and the function bench gave 1.84%. The ratio bench gave 0.970 to 0.973 of four segment 2 cells at ss_cold and 0.990 to 1.000 at ff_hot, with the tap 0 step at 0.53 and 2.43 LSB (signoff sim of the ratio bench on commit aca1f42), and the seg3 bench gave 1.46, 0.64 and 1.74 LSB at tt, ss_cold and ff_hot in that CI run. It lands together with the loop and CPU work that makes room for it.
+signoff's Magic extraction writes each net's metal1 area and perimeter as the junction of one transistor terminal on that net, up to 449 um2 and 5.57 mm on a vss NMOS, and gives other terminals of the same net zero. On branch edges-extraction (commit aca1f42) the macro benches simulate the project's own netlist instead, in which a short script sets every source and drain junction that is lumped or zero back to the drawn diffusion of the kit's PCell and leaves every other line unchanged. The PCell's diffusion was measured in KLayout. An end diffusion of a device at least 0.3 um wide is 0.34 w in area with a perimeter of 2(w + 0.34), and a diffusion shared by two fingers is 0.38 w, which Magic splits evenly between them. A terminal that agrees with one of these within 0.5% is kept, and any other value stops the script. On the drawing of main 814 junctions agree with Magic's own and 216 are replaced (make layout on commit aca1f42). signoff still checks that the netlist matches the schematic and holds Magic's capacitance. The signoff extract command refuses a configuration whose extracted netlist is not built yet, so the Makefile runs it from a copy of the configuration without that key. That commit is not in main yet. In a CI run of it on a clean clone the lock bench took 38.4 CPU-minutes at tt and the function bench 39.2, against 22.7 and 24.1 on Magic's netlist, so by an estimate from those times the whole CI would have taken about 100 minutes on 8 cores. The lock bench still printed 81 at tt, with the error moving by 43 ps over the last eight periods, and the function bench gave 1.84%. The ratio bench gave 0.970 to 0.973 of four segment 2 cells at ss_cold and 0.990 to 1.000 at ff_hot, with the tap 0 step at 0.53 and 2.43 LSB (signoff sim of the ratio bench on commit aca1f42), and the seg3 bench gave 1.46, 0.64 and 1.74 LSB at tt, ss_cold and ff_hot in that CI run. In the same run the locked bench gave DNL at 3/4, 15/16, 63/64, 127/128 and 191/192 of 0.25, 1.78, -0.02, -0.51 and -0.004 LSB at tt, 0.29, 0.47, -0.39, -0.28 and -0.27 LSB at ss_cold, and 0.10, 2.52, -0.05, -1.25 and -0.05 LSB at ff_hot, with the duty error at 2.39, 2.69 and 2.30%, the ripple at 1.39, 0.28 and 1.69 LSB, and 48.7, 53.0 and 43.4 CPU-minutes a run. The 63/64 and 191/192 carries then hold at every corner, so their pending rows go when this lands. It lands together with the loop and CPU work that makes room for it.
 
 Output stage and segment input stages
 -------------------------------------
