@@ -23,7 +23,7 @@ CORES := $(shell nproc)
 SEG3_CORES := $(shell n=$$(( $(CORES) / 4 )); [ $$n -gt 0 ] || n=1; echo $$n)
 MACRO_CORES := $(shell n=$$(( $(CORES) - $(SEG3_CORES) )); [ $$n -gt 0 ] || n=1; echo $$n)
 
-test: netlist layout pytest
+test: netlist layout extract pytest
 	@mkdir -p build
 	signoff run -j $(SEG3_CORES) signoff/mbasp_seg3.toml > build/signoff_mbasp_seg3.log 2>&1 & seg3=$$!; \
 	signoff run -j $(MACRO_CORES) signoff/mbasp.toml > build/signoff_mbasp.log 2>&1; macro=$$?; \
@@ -39,8 +39,8 @@ clean:
 
 # the kit's pcells write their preprocessed code to TMPDIR, so each run gets its own
 PYTHON_EXE ?= python3
-.PHONY: layout layout-png
-layout: build/gds/mbasp_seg3.gds
+.PHONY: layout layout-png extract
+layout: build/gds/mbasp_seg3.gds build/pex/mbasp_seg3.spice
 
 build/gds/mbasp_seg3.gds: layout/mbasp_seg3.py build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_mux4.spice
 	@mkdir -p build/gds build/pycells
@@ -50,3 +50,19 @@ build/gds/mbasp_seg3.gds: layout/mbasp_seg3.py build/xschem/mbasp_cell_x4.spice 
 layout-png: build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_mux4.spice
 	@mkdir -p build/gds build/pycells
 	TMPDIR=$(CURDIR)/build/pycells $(PYTHON_EXE) layout/mbasp_seg3.py --netlists build/xschem --out build/gds/mbasp_seg3.gds --png doc/mbasp_seg3.png
+
+# the layout is simulated from the project's extraction: magic writes a net's metal1 as the
+# junction of one terminal on it, so each junction is set back to its drawn diffusion
+SEG3_SCHEMATIC := spice/mbasp_seg3.sp build/xschem/mbasp_cell_x4.spice build/xschem/mbasp_mux4.spice
+extract: build/pex/mbasp_seg3.spice
+
+# signoff extract refuses a cell whose own netlist is not built yet, so magic runs from a copy
+# of the configuration without it
+build/extracted/mbasp_seg3.spice: build/gds/mbasp_seg3.gds $(SEG3_SCHEMATIC) signoff/mbasp_seg3.toml
+	@mkdir -p build/pex
+	sed '/^extracted = /d' signoff/mbasp_seg3.toml > build/pex/magic.toml
+	signoff extract build/pex/magic.toml mbasp_seg3
+
+build/pex/mbasp_seg3.spice: build/extracted/mbasp_seg3.spice python/mbasp/junctions.py
+	@mkdir -p build/pex
+	PYTHONPATH=python python3 -m mbasp.junctions $< $@
