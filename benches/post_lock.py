@@ -9,7 +9,7 @@ import numpy as np
 
 from mbasp import MeasureError
 from mbasp.edges import crossings, first_in_periods, launches
-from mbasp.metrics import lock_against_settled, lsb
+from mbasp.metrics import lock_by_fit, lsb
 from mbasp.report import Report, number, run
 from mbasp.waves import read_wrdata
 
@@ -40,13 +40,16 @@ def measure(path, periods, vdd):
     errors = cal - row
     vctrl = np.interp(launch[1:], t, waves["vctrl"])
     step = lsb(np.diff(launch)[-LSB_PERIODS:].mean())
-    locked, e_final = lock_against_settled(errors, step, vctrl, vdd, minimum=periods)
+    locked, e_final, gain = lock_by_fit(errors, step, vctrl, vdd, minimum=periods)
 
     report = Report()
     report.figure("lock_periods", locked)
     report.figure("first_period_ns", (ends[0] - enabled) * 1e9)
     if np.isfinite(e_final):
         report.figure("e_final_ns", e_final * 1e9)
+        report.figure("e_final_lsb", e_final / step)
+    if np.isfinite(gain):
+        report.figure("fit_gain", gain)
     report.figure("vctrl_final_v", vctrl[-1])
     for n, (error, level) in enumerate(zip(errors, vctrl), 1):
         report.table("period", n, "e_ns", number(error), "vctrl_v", f"{level:.6f}")

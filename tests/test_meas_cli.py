@@ -141,19 +141,19 @@ def lock_file(folder, logic, record, e_final, vctrl=0.5, periods=70):
 
 
 def test_post_lock(tmp_path, logic, record):
-    lock_file(tmp_path, logic, record, 0.5 * NS)
+    lock_file(tmp_path, logic, record, 0.05 * NS)
     done, figures = post("post_lock.py", tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures == pytest.approx({"lock_periods": 17, "first_period_ns": 214.9, "e_final_ns": 0.5,
-                                     "vctrl_final_v": 0.5}, abs=1e-6)
+    assert figures == pytest.approx({"lock_periods": 17, "first_period_ns": 214.9, "e_final_ns": 0.05,
+                                     "e_final_lsb": 0.128, "fit_gain": 0.2, "vctrl_final_v": 0.5}, abs=1e-4)
     table = [line.split() for line in done.stdout.splitlines() if line.startswith("period ")]
     assert len(table) == 70
     assert table[0][:3] == ["period", "1", "e_ns"]
-    assert float(table[0][3]) == pytest.approx(0.5 + 3.2 * 0.390625, abs=1e-6)
+    assert float(table[0][3]) == pytest.approx(0.05 + 3.2 * 0.390625, abs=1e-6)
 
 
 def test_post_lock_short_run(tmp_path, logic, record):
-    lock_file(tmp_path, logic, record, 0.5 * NS, periods=48)
+    lock_file(tmp_path, logic, record, 0.05 * NS, periods=48)
     done, figures = post("post_lock.py", tmp_path, "--periods", "48")
     assert done.returncode == 0, done.stderr
     assert figures["lock_periods"] == 17
@@ -162,9 +162,17 @@ def test_post_lock_short_run(tmp_path, logic, record):
     assert figures["lock_periods"] == 81
 
 
+def test_post_lock_outside_the_pump_offset(tmp_path, logic, record):
+    # the run settles 1.28 LSB from zero, where a working pump leaves no net charge
+    lock_file(tmp_path, logic, record, 0.5 * NS)
+    done, figures = post("post_lock.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["lock_periods"] == 81
+
+
 @pytest.mark.parametrize("vctrl", [0.05, 1.15])
 def test_post_lock_at_a_rail(tmp_path, logic, record, vctrl):
-    lock_file(tmp_path, logic, record, 0.5 * NS, vctrl=vctrl)
+    lock_file(tmp_path, logic, record, 0.05 * NS, vctrl=vctrl)
     done, figures = post("post_lock.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures["lock_periods"] == 81

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from mbasp import MeasureError
-from mbasp.metrics import (NOT_LOCKED, dnl, duty_error_pct, inl_endpoint, lock_against_settled, lock_periods, loop_gain, lsb, max_abs,
+from mbasp.metrics import (NOT_LOCKED, dnl, duty_error_pct, first_order_fit, inl_endpoint, lock_by_fit, loop_gain, lsb, max_abs,
                            mean_current_ua, period_on_line, pp_lsb)
 
 NS = 1e-9
@@ -67,47 +67,120 @@ def test_mean_current():
         mean_current_ua(t, i, 0.0, 4 * T)
 
 
-def settling(amplitude, ratio, count=64, floor=0.0):
-    e_final = 0.7 * NS
+def settling(amplitude, ratio, count=24, floor=0.0, e_final=0.02 * NS):
     n = np.arange(1, count + 1)
     return e_final, e_final + (floor + amplitude * ratio**n) * LSB
 
 
-def test_lock_slow_loop_is_not_locked():
-    # gain 0.03 from a 2 LSB preset, the old definition with e_final from the run's own end gave 52
-    e_final, errors = settling(2, 0.97)
-    assert lock_periods(errors, e_final, LSB) == NOT_LOCKED == 81
+MID = 0.5
 
 
-def test_lock_with_constant_error_is_not_locked():
-    e_final, errors = settling(3, 0.5, floor=1.0)
-    assert lock_periods(errors, e_final, LSB) == 81
+def mid(count):
+    return np.full(count, MID)
+
+
+def test_first_order_fit():
+    e_final, errors = settling(5, 0.7)
+    fitted, amplitude, r = first_order_fit(errors)
+    assert fitted == pytest.approx(e_final, abs=1e-4 * LSB)
+    assert amplitude == pytest.approx(5 * LSB, rel=1e-3)
+    assert r == pytest.approx(0.7, abs=1e-4)
+    _, errors = settling(-3, -0.4)
+    assert first_order_fit(errors)[2] == pytest.approx(-0.4, abs=1e-4)
+    with pytest.raises(MeasureError):
+        first_order_fit([1.0, np.nan, np.nan])
 
 
 def test_lock_fast_loop():
-    e_final, errors = settling(4, 0.8)
-    assert lock_periods(errors, e_final, LSB) == 17
-    assert lock_periods(-errors + 2 * e_final, e_final, LSB) == 17
-    assert lock_periods(errors, e_final, 2 * LSB) == 14
+    e_final, errors = settling(4, 0.8, count=25)
+    locked, fitted, gain = lock_by_fit(errors, LSB, mid(25), 1.2)
+    assert locked == 17
+    assert fitted == pytest.approx(e_final, abs=1e-3 * LSB)
+    assert gain == pytest.approx(0.2, abs=1e-3)
+    assert lock_by_fit(-errors + 2 * e_final, LSB, mid(25), 1.2)[0] == 17
+    assert lock_by_fit(errors, 2 * LSB, mid(25), 1.2)[0] == 14
+    assert lock_by_fit(errors, LSB, mid(25), 1.2, minimum=32)[0] == NOT_LOCKED
 
 
-def test_lock_needs_every_later_period():
-    e_final, errors = settling(4, 0.8)
-    errors[39] = e_final + 0.15 * LSB
-    assert lock_periods(errors, e_final, LSB) == 41
-    errors[39] = np.nan
-    assert lock_periods(errors, e_final, LSB) == 41
+def test_lock_run_ends_before_lock_plus_eight():
+    # period 17 is the first inside, so 24 periods end one short
+    _, errors = settling(4, 0.8, count=24)
+    assert lock_by_fit(errors, LSB, mid(24), 1.2)[0] == NOT_LOCKED
+    _, errors = settling(4, 0.8, count=25)
+    assert lock_by_fit(errors, LSB, mid(25), 1.2)[0] == 17
 
 
-def test_lock_short_or_late_run():
-    e_final, errors = settling(4, 0.8, count=63)
-    assert lock_periods(errors, e_final, LSB) == 81
-    e_final, errors = settling(4, 0.8, count=80)
-    errors[-8] = e_final - 0.2 * LSB
-    assert lock_periods(errors, e_final, LSB) == 81
-    errors[-8] = e_final
-    errors[-9] = e_final - 0.2 * LSB
-    assert lock_periods(errors, e_final, LSB) == 73
+def test_lock_gain_of_three_hundredths_fails():
+    # gain 0.03 from a 2 LSB preset, over a short and a long run
+    for count in (24, 64):
+        _, errors = settling(2, 0.97, count=count)
+        assert lock_by_fit(errors, LSB, mid(count), 1.2)[0] == NOT_LOCKED
+
+
+def test_lock_under_the_gain_limit_fails_even_when_inside():
+    # gain 0.015 from a small start stays within 0.1 LSB at the end, but the fit sees the slow loop
+    _, errors = settling(0.3, 0.985, count=64)
+    locked, _, gain = lock_by_fit(errors, LSB, mid(64), 1.2)
+    assert gain == pytest.approx(0.015, abs=2e-3)
+    assert locked == NOT_LOCKED
+
+
+def test_lock_stuck_loop_fails():
+    # a loop stuck 1 LSB away holds still: its settled error is outside the pump's offset
+    _, errors = settling(3, 0.5, floor=1.0)
+    assert lock_by_fit(errors, LSB, mid(24), 1.2)[0] == NOT_LOCKED
+    # and at a rail it fails even near zero error
+    _, errors = settling(3, 0.5)
+    vctrl = mid(24)
+    assert lock_by_fit(errors, LSB, vctrl, 1.2)[0] == 5
+    for level in (0.05, 1.15):
+        vctrl[-1] = level
+        assert lock_by_fit(errors, LSB, vctrl, 1.2)[0] == NOT_LOCKED
+
+
+def test_lock_pump_dead_at_mid_range_fails():
+    # the pump makes no charge near mid supply, so vctrl rests at mid and the error stays where it was
+    errors = np.full(24, 2.0 * LSB)
+    assert lock_by_fit(errors, LSB, mid(24), 1.2)[0] == NOT_LOCKED
+    # a dead zone that the loop enters after a few corrections leaves 0.8 LSB
+    _, errors = settling(3, 0.5, floor=0.8)
+    assert lock_by_fit(errors, LSB, mid(24), 1.2)[0] == NOT_LOCKED
+
+
+def test_lock_healthy_loop_with_scatter_locks():
+    # gain 0.3 with 5 ps of scatter a period, from fixed seeds
+    for seed in (1, 2, 3):
+        scatter = np.random.default_rng(seed).normal(0, 5e-12, 24)
+        e_final, errors = settling(5, 0.7)
+        locked, fitted, gain = lock_by_fit(errors + scatter, LSB, mid(24), 1.2)
+        assert locked <= 12
+        assert fitted == pytest.approx(e_final, abs=0.05 * LSB)
+        assert gain == pytest.approx(0.3, abs=0.05)
+
+
+def test_lock_tracking_a_slow_drift_fails():
+    # a fast loop follows an error that drifts by 0.04 LSB a period, so it never settles
+    _, errors = settling(4, 0.6)
+    errors = errors + 0.04 * LSB * np.arange(24)
+    assert lock_by_fit(errors, LSB, mid(24), 1.2)[0] == NOT_LOCKED
+
+
+def test_lock_already_settled():
+    # no transient to fit: the mean is the settled error and the gain is not judged
+    errors = 0.02 * NS + np.linspace(-0.03, 0.03, 24) * LSB
+    locked, fitted, gain = lock_by_fit(errors, LSB, mid(24), 1.2)
+    assert locked == 1
+    assert np.isnan(gain)
+
+
+def test_lock_garbled_input():
+    _, errors = settling(4, 0.8)
+    with pytest.raises(MeasureError):
+        lock_by_fit(errors, LSB, mid(23), 1.2)
+    with pytest.raises(MeasureError):
+        lock_by_fit(errors[:5], LSB, mid(5), 1.2)
+    errors[-3] = np.nan
+    assert lock_by_fit(errors, LSB, mid(24), 1.2)[0] == NOT_LOCKED
 
 
 def test_loop_gain():
@@ -117,57 +190,6 @@ def test_loop_gain():
     assert loop_gain(40.0, -20.0, 10.0) == pytest.approx(1.5)
     with pytest.raises(MeasureError):
         loop_gain(30.0, 30.0, 20.0)
-
-
-def test_settled_lock_fast_loop():
-    e_final, errors = settling(4, 0.8, count=48)
-    vctrl = np.full(48, 0.5)
-    locked, settled = lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)
-    assert locked == 17
-    assert settled == pytest.approx(e_final, abs=1e-3 * LSB)
-    assert lock_against_settled(-errors + 2 * e_final, LSB, vctrl, 1.2, minimum=48)[0] == 17
-    assert lock_against_settled(errors, 2 * LSB, vctrl, 1.2, minimum=48)[0] == 14
-    assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=64)[0] == 81
-
-
-@pytest.mark.parametrize("count", [48, 64])
-def test_settled_lock_slow_loop_is_not_locked(count):
-    # gain 0.03 from a 2 LSB preset: its last eight periods still move by 0.07 to 0.14 LSB
-    _, errors = settling(2, 0.97, count=count)
-    assert lock_against_settled(errors, LSB, np.full(count, 0.5), 1.2, minimum=count)[0] == NOT_LOCKED
-
-
-def test_settled_lock_stuck_at_a_rail():
-    # a loop stuck 1 LSB away holds still, and only its vctrl at a rail tells it apart
-    _, errors = settling(3, 0.5, count=48, floor=1.0)
-    vctrl = np.full(48, 0.5)
-    assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)[0] == 5
-    for level in (0.05, 1.15):
-        vctrl[-1] = level
-        assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)[0] == 81
-
-
-def test_settled_lock_movement_limit():
-    # a 0.04 LSB ramp over the last eight periods raises their mean by 0.02 LSB and still counts as settled
-    _, errors = settling(4, 0.8, count=48)
-    vctrl = np.full(48, 0.5)
-    errors[-8:] += np.linspace(0, 0.04, 8) * LSB
-    assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)[0] == 16
-    errors[-1] += 0.02 * LSB
-    assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)[0] == 81
-    errors[-1] -= 0.02 * LSB
-    errors[-8] -= 0.02 * LSB
-    assert lock_against_settled(errors, LSB, vctrl, 1.2, minimum=48)[0] == 81
-
-
-def test_settled_lock_garbled_input():
-    e_final, errors = settling(4, 0.8, count=48)
-    with pytest.raises(MeasureError):
-        lock_against_settled(errors, LSB, np.full(47, 0.5), 1.2, minimum=48)
-    with pytest.raises(MeasureError):
-        lock_against_settled(errors[:5], LSB, np.full(5, 0.5), 1.2, minimum=48)
-    errors[-3] = np.nan
-    assert lock_against_settled(errors, LSB, np.full(48, 0.5), 1.2, minimum=48)[0] == 81
 
 
 def test_period_on_line():

@@ -63,22 +63,6 @@ def mean_current_ua(t, current, start, stop):
 NOT_LOCKED = 81
 
 
-def lock_periods(errors, e_final, step, tolerance=0.1, tail=8, minimum=64):
-    """First period, counted from 1, from which every error stays within tolerance LSB of e_final.
-
-    Gives NOT_LOCKED when the run is shorter than minimum periods or its last tail periods
-    are not all within tolerance. A nan error, a period without the edges, counts as outside.
-    """
-    errors = np.asarray(errors, dtype=float)
-    if len(errors) < minimum:
-        return NOT_LOCKED
-    inside = np.abs(errors - e_final) <= tolerance * step
-    if not inside[-tail:].all():
-        return NOT_LOCKED
-    outside = np.flatnonzero(~inside)
-    return int(outside[-1]) + 2 if len(outside) else 1
-
-
 def loop_gain(e1, e2, e3):
     """Gain per period of a first-order sampled loop from three successive errors."""
     if e2 == e1:
@@ -86,29 +70,75 @@ def loop_gain(e1, e2, e3):
     return 1 - (e3 - e2) / (e2 - e1)
 
 
-def lock_against_settled(errors, step, vctrl, vdd, tolerance=0.1, tail=8, movement=0.05, rail=0.15, minimum=64):
-    """Lock period against the run's own settled error, the mean of its last tail periods.
+def first_order_fit(errors):
+    """Settled value, amplitude and ratio of e(n) = e_final + A * r**n, n from 1, by least squares.
 
-    Gives NOT_LOCKED when the last tail periods spread over more than movement LSB, when any
-    vctrl of those periods lies within rail V of either supply, or as lock_periods does.
-    Returns the lock period and the settled error.
+    The ratio is searched on a fixed grid and then on a finer one around the best point, so the
+    fit is the same on every machine. Periods without edges (nan) are left out of the fit.
+    """
+    errors = np.asarray(errors, dtype=float)
+    n = np.arange(1, len(errors) + 1)
+    keep = np.isfinite(errors)
+    if keep.sum() < 3:
+        raise MeasureError(f"{keep.sum()} periods with edges, a first-order fit needs three")
+    n, e = n[keep], errors[keep]
+
+    def solve(r):
+        basis = np.column_stack([np.ones(len(n)), r ** n.astype(float)])
+        coef, *_ = np.linalg.lstsq(basis, e, rcond=None)
+        return float(np.sum((basis @ coef - e) ** 2)), coef
+
+    best = None
+    for grid in (np.linspace(-0.95, 0.999, 1950), None):
+        if grid is None:
+            grid = np.linspace(best[0] - 1e-3, min(best[0] + 1e-3, 0.9999), 201)
+        for r in grid:
+            residual, coef = solve(r)
+            if best is None or residual < best[1]:
+                best = (float(r), residual, coef)
+    r, _, (e_final, amplitude) = best
+    return float(e_final), float(amplitude), r
+
+
+def lock_by_fit(errors, step, vctrl, vdd, tolerance=0.1, tail=8, rail=0.15, offset=0.5, min_gain=0.02, minimum=0):
+    """Lock period against the settled value of a first-order fit over the run, as the plan defines it.
+
+    Gives NOT_LOCKED when the fitted gain 1 - r is under min_gain, when any of the last tail
+    periods lies more than tolerance LSB from e_final, when the run ends before the lock period
+    plus tail, when vctrl of the last tail periods lies within rail V of a supply, when
+    abs(e_final) exceeds offset LSB, or when the run has fewer than minimum periods. A run that
+    never leaves tolerance of its mean has no transient to fit, so its mean is e_final and its
+    gain is not judged. Returns the lock period, e_final and the fitted gain (nan when not judged).
     """
     errors = np.asarray(errors, dtype=float)
     vctrl = np.asarray(vctrl, dtype=float)
     if len(vctrl) != len(errors):
         raise MeasureError(f"{len(errors)} errors and {len(vctrl)} vctrl samples, one of each a period is needed")
     if len(errors) < tail:
-        raise MeasureError(f"{len(errors)} periods, the settled error needs {tail}")
-    last = errors[-tail:]
-    if not np.all(np.isfinite(last)):
-        return NOT_LOCKED, float("nan")
-    e_final = float(last.mean())
-    if (last.max() - last.min()) > movement * step:
-        return NOT_LOCKED, e_final
+        raise MeasureError(f"{len(errors)} periods, lock needs at least {tail}")
+    if not np.all(np.isfinite(errors[-tail:])):
+        return NOT_LOCKED, float("nan"), float("nan")
+    finite = errors[np.isfinite(errors)]
+    if np.all(np.isfinite(errors)) and np.max(np.abs(finite - finite.mean())) <= tolerance * step:
+        e_final, gain = float(finite.mean()), float("nan")
+    else:
+        e_final, _, r = first_order_fit(errors)
+        gain = 1 - r
+    if len(errors) < minimum or (np.isfinite(gain) and gain < min_gain):
+        return NOT_LOCKED, e_final, gain
+    if abs(e_final) > offset * step:
+        return NOT_LOCKED, e_final, gain
     end = vctrl[-tail:]
     if np.any(end < rail) or np.any(end > vdd - rail):
-        return NOT_LOCKED, e_final
-    return lock_periods(errors, e_final, step, tolerance, tail, minimum), e_final
+        return NOT_LOCKED, e_final, gain
+    inside = np.abs(errors - e_final) <= tolerance * step
+    if not inside[-tail:].all():
+        return NOT_LOCKED, e_final, gain
+    outside = np.flatnonzero(~inside)
+    locked = int(outside[-1]) + 2 if len(outside) else 1
+    if len(errors) < locked + tail:
+        return NOT_LOCKED, e_final, gain
+    return locked, e_final, gain
 
 
 def period_on_line(row, rows, periods, dead=None):
