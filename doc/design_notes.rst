@@ -225,7 +225,39 @@ The ratio bench's bisection tries now stop once row has risen after the precharg
 Project extraction of segment 3
 -------------------------------
 
-signoff's Magic extraction writes each net's metal1 area and perimeter as the junction of one transistor terminal on that net, up to 449 um2 and 5.57 mm on a vss NMOS, and gives other terminals of the same net zero. On branch edges-extraction (commit aca1f42) the macro benches simulate the project's own netlist instead, in which a short script sets every source and drain junction that is lumped or zero back to the drawn diffusion of the kit's PCell and leaves every other line unchanged. The PCell's diffusion was measured in KLayout. An end diffusion of a device at least 0.3 um wide is 0.34 w in area with a perimeter of 2(w + 0.34), and a diffusion shared by two fingers is 0.38 w, which Magic splits evenly between them. A terminal that agrees with one of these within 0.5% is kept, and any other value stops the script. On the drawing of main 814 junctions agree with Magic's own and 216 are replaced (make layout on commit aca1f42). signoff still checks that the netlist matches the schematic and holds Magic's capacitance. The signoff extract command refuses a configuration whose extracted netlist is not built yet, so the Makefile runs it from a copy of the configuration without that key. That commit is not in main yet. In a CI run of it on a clean clone the lock bench took 38.4 CPU-minutes at tt and the function bench 39.2, against 22.7 and 24.1 on Magic's netlist, so by an estimate from those times the whole CI would have taken about 100 minutes on 8 cores. The lock bench still printed 81 at tt, with the error moving by 43 ps over the last eight periods, and the function bench gave 1.84%. The ratio bench gave 0.970 to 0.973 of four segment 2 cells at ss_cold and 0.990 to 1.000 at ff_hot, with the tap 0 step at 0.53 and 2.43 LSB (signoff sim of the ratio bench on commit aca1f42), and the seg3 bench gave 1.46, 0.64 and 1.74 LSB at tt, ss_cold and ff_hot in that CI run. In the same run the locked bench gave DNL at 3/4, 15/16, 63/64, 127/128 and 191/192 of 0.25, 1.78, -0.02, -0.51 and -0.004 LSB at tt, 0.29, 0.47, -0.39, -0.28 and -0.27 LSB at ss_cold, and 0.10, 2.52, -0.05, -1.25 and -0.05 LSB at ff_hot, with the duty error at 2.39, 2.69 and 2.30%, the ripple at 1.39, 0.28 and 1.69 LSB, and 48.7, 53.0 and 43.4 CPU-minutes a run. The 63/64 and 191/192 carries then hold at every corner, so their pending rows go when this lands. It lands together with the loop and CPU work that makes room for it.
+signoff's Magic extraction writes each net's metal1 area and perimeter as the junction of one transistor terminal on that net, up to 449 um2 and 5.57 mm on a vss NMOS, and gives other terminals of the same net zero. The macro benches and the seg3 bench now simulate the project's own netlist instead, in which a short script sets every source and drain junction that is lumped or zero back to the drawn diffusion of the kit's PCell and leaves every other line unchanged. The PCell's diffusion was measured in KLayout. An end diffusion of a device at least 0.3 um wide is 0.34 w in area with a perimeter of 2(w + 0.34), and a diffusion shared by two fingers is 0.38 w, which Magic splits evenly between them. A terminal that agrees with one of these within 0.5% is kept, and any other value stops the script. On the drawing of main 814 junctions agree with Magic's own and 216 are replaced (make layout extract on commit ee5a606). signoff still checks that the netlist matches the schematic and holds Magic's capacitance. The signoff extract command refuses a configuration whose extracted netlist is not built yet, so the Makefile runs it from a copy of the configuration without that key.
+
+The locked bench on the project's extraction gives these figures (signoff sim of the locked bench on commit ee5a606, each corner alone on an idle core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DNL 3/4, 15/16, 63/64 (LSB)
+     - 0.25, 1.78, -0.02
+     - 0.29, 0.47, -0.39
+     - 0.10, 2.52, -0.05
+   * - DNL 127/128, 191/192 (LSB)
+     - -0.51, -0.004
+     - -0.28, -0.27
+     - -1.25, -0.05
+   * - duty error (%)
+     - 2.39
+     - 2.69
+     - 2.30
+   * - ripple at code 128 (LSB)
+     - 1.39
+     - 0.28
+     - 1.69
+   * - CPU of the run (minutes)
+     - 25.5
+     - 27.9
+     - 22.6
+
+The 63/64 and 191/192 carries hold at every corner, so their pending rows are gone. A CI run of branch edges-extraction had measured this bench at 48.7, 53.0 and 43.4 CPU-minutes with every core busy. The runs above took about half of that alone on a core, so the cost of a bench depends as much on how loaded the machine is as on the netlist, and the CPU of the whole CI is measured rather than added up from single runs.
 
 Output stage and segment input stages
 -------------------------------------
@@ -249,3 +281,8 @@ Kicks on vctrl
 --------------
 
 The sources of the kicks on vctrl were separated on scratch decks at tt (branch edges-extract). The pump and detector put under 1 uV on a 3 pF load at phi, and the wiring couples under 0.05 mV an event, so neither matters. The 72 mV kick at phi comes from the precharge, while the input switch is still on and charges the internal node to about 0.55 V, so that the channel and gate-drain charge of each starving stack push about 10 fC into vctrl, about 15% of which is left at the launch. The 4 mV kick of each coarse cell is its own charge sharing and is alike for every cell. In the locked bench at tt on the project's extraction with the old cell (commit 8040649), the mean of vctrl over a coarse cell's interval spread by 1.58 mV from cell to cell and by 1.47 mV from code to code, against 0.25 mV. The coarse cell that fires alongside segment 2 sits 0.9 to 1.3 mV above the others. On a 16-cell chain with four segment 2 cells on one held vctrl, the new cell with its NAND input brings cell 0 to 0.18 mV below the others (0.55 mV with the old cell), so what is left is segment 2's firing. A reset NMOS on the internal node, gated by phi, moved cell 0 from -0.25 to -0.71 mV. The dummy starving drains' gate moved from vss to phi gave -107 mV at the start. A filter MIM of 100 um x 100 um brought the spread to 0.23 mV, but needs about six times the pump current to keep the loop gain, which has not been run on the loop bench. This is open. The locked bench's print of these two spreads is on branch edges, with the chain edges it needs.
+
+Trim DAC start-up
+-----------------
+
+The plan asks for vfine within 0.1% of its final value 100 ns after the supply. Started from the supply ramp as the macro benches start, the trim DAC settles vfine in 328, 289 and 387 ns and vpreset in 327, 313 and 372 ns at tt, ss_cold and ff_hot (signoff sim of the trim_dac bench on commit 34d85a3). With the reference node held at its final value from the first step by an ideal source, vfine still took 209 to 266 ns and vpreset about 255 ns (scratch deck of the trim DAC alone). The 4 x 5 um mirror stacks need about 25 ns to build their channel charge at a few microamperes before the summing node moves, the summing node then settles with a tail of about 35 ns, and vfine and vpreset add tails of about 25 ns on their 1.5 pF and 1.8 pF. A start-up path on the reference node can therefore reach only the ideal-source bound. Three start-up paths were tried on scratch decks. An NMOS follower from the split reference diode onto the mirror gates, with a bleed, a 1 pF MIM and an RC timer, gave vfine in 179 to 304 ns and vpreset in 254 to 292 ns over the corners, but rang and left a switch in the diode connection. An amplifier buffer on the mirror gates with matched replica buffers for vfine and vpreset was slower, because the stacks draw gate charge for about 50 ns and the amplifier's tail current limited its drive. Clamping the stacks' internal nodes to ground shorts the lower devices and is wrong as a method. None was kept. The 100 ns needs a faster mirror, with shorter stacks and the 2% trim step matched another way, which moves the DAC's figures and waits for a redesign. The macro benches keep their 340 ns idle with en low, which is already shorter than the settling of vpreset at ss_cold and ff_hot.
