@@ -15,9 +15,9 @@ mbasp lock from enable with vctrl at its preset
 set num_threads=1
 save v(ref) v(en) v(xdut.phi) v(xdut.cal) v(xdut.row) v(pwm) v(sync) v(xdut.vctrl)
 * supply ramp from zero, because the whole macro has no operating point at ss_cold; en rises at
-* 340 ns once the bias has started, then 20 periods at code 128. Lock is judged against the run's
-* own last eight periods, so a loop that locks after period 12 prints 81. At a 100 ps step the
-* error wandered by 0.125 LSB over the last eight periods at tt where 50 ps settled within 0.03 LSB
+* 340 ns once the bias has started, then 24 periods at code 128. The run must last the lock period
+* plus eight, so a loop that locks after period 16 prints 81. At a 100 ps step the error wandered
+* by 0.125 LSB over the last eight periods at tt where 50 ps settled within 0.03 LSB
 stop when time > 341n
 tran 50p 8u uic
 let h = v(ref)[length(time) - 1] / 2
@@ -25,7 +25,7 @@ let vr = v(ref)[length(time) - 1]
 set vddv = "$&vr"
 set half = "$&h"
 .include $ROOT/benches/sync_level.sp
-repeat 20
+repeat 24
 .include $ROOT/benches/next_period.sp
 end
 
