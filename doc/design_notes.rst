@@ -286,3 +286,10 @@ Trim DAC start-up
 -----------------
 
 The plan asks for vfine within 0.1% of its final value 100 ns after the supply. Started from the supply ramp as the macro benches start, the trim DAC settles vfine in 328, 289 and 387 ns and vpreset in 327, 313 and 372 ns at tt, ss_cold and ff_hot (signoff sim of the trim_dac bench on commit 34d85a3). With the reference node held at its final value from the first step by an ideal source, vfine still took 209 to 266 ns and vpreset about 255 ns (scratch deck of the trim DAC alone). The 4 x 5 um mirror stacks need about 25 ns to build their channel charge at a few microamperes before the summing node moves, the summing node then settles with a tail of about 35 ns, and vfine and vpreset add tails of about 25 ns on their 1.5 pF and 1.8 pF. A start-up path on the reference node can therefore reach only the ideal-source bound. Three start-up paths were tried on scratch decks. An NMOS follower from the split reference diode onto the mirror gates, with a bleed, a 1 pF MIM and an RC timer, gave vfine in 179 to 304 ns and vpreset in 254 to 292 ns over the corners, but rang and left a switch in the diode connection. An amplifier buffer on the mirror gates with matched replica buffers for vfine and vpreset was slower, because the stacks draw gate charge for about 50 ns and the amplifier's tail current limited its drive. Clamping the stacks' internal nodes to ground shorts the lower devices and is wrong as a method. None was kept. The 100 ns needs a faster mirror, with shorter stacks and the 2% trim step matched another way, which moves the DAC's figures and waits for a redesign. The macro benches keep their 340 ns idle with en low, which is already shorter than the settling of vpreset at ss_cold and ff_hot.
+
+Trim bench on block decks
+-------------------------
+
+The trim bench ran the whole macro up to three times a corner and once more at 27 C, about 22 CPU-minutes at tt (unchanged script on commit ee5a606, code 18 and -0.52%). It now predicts the locked period from block decks run in the same command, sixteen coarse cells of the extracted segment 3 at the vctrl where four segment 2 cells match the fine row plus the dead time through the reset level with the core's loads, and confirms the found code in one macro run started from vctrl held at that block lock. That run took 8.3, 13.0 and 12.3 CPU-minutes at tt, ss_cold and ff_hot (signoff sim of the trim bench on branch helper-trim, commit c78d15b).
+
+Its period was still moving by 0.3 to 0.4 ns a period at the end of the run, at every corner. From the pump's preset the old bench read the period at tt 3.4 ns above the settled value and chose code 18 where code 16 is right. The bench therefore takes the settled value of a first-order fit over every whole period after en rises, as lock is judged. On the periods of those runs the fit gives 100.18, 104.27 and 103.52 ns with a fitted gain of 0.18 to 0.21 a period. The fit's settled value from the preset and from the held start at ss_cold differ by 1.1 ns, so the figure carries about 1% of uncertainty from the fit. At ss_cold the code is 31, the top of the range, and the block estimate of segment 3 is off from the macro by about 1.7% at ss_cold and 3.4% at ff_hot, likely because the macro's vctrl sits on a kicked filter where the block decks hold it. This has not been confirmed.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below names a failing case that was worked through by hand, the fix that the plan now carries, and the bench or run that covers it. A second reading of the plan added finding 15. Findings 16 to 25 come from a review of the first whole-macro run and its figures, and were fixed or left open as the table says. Findings 26 to 30 come from a second review of the plan after segment 3 was drawn and the corners were run, and repairs 31 to 38 from the figures of that run. No limit of the specification was eased for any of them.
+The plan was read before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below names a failing case that was worked through by hand, the fix that the plan now carries, and the bench or run that covers it. A second reading of the plan added finding 15. Findings 16 to 25 come from a review of the first whole-macro run and its figures, and were fixed or left open as the table says. Findings 26 to 30 come from a second review of the plan after segment 3 was drawn and the corners were run, repairs 31 to 38 from the figures of that run, and repairs 39 to 46 from the review of the loop and the CI time. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +175,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 33
      - signoff's extraction writes each net's metal1 as the junction of one transistor, which slows the extracted coarse cell by about 10% at tt.
      - high
-     - The project's extraction, in which a tested script sets every lumped or zero junction back to its PCell diffusion, is built on branch edges-extraction. It raised the CPU of a macro period by about 60%, so it waits for the CPU work (Design notes, section "Project extraction of segment 3"). Open.
+     - The project's extraction, in which a tested script sets every lumped or zero junction back to its PCell diffusion, is what every macro bench and the seg3 bench simulate. The 63/64 and 191/192 carries then hold at every corner (Design notes, section "Project extraction of segment 3"). signoff's own extraction still writes the lumps, which stays a tool row.
      - junction tests in the measurement tests, the ratio, seg3 and locked benches at every corner.
    * - 34
      - The dead time is 2.46, 4.01 and 1.67 ns with the offset at 0.74 of it, and at code 255 the period stretches by 0.7 ns at tt, because the replica is shorter than the tap and mux path it stands for.
@@ -202,3 +202,43 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
      - medium
      - Every deck takes its models from signoff's header and its kit paths from PDK_ROOT.
      - pfd_cp bench at every corner.
+   * - 39
+     - vfine rises with a 40 ns time constant and is still moving 200 ns after the supply, so every macro bench idles 340 ns with en low and a lock run may still see the bias move.
+     - high
+     - A start-up path that settles vfine within 0.1% in 100 ns. Three paths were tried and none reached it, because the mirror stacks take over 200 ns even with an ideal reference (Design notes, section "Trim DAC start-up"). Open.
+     - trim_dac bench vfine_settle_ns and vpreset_settle_ns at every corner.
+   * - 40
+     - vctrl scatters by about 0.3 mV a period at reltol 1e-3, 0.47 LSB of pulse width at code 128, more than the ripple row.
+     - high
+     - FLOOR_FIX
+     - FLOOR_COVER
+   * - 41
+     - The locked start reads its drift on tries that begin at code 0 and starts the measured run at once, so vctrl moved by 2.79 mV over the ripple window at tt.
+     - high
+     - SETTLE_FIX
+     - locked bench settle_periods, vctrl and pulse width of every period.
+   * - 42
+     - Lock was judged against the mean of the last eight periods, which a dead pump or a slow loop can satisfy.
+     - high
+     - Lock is the first period within 0.1 LSB of the settled value of a first-order fit, with 81 for a fitted gain under 0.02, a spread over 0.1 LSB in the last eight periods, a run shorter than the lock period plus eight, vctrl near a rail, or a settled error over 0.5 LSB. The lock bench now runs 24 periods. The pfd_cp bench's offset_ps is the pump's static offset.
+     - lock measurement tests (gain 0.03, gain 0.015, stuck, dead at mid-range, scatter, slow drift), lock bench and pfd_cp bench at every corner.
+   * - 43
+     - A 32-period lock run at code 255 from 100 mV above the preset locked at no corner.
+     - medium
+     - Not rerun, because repairs 39 to 41 are not all in. Open.
+     - review_finding_11 in the pending list.
+   * - 44
+     - The trim bench ran up to three macro runs a corner and read a period that was still moving.
+     - high
+     - The search runs on block decks (fine row, segment 3 at the block lock, dead time through the reset level) and one macro run a corner confirms the code, its settled period taken from a first-order fit. The untrimmed error and the drift of a 27 C trim are printed as estimates from block decks.
+     - trim bench at every corner.
+   * - 45
+     - The step comparisons ran with the loop closed, so each run settled differently and no step could be adopted.
+     - high
+     - STEP_FIX
+     - STEP_COVER
+   * - 46
+     - About 312 CPU-minutes a CI run against the 150 that a 2-core machine allows.
+     - high
+     - CPU_FIX
+     - the CPU time of every bench and of the whole CI in the README.
