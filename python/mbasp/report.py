@@ -20,6 +20,10 @@ class Report:
             raise MeasureError(f"figure {name} is {value}")
         self.lines.append(f"{name} = {float(value):.9g}")
 
+    def note(self, message):
+        """A plain line of what a figure leaves unmet, which signoff passes over like a table line."""
+        self.table("note:", message)
+
     def table(self, *fields):
         """One table line, which carries no '=' so that signoff passes it over."""
         line = " ".join(str(field) for field in fields)
@@ -36,7 +40,7 @@ def number(value, scale=1e9, digits=6):
 
 
 def run(main, name):
-    """Run a post-processor and print its report, or its failure on stderr with exit status 1."""
+    """Run a post-processor and print its report, and any failure on stderr with exit status 1."""
     try:
         report = main()
     except (MeasureError, OSError) as error:
