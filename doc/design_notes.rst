@@ -293,3 +293,46 @@ Trim bench on block decks
 The trim bench ran the whole macro up to three times a corner and once more at 27 C, about 22 CPU-minutes at tt (unchanged script on commit ee5a606, code 18 and -0.52%). It now predicts the locked period from block decks run in the same command, sixteen coarse cells of the extracted segment 3 at the vctrl where four segment 2 cells match the fine row plus the dead time through the reset level with the core's loads, and confirms the found code in one macro run started from vctrl held at that block lock. That run took 8.3, 13.0 and 12.3 CPU-minutes at tt, ss_cold and ff_hot (signoff sim of the trim bench on branch helper-trim, commit c78d15b).
 
 Its period was still moving by 0.3 to 0.4 ns a period at the end of the run, at every corner. From the pump's preset the old bench read the period at tt 3.4 ns above the settled value and chose code 18 where code 16 is right. The bench therefore takes the settled value of a first-order fit over every whole period after en rises, as lock is judged. On the periods of those runs the fit gives 100.18, 104.27 and 103.52 ns with a fitted gain of 0.18 to 0.21 a period. The fit's settled value from the preset and from the held start at ss_cold differ by 1.1 ns, so the figure carries about 1% of uncertainty from the fit. At ss_cold the code is 31, the top of the range, and the block estimate of segment 3 is off from the macro by about 1.7% at ss_cold and 3.4% at ff_hot, likely because the macro's vctrl sits on a kicked filter where the block decks hold it. This has not been confirmed.
+
+Simulator floor and time step with vctrl held
+---------------------------------------------
+
+With vctrl held by a 1 ohm bench source at its locked value, the pulse width at code 128 repeats from period to period within these figures (`python3 benches/step_study.py` on commit ea96010 at tt and db27f4a at ss_cold and ff_hot, eight periods after two to settle).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step, reltol
+     - Width sigma (LSB)
+     - Width max minus min (LSB)
+     - t_cal - t_row max minus min (ps)
+     - CPU (minutes)
+   * - tt, 50 ps, 1e-3
+     - 0.0051
+     - 0.0138
+     - 2.71
+     - 23.6
+   * - tt, 50 ps, 1e-4
+     - 0.0035
+     - 0.0092
+     - 5.99
+     - 30.9
+   * - ss_cold, 50 ps, 1e-3
+     - 0.0062
+     - 0.0188
+     - 0.21
+     - 22.1
+   * - ff_hot, 50 ps, 1e-3
+     - 0.0107
+     - 0.0330
+     - 4.87
+     - 16.5
+
+The floor at the benches' own setting is therefore well below 0.05 LSB at every corner, and the 0.47 LSB that the corners work saw with the loop closed came from the filter node, which integrates every small error of the pump, not from the line. About 2.5 ps of the width scatter at tt is the circuit itself, since widths alternate with the direction of sync.
+
+Against a 25 ps run at tt, the largest change of a single code's pulse width is 0.085 LSB at 50 ps (code 16), 0.17 LSB at 100 ps and 0.26 LSB at 200 ps, each width in its own run's LSB, and t_cal - t_row averages 237 ps at 50 ps against 210 ps at 25 ps. No step above 25 ps stays within the 0.02 LSB that a change needs, so the benches keep 50 ps, whose DNL figures carry up to about 0.1 LSB of numerical error at tt, and the 25 ps run costs 40.3 CPU-minutes where 50 ps costs 23.6. Whether 25 ps has itself converged was not run, and the comparison at ss_cold and ff_hot was not finished (about 190 CPU-minutes). At held vctrl t_cal - t_row also moves with the code, from 180 to 213 ps at tt against 210 ps at code 128, which has not been looked into.
+
+Locked start
+------------
+
+The locked start drifted because each try of the secant compared two period means, the first of which held the jump of the first period away from the held start, and so put the zero about 1.5 mV above the lock at tt. vctrl is now read 2 ns before each phi rise, late in the evaluation and before the precharge kick, whose leading edge had made the old reading jump by about 2 mV from period to period. Each try takes the move of that reading over its second period, and after the search the bench settles at code 128 until the move per period times 1.55 LSB/mV times (1 - G)/G with G = 0.3 is under 0.02 LSB, for 16 periods at most, before the eight ripple periods. At tt this settled in 7 periods and the ripple fell from 1.39 to 0.076 LSB, with DNL 127/128 from -0.51 to 0.017 LSB, for 30.3 CPU-minutes against 25.5 (signoff sim of the locked bench on branch helper-settle, commit cd4fc1f). The criterion stopped on a period whose move happened to be small, and the reading still crept by about 0.007 mV a period through the ripple window, so a single move cannot tell this creep from the reading's noise of about 0.005 mV. The 1.55 LSB/mV slope is the tt figure and is used at every corner.
