@@ -31,7 +31,7 @@ test: netlist layout extract pytest
 	cat build/signoff_mbasp_seg3.log build/signoff_mbasp.log; \
 	test $$seg3 -eq 0 && test $$macro -eq 0
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/mbasp.toml locked --corner tt
 
 clean:

@@ -151,17 +151,17 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
      - At 1.55 LSB of pulse width per mV and a loop gain of 0.3, a start that passes at 0.05 mV a period still moves 0.11 mV (0.17 LSB) over the eight ripple periods. The simulator scatters vctrl by about 0.3 mV a period at reltol 1e-3.
      - high
      - The locked start settles until the drift predicted over the window is under 0.02 LSB, and the simulator's own scatter of the pulse width is shown well below 0.05 LSB with vctrl held.
-     - locked bench vctrl and pulse width of every period, held-vctrl scatter run. Taken up with the loop after the edge repairs.
+     - locked bench vctrl and pulse width of every period, held-vctrl scatter run. Repairs 40 and 41.
    * - 29
      - A pump that delivers nothing leaves the error flat at the preset, and a first-order fit then reports lock from the first period.
      - high
      - A run also prints 81 when the settled error exceeds 0.5 LSB, and it lasts the lock period plus eight at the design's own gain.
-     - lock measurement tests and the lock bench at every corner. Taken up with the loop after the edge repairs.
+     - lock measurement tests and the lock bench at every corner. Repair 42.
    * - 30
      - About 205 whole-macro periods at 60 s of CPU each, plus 55 CPU-minutes of block benches and faults, is over the 150 CPU-minutes of a 2-core machine before the added stages make a period dearer.
      - high
      - Each bench gets a measured CPU allocation summing under 150 CPU-minutes, faults run on the shortest bench that shows them, and a larger step is adopted only after a comparison with vctrl held against a 25 ps run.
-     - the CPU time of every bench and of the whole CI in the README. Taken up with the loop after the edge repairs.
+     - the CPU time of every bench and of the whole CI in the README. Repairs 44 and 46.
    * - 31
      - Every coarse chain edge is about four times slower than the launch, because the time-scaled cell scales its chain output too, so the first coarse interval is 0.7 to 1.9 LSB long over the corners.
      - high
@@ -210,12 +210,12 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 40
      - vctrl scatters by about 0.3 mV a period at reltol 1e-3, 0.47 LSB of pulse width at code 128, more than the ripple row.
      - high
-     - FLOOR_FIX
-     - FLOOR_COVER
+     - With vctrl held by a source, the pulse width at code 128 repeats within 0.014, 0.019 and 0.033 LSB at tt, ss_cold and ff_hot at the benches' 50 ps and reltol 1e-3, so the benches keep that setting and the closed-loop scatter is the filter node's (Design notes, section "Simulator floor and time step with vctrl held").
+     - step study outside CI, benches/step_study.py.
    * - 41
      - The locked start reads its drift on tries that begin at code 0 and starts the measured run at once, so vctrl moved by 2.79 mV over the ripple window at tt.
      - high
-     - SETTLE_FIX
+     - vctrl is read 2 ns before each phi rise, each try of the search takes the move over its second period, and the bench settles at code 128 until the predicted drift over the ripple window is under 0.02 LSB, printing vctrl and the pulse width of every period (Design notes, section "Locked start").
      - locked bench settle_periods, vctrl and pulse width of every period.
    * - 42
      - Lock was judged against the mean of the last eight periods, which a dead pump or a slow loop can satisfy.
@@ -235,8 +235,8 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 45
      - The step comparisons ran with the loop closed, so each run settled differently and no step could be adopted.
      - high
-     - STEP_FIX
-     - STEP_COVER
+     - With vctrl held, 50, 100 and 200 ps move a single code's width by up to 0.085, 0.17 and 0.26 LSB against 25 ps at tt, so no larger step is adopted and the 50 ps step's error stands in the pending list. The comparison at ss_cold and ff_hot is not finished. Open.
+     - step study outside CI, benches/step_study.py.
    * - 46
      - About 312 CPU-minutes a CI run against the 150 that a 2-core machine allows.
      - high

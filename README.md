@@ -61,14 +61,14 @@ The corner crossings, review finding 11 and the capture window of the code regis
 
 Segment 3 is drawn by `layout/mbasp_seg3.py` from the sizes of the schematic netlists. It has sixteen coarse cells with a dummy at each end, four first-level muxes and a second level above the middle, and tap and group wires of equal length between grounded shields. Each coarse cell draws parallel copies as one device and places the devices of a net together, so a coarse cell extracts as 25 transistors and X carries 12.6 fF of drawn wiring. The segment measures 572.7 um by 142.4 um. A `signoff run` of segment 3 on the branch that redrew it (commit 05910b0) passed DRC and LVS and gave 2395.2 fF of wiring, with the taps at 29.44 to 29.61 fF and the group wires at 41.47 to 41.66 fF.
 
-The extraction that signoff runs writes the metal1 area and perimeter of each net as the source junction of one transistor on that net, 12.6 um2 and 168 um on X of a coarse cell of the earlier, wider drawing against about 4 um2 of diffusion. This slows the extracted segment 3 by about 10% at tt against the same netlist without those areas, so every figure marked "extracted segment 3" carries it. It stands in `signoff/pending` as a tool row (Design notes, sections "Segment 3 layout" and "Transistor count of the coarse cell").
+The extraction that signoff runs writes the metal1 area and perimeter of each net as the junction of one transistor terminal on that net, which slowed the extracted coarse cell by about 10% at tt. `make extract` therefore builds the project's own netlist from signoff's extraction, with every lumped or zero junction set back to the drawn diffusion of the kit's PCell by `python/mbasp/junctions.py`, and every bench simulates that netlist through the cell's `extracted` key. signoff's own extraction still writes the lumps, which stands in `signoff/pending` as a tool row (Design notes, section "Project extraction of segment 3").
 
 ## Use
 
 A fresh clone needs ngspice 45, xschem, KLayout with its Python module in `$PYTHON_EXE`, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool.
 
 ```
-make layout  # segment 3's GDS in build/gds
+make layout  # segment 3's GDS in build/gds, and its extracted netlist in build/pex
 make sim     # the locked bench at typical, with the pulse width of every period
 make test    # measurement tests, then signoff run on both configurations at once
 ```
@@ -82,7 +82,7 @@ make test    # measurement tests, then signoff run on both configurations at onc
 | `xschem/` | leaf cells: mbasp_cell, mbasp_cell_x4, mbasp_mux4, mbasp_pfd, mbasp_cp, mbasp_trim |
 | `layout/` | the KLayout script that draws segment 3 |
 | `spice/` | hand-written levels: the four segments, the calibration loop, reset, output and mbasp_core |
-| `benches/` | ngspice decks, their post-processors, the trim search, and the configuration of the corner crossings that CI does not run |
+| `benches/` | ngspice decks, their post-processors, the trim search, and the corner crossings and the time step study that CI does not run |
 | `python/mbasp/`, `tests/` | waveform measurements and their tests |
 | `signoff/` | the locked limits, the two configurations and the pending list |
 | `doc/` | design review, design notes, corner crossings and the layout picture |
@@ -93,10 +93,10 @@ Every bench runs one ngspice thread a run. `make test` runs the models configura
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| locked | supply ramp, three search tries, then 20 whole-macro periods at 50 ps | 31.1 | 34.0 | 26.5 |
-| lock | supply ramp, then 20 whole-macro periods from enable at 50 ps | 22.7 | 26.4 | 20.2 |
+| locked | supply ramp, three search tries, settling at code 128 for up to 16 periods, then 19 whole-macro periods at 50 ps | 31.1 | 34.0 | 26.5 |
+| lock | supply ramp, then 24 whole-macro periods from enable at 50 ps | 22.7 | 26.4 | 20.2 |
 | function | supply ramp, 100 ns disable, about 25 periods | 24.1 | | |
-| trim | block search, then three macro runs | 23.7 | 24.3 | 23.9 |
+| trim | block search, then one macro run of ten periods at 100 ps | 23.7 | 24.3 | 23.9 |
 | ratio | segments 2 and 3 at the locked vctrl | 2.3 | 2.2 | 1.7 |
 | loop | supply ramp, then three calibration events of 200 ns | 5.0 | 5.2 | 5.2 |
 | mismatch | 20 samples of two segment 2 and four coarse cells | 2.7 in all | | |
