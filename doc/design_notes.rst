@@ -336,3 +336,8 @@ Locked start
 ------------
 
 The locked start drifted because each try of the secant compared two period means, the first of which held the jump of the first period away from the held start, and so put the zero about 1.5 mV above the lock at tt. vctrl is now read 2 ns before each phi rise, late in the evaluation and before the precharge kick, whose leading edge had made the old reading jump by about 2 mV from period to period. Each try takes the move of that reading over its second period, and after the search the bench settles at code 128 until the move per period times 1.55 LSB/mV times (1 - G)/G with G = 0.3 is under 0.02 LSB, for 16 periods at most, before the eight ripple periods. At tt this settled in 7 periods and the ripple fell from 1.39 to 0.076 LSB, with DNL 127/128 from -0.51 to 0.017 LSB, for 30.3 CPU-minutes against 25.5 (signoff sim of the locked bench on branch helper-settle, commit cd4fc1f). The criterion stopped on a period whose move happened to be small, and the reading still crept by about 0.007 mV a period through the ripple window, so a single move cannot tell this creep from the reading's noise of about 0.005 mV. The 1.55 LSB/mV slope is the tt figure and is used at every corner.
+
+Lock judged by a first-order fit
+--------------------------------
+
+Judged against the settled value of a first-order fit, the 20-period lock run at tt on the project's extraction came within 0.1 LSB of its settled error from period 13, one period too late for a run that must last the lock period plus eight, and printed 81. ss_cold locked at period 11. At ff_hot the error still fell by 3 to 4 ps a period at the end of the run, a slow tail after the fast settling, and the last eight periods lay up to 0.11 LSB from the fit (signoff sim of the lock bench on commit 34d85a3). With 24 periods the bench locks at period 13, 11 and 14 at tt, ss_cold and ff_hot, with fitted gains of 0.29, 0.41 and 0.27 a period and settled errors of -0.025, -0.001 and 0.26 LSB, for 20.4, 22.6 and 18.5 CPU-minutes (signoff sim of the lock bench on commit fa04bb5). The slow tail at ff_hot is likely the bias, since vpreset there settles to 0.1% only 372 ns after the supply and en rises at 340 ns. This has not been confirmed.
