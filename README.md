@@ -26,32 +26,33 @@ MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a har
 
 ## Results
 
-Segment 3 is drawn and extracted, and every macro bench simulates its extracted netlist. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit 066e6ef (`.ci/run` on a clean clone, 2026-12-23, 8 cores), which ended SIGNOFF OPEN for both configurations. A figure in bold misses its limit, and every such row stands in `signoff/pending` with its reason.
+Segment 3 is drawn and extracted, and every macro bench simulates the project's extraction of it. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit 4b5abd2 (`.ci/run` on a clean clone, 2026-12-23, 8 cores), which ended SIGNOFF OPEN for both configurations. A figure in bold misses its limit, and every such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| DNL 3/4 (LSB) | within 0.5 | 0.12 | 0.14 | -0.07 | extracted segment 3 |
-| DNL 15/16 (LSB) | within 0.5 | **3.15** | **2.19** | **3.73** | extracted segment 3 |
-| DNL 63/64 (LSB) | within 0.5 | **1.16** | **1.11** | **0.82** | extracted segment 3 |
-| DNL 127/128 (LSB) | within 0.5 | 0.26 | **0.95** | **-0.73** | extracted segment 3 |
-| DNL 191/192 (LSB) | within 0.5 | **1.35** | **1.05** | **0.89** | extracted segment 3 |
-| duty error, locked (%) | 1.5 | **2.26** | **2.45** | **2.25** | extracted segment 3 |
-| pulse width ripple at code 128 (LSB) | 0.2 | **2.17** | **0.62** | **2.17** | extracted segment 3 |
-| supply current at code 128 (uA) | 200 (tt) | 127.3 | | | extracted segment 3 |
-| duty error, cold start to code steps (%) | 1.0 (tt) | **1.66** | | | extracted segment 3 |
-| first period after enable (ns) | 250 | 131.3 | 166.1 | 110.5 | extracted segment 3 |
-| lock (periods) | 80 | **81** | **81** | **81** | extracted segment 3 |
-| loop gain per period | 0.02 to 1 | 0.32 | 0.43 | 0.32 | extracted segment 3 |
-| frequency error, trimmed (%) | within 3 | 0.26 (code 25) | **-16.27 (code 31)** | -0.38 (code 13) | extracted segment 3 |
-| frequency error, untrimmed (%) | printed | -11.72 | -25.96 | 5.58 | extracted segment 3 |
-| drift of a 27 C trim (%) | printed | 0.26 | -16.27 | 10.84 (estimate) | extracted segment 3 |
-| segment 3 step through the mux tree (LSB) | 0.5 | **1.54** | **0.51** | **1.91** | extracted segment 3 alone |
+| DNL 3/4 (LSB) | within 0.5 | 0.26 | 0.25 | 0.09 | extracted segment 3 |
+| DNL 15/16 (LSB) | within 0.5 | **1.77** | 0.48 | **2.52** | extracted segment 3 |
+| DNL 63/64 (LSB) | within 0.5 | -0.02 | -0.39 | -0.03 | extracted segment 3 |
+| DNL 127/128 (LSB) | within 0.5 | 0.02 | **-0.71** | -0.26 | extracted segment 3 |
+| DNL 191/192 (LSB) | within 0.5 | -0.02 | -0.46 | -0.09 | extracted segment 3 |
+| duty error, locked (%) | 1.5 | **2.37** | **2.70** | **2.28** | extracted segment 3 |
+| pulse width ripple at code 128 (LSB) | 0.2 | 0.076 | **0.253** | 0.091 | extracted segment 3 |
+| supply current at code 128 (uA) | 200 (tt) | 127.0 | | | extracted segment 3 |
+| duty error, cold start to code steps (%) | 1.0 (tt) | **1.84** | | | extracted segment 3 |
+| first period after enable (ns) | 250 | 120.1 | 148.7 | 103.3 | extracted segment 3 |
+| lock (periods) | 80 | 13 | 11 | 14 | extracted segment 3 |
+| loop gain per period | 0.02 to 1 | 0.29 | 0.42 | 0.33 | extracted segment 3 |
+| frequency error, trimmed (%) | within 3 | -0.18 (code 16) | **-4.09 (code 31)** | **-3.40 (code 7)** | extracted segment 3 |
+| frequency error, untrimmed (%) | printed | -0.01 (estimate) | -14.84 (estimate) | 19.83 (estimate) | block decks |
+| drift of a 27 C trim (%) | printed | -0.01 (estimate) | -3.79 (estimate) | 13.31 (estimate) | block decks |
+| segment 3 step through the mux tree (LSB) | 0.5 | **1.46** | **0.64** | **1.74** | extracted segment 3 alone |
 | coarse delay sigma over mean, 20 samples (%) | own, 1.4 | **2.34** | | | schematic |
-| coarse interval over four segment 2 cells (%) | own, 1.0 (stretch) | 11.6 | 10.9 | 8.5 | extracted segment 3 |
-| tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 1.74 | 0.39 | 2.94 | extracted segment 3 |
+| coarse interval over four segment 2 cells (%) | own, 1.0 (stretch) | 0.40 | 2.97 | 0.95 | extracted segment 3 |
+| tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 1.50 | 0.53 | 2.43 | extracted segment 3 |
 | trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** | schematic |
+| vfine settled to 0.1% after the supply (ns) | plan, 100 | **328** | **289** | **387** | schematic |
 
-The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and starts its measured run there, so every corner now gives a figure. The 15/16 carry takes the step from tap 0 to tap 1 of segment 3, and the other carries take the coarse ratio, which the extraction fault below moves by about 10% at tt. vctrl still moved by 1.4 mV (tt) and 3.0 mV (ff_hot) over the ripple periods, so the start is not yet locked closely enough for the ripple row. The lock bench prints 81 at every corner. From the supply ramp its error falls from about 1.9 ns at tt and is within 0.1 LSB of its end from period 12, but it still moves by more than 0.05 LSB over the last eight of its 20 periods. The trim search runs out of range at ss_cold, where code 31 still leaves the period at 119.4 ns. At ff_hot the drift of a 27 C trim is estimated on the line through that corner's own macro runs. With the detector reversed, the loop bench gave -0.39, -1.15 and -0.58 a period at the three corners, so that fault is caught, and the long tap wire cannot be caught while the segment 3 row fails without it.
+The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window is under 0.02 LSB before it measures. That brought the ripple within its limit at tt and ff_hot, but at ss_cold vctrl still moved by 0.17 mV over the window, and at ff_hot the settling ran to its count of 16 periods. The 15/16 carry takes the step from tap 0 to tap 1 of segment 3, the sharp launch edge against the slow coarse edges, and the 127/128 carry at ss_cold takes the coarse interval, which is 2.97% short there. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run, whose settled period comes from a first-order fit. At ss_cold even code 31 leaves the period at 104.3 ns, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. With the detector reversed, the loop bench's gain row fails at the three corners, so that fault is caught, and the long tap wire cannot be caught while the segment 3 row fails without it.
 
 The corner crossings, review finding 11 and the capture window of the code register were run once outside CI, on the earlier drawing of segment 3, and are recorded in Corner crossings and review finding 11.
 
@@ -89,20 +90,22 @@ make test    # measurement tests, then signoff run on both configurations at onc
 
 ## Benches and CPU time
 
-Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit 066e6ef took 61.0 minutes of wall time and 312.6 minutes of CPU (user time) on 8 cores, against 84.5 and 420 minutes for commit 0fe1979. That is still over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The table gives each run's CPU time in minutes, from ngspice's total analysis time, or from the times of its run folder where ngspice printed none (ratio, mismatch and trim_dac).
+Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit 4b5abd2 took 59.4 minutes of wall time and 327.8 minutes of CPU (user time) on 8 cores, against 61.0 and 312.6 minutes for commit 066e6ef, which simulated Magic's netlist of segment 3. That is over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The table gives each run's CPU time in minutes, from ngspice's total analysis time, or from the times of its run folder where ngspice printed none (ratio, mismatch, trim_dac and the block decks of trim).
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| locked | supply ramp, three search tries, settling at code 128 for up to 16 periods, then 19 whole-macro periods at 50 ps | 31.1 | 34.0 | 26.5 |
-| lock | supply ramp, then 24 whole-macro periods from enable at 50 ps | 22.7 | 26.4 | 20.2 |
-| function | supply ramp, 100 ns disable, about 25 periods | 24.1 | | |
-| trim | block search, then one macro run of ten periods at 100 ps | 23.7 | 24.3 | 23.9 |
-| ratio | segments 2 and 3 at the locked vctrl | 2.3 | 2.2 | 1.7 |
-| loop | supply ramp, then three calibration events of 200 ns | 5.0 | 5.2 | 5.2 |
-| mismatch | 20 samples of two segment 2 and four coarse cells | 2.7 in all | | |
-| trim_dac | 32 operating points and a start-up transient | under 0.1 | under 0.1 | under 0.1 |
-| seg3 | segment 3 alone, sixteen codes through the mux tree | 2.5 | 2.4 | 2.3 |
-| pfd_swap fault | the loop bench with the detector reversed | 4.5 | 4.4 | 4.2 |
-| long_tap_wire fault | the seg3 bench with one tap wire drawn long | 2.7 | 2.5 | 2.8 |
+| locked | supply ramp, three search tries, settling at code 128 for up to 16 periods, then 19 whole-macro periods at 50 ps | 36.6 | 37.7 | 41.7 |
+| lock | supply ramp, then 24 whole-macro periods from enable at 50 ps | 28.1 | 30.1 | 26.7 |
+| function | supply ramp, 100 ns disable, about 25 periods | 23.7 | | |
+| trim | block search, then one macro run of ten periods at 100 ps | 11.5 | 15.7 | 16.2 |
+| ratio | segments 2 and 3 at the locked vctrl | 2.2 | 2.8 | 2.2 |
+| loop | supply ramp, then three calibration events of 200 ns | 5.4 | 5.0 | 5.1 |
+| mismatch | 20 samples of two segment 2 and four coarse cells | 3.4 in all | | |
+| trim_dac | 32 operating points and a 500 ns start-up transient | under 0.1 | under 0.1 | under 0.1 |
+| seg3 | segment 3 alone, sixteen codes through the mux tree | 2.8 | 2.8 | 3.0 |
+| pfd_swap fault | the loop bench with the detector reversed | 4.9 | 4.9 | 4.7 |
+| long_tap_wire fault | the seg3 bench with one tap wire drawn long | 2.9 | 2.9 | 2.7 |
 
-In the same CI run segment 3 passed DRC with no violation in 158 s, matched its schematic in LVS in 2 s, and was extracted in 2 s.
+The pfd_cp bench, which prints the pump's static offset as offset_ps, judges no row, so signoff does not run it in CI. The time step study and the corner crossings run outside CI.
+
+In the same CI run segment 3 passed DRC with no violation in 12 s, matched its schematic in LVS in 7 s, and was extracted in 7 s.
