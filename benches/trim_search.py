@@ -12,13 +12,18 @@ import numpy as np
 
 from mbasp import MeasureError
 from mbasp.edges import crossings, first_in_periods, launches
-from mbasp.metrics import period_on_line
 from mbasp.waves import read_wrdata
 
 PERIOD_NS = 100.0
 SETTLE = 6
 MEASURED = 3
 UNTRIMMED = 16
+# the macro idles with en low until the trim dac's bias is up; shorten it once the dac starts faster
+EN_RISE_NS = 340
+# each new block estimate of the coarse ratio may move the code again, and each costs a segment 3 run
+RATIO_RUNS = 3
+# bisection on vctrl from 0.25 V to vdd - 0.25 V, to about 0.05 mV
+LOCK_STEPS = 14
 # segment 3 is not a level here, signoff's netlist holds its extracted cell as in the macro benches
 LEVELS = ["mbasp_core", "mbasp_seg2", "mbasp_seg1", "mbasp_seg0", "mbasp_loop", "mbasp_reset", "mbasp_out"]
 
@@ -38,6 +43,10 @@ def header(temp=None):
     return text + f".include {os.environ['SIGNOFF_NETLIST']}\n.include {stdcells}\n"
 
 
+def includes(*levels):
+    return "".join(f".include {ROOT}/spice/{level}.sp\n" for level in levels)
+
+
 def simulate(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -52,8 +61,35 @@ def simulate(folder, name, deck):
     return result.stdout
 
 
+def printed(out, name, what):
+    """the value of the first 'name = value' line, which a deck prints only once its measures hold"""
+    for line in out.splitlines():
+        if line.startswith(f"{name} = "):
+            value = float(line.split("=")[1])
+            if not np.isfinite(value):
+                raise MeasureError(f"{what}: {name} is {value}")
+            return value
+    raise MeasureError(f"{what}: no {name} printed")
+
+
 def trim_sources(code, vdd):
     return "\n".join(f"vt{bit} t{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5))
+
+
+def bias(code, vdd):
+    return f"""vdd vdd 0 {vdd}
+iref vdd iref 10u
+{trim_sources(code, vdd)}
+xtrim vdd 0 iref t0 t1 t2 t3 t4 vfine vpreset icp mbasp_trim
+xicp icp icp 0 0 sg13_lv_nmos w=2u l=2u
+"""
+
+
+# precharge once at 2 ns, as the reset block's drivers do
+CLOCK = """vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1n 1u)
+xphi phi clk vdd 0 sg13g2_buf_4
+xphib phib clk vdd 0 sg13g2_inv_8
+"""
 
 
 # the search asks for the same code twice at its last step
@@ -61,15 +97,7 @@ def trim_sources(code, vdd):
 def row_time_ns(folder, code, temp, vdd):
     """sixteen fine cells from the segment 3 mux output, the reference row's own delay"""
     deck = f"""mbasp fine row at trim code {code}
-{header(temp)}.include {ROOT}/spice/mbasp_seg1.sp
-vdd vdd 0 {vdd}
-iref vdd iref 10u
-{trim_sources(code, vdd)}
-xtrim vdd 0 iref t0 t1 t2 t3 t4 vfine vpreset icp mbasp_trim
-xicp icp icp 0 0 sg13_lv_nmos w=2u l=2u
-vclk clk 0 pulse(0 {vdd} 2n 100p 100p 1n 100n)
-xphi phi clk vdd 0 sg13g2_buf_4
-xphib phib clk vdd 0 sg13g2_inv_8
+{header(temp)}{includes("mbasp_seg1")}{bias(code, vdd)}{CLOCK.format(vdd=vdd)}
 xlaunch vdd 0 phib phib vfine start tap0 mbasp_cell
 xgroup vdd 0 tap0 0 0 0 vdd 0 0 0 0 vdd vdd vdd phi group0 mbasp_mux4
 xtop vdd 0 group0 0 0 0 vdd 0 0 0 0 vdd vdd vdd phi m3 mbasp_mux4
@@ -84,48 +112,235 @@ echo "row_ns = $&span"
 .endc
 .end
 """
-    out = simulate(folder, f"row_{temp:g}_{code}", deck)
-    for line in out.splitlines():
-        if line.startswith("row_ns = "):
-            return float(line.split("=")[1])
-    raise MeasureError(f"row at code {code}, {temp} C: no row_ns printed")
+    return printed(simulate(folder, f"row_{temp:g}_{code}", deck), "row_ns", f"row at code {code}, {temp:g} C")
 
 
-def search(folder, temp, vdd, target):
-    """binary search, most significant bit first, for the row time that gives a 100 ns period"""
-    code = 0
-    for bit in reversed(range(5)):
-        trial = code | (1 << bit)
-        if row_time_ns(folder, trial, temp, vdd) > target:
-            code = trial
-    if code < 31 and abs(row_time_ns(folder, code + 1, temp, vdd) - target) < abs(row_time_ns(folder, code, temp, vdd) - target):
-        code += 1
-    return code
-
-
-def row_target_ns(folder, temp, vdd, period_ns, dead_ns):
-    """row time for a 100 ns period, from the macro's period and dead time at the untrimmed code.
-
-    In lock the period is the sixteen coarse cells, each locked to a row time times the coarse
-    ratio of that corner, plus the dead time, so it scales with the row time past the dead time.
-    """
-    scale = (period_ns - dead_ns) / row_time_ns(folder, UNTRIMMED, temp, vdd)
-    return (PERIOD_NS - dead_ns) / scale
-
-
-def macro_period_ns(folder, code, vdd, temp=None):
-    """the whole macro from its preset at this trim code, mean period and dead time after settling"""
-    levels = "\n".join(f".include {ROOT}/spice/{level}.sp" for level in LEVELS)
-    name = f"macro_{code}" if temp is None else f"macro_{temp:g}_{code}"
-    # a supply ramp with uic, because the whole macro has no operating point at ss_cold
-    deck = f"""mbasp whole macro at trim code {code}
-{header(temp)}{levels}
-.param code=128 trim={code} enable=0 supply0=0 tramp=5n rise=1 ten=340n
-.include {ROOT}/benches/macro.sp
+@functools.cache
+def locked_vctrl(folder, code, temp, vdd):
+    """vctrl at which four segment 2 cells take the row's time from the same m3 edge, as the loop locks"""
+    high = 0.8 * vdd
+    deck = f"""mbasp locked vctrl at trim code {code}
+{header(temp)}{includes("mbasp_seg2", "mbasp_seg1", "mbasp_seg0")}{bias(code, vdd)}{CLOCK.format(vdd=vdd)}
+vctrl vctrl 0 {vdd / 2}
+xlaunch vdd 0 phib phib vdd start tap0 mbasp_cell
+xgroup vdd 0 tap0 0 0 0 vdd 0 0 0 0 vdd vdd vdd phi group0 mbasp_mux4
+xtop vdd 0 group0 0 0 0 vdd 0 0 0 0 vdd vdd vdd phi m3 mbasp_mux4
+xwirem3 m3 0 cparasitic c=4f
+xseg2 vdd 0 m3 phi phib vctrl vdd 0 0 0 0 vdd vdd vdd cal m2 mbasp_seg2
+xseg1 vdd 0 m3 phib vfine row mbasp_seg1
+xpfd vdd 0 row cal phi up upb dn dnb mbasp_pfd
+xseg0 vdd 0 m2 phi phib vfine vdd 0 0 0 0 vdd vdd vdd m0 mbasp_seg0
+* row only after the precharge, so that one stop serves every try
+browlate rowlate 0 v=v(row)*u(time-4n)
 .control
-save v(xdut.phi) v(xdut.start) v(xdut.end) v(sync)
-stop when time > 341n
+save v(m3) v(row) v(cal) v(rowlate)
+set lo = 0.25
+set hi = {vdd - 0.25}
+stop when v(rowlate) > {high}
+repeat {LOCK_STEPS}
+  let m = ($lo + $hi) / 2
+  set mid = "$&m"
+  alter vctrl $mid
+  tran 50p 40n
+  let trow = -1
+  meas tran trow when v(row)={vdd / 2} rise=1
+  if trow < 0
+    echo "no row edge at vctrl $mid"
+    quit
+  end
+  meas tran calatrow find v(cal) at=trow
+  if calatrow < {vdd / 2}
+    set lo = $mid
+  else
+    set hi = $mid
+  end
+end
+let m = ($lo + $hi) / 2
+echo "vctrl_v = $&m"
+.endc
+.end
+"""
+    what = f"locked vctrl at code {code}, {temp:g} C, see lock_{temp:g}_{code}.log"
+    vctrl = printed(simulate(folder, f"lock_{temp:g}_{code}", deck), "vctrl_v", what)
+    if not 0.251 < vctrl < vdd - 0.251:
+        raise MeasureError(f"{what}: the bisection ran to the end of its range at {vctrl} V")
+    return vctrl
+
+
+@functools.cache
+def seg3_ns(folder, code, temp, vdd):
+    """launch to end of the sixteen extracted coarse cells at the locked vctrl of this code"""
+    vctrl = locked_vctrl(folder, code, temp, vdd)
+    deck = f"""mbasp segment 3 at the locked vctrl of trim code {code}
+{header(temp)}vdd vdd 0 {vdd}
+{CLOCK.format(vdd=vdd)}vctrl vctrl 0 {vctrl}
+xlaunch vdd 0 phib phib vdd start tap0 mbasp_cell
+xseg3 vdd 0 start tap0 phi phib vctrl vdd 0 0 0 0 vdd vdd vdd vdd 0 0 0 0 vdd vdd vdd end m3 mbasp_seg3
+xwirem3 m3 0 cparasitic c=4f
+xrep vdd 0 end 0 0 0 vdd 0 0 0 0 vdd vdd vdd phi rep mbasp_mux4
+.control
+save v(start) v(end)
+stop when time > 10n
+tran 50p 600n
+delete all
+stop when v(end) > {0.8 * vdd}
+resume
+let tstart = -1
+let tend = -1
+meas tran tstart when v(start)={vdd / 2} rise=1
+meas tran tend when v(end)={vdd / 2} rise=1
+if tend > tstart
+  if tstart > 0
+    let span = (tend - tstart) * 1e9
+    echo "seg3_ns = $&span"
+  end
+end
+.endc
+.end
+"""
+    return printed(simulate(folder, f"seg3_{temp:g}_{code}", deck), "seg3_ns", f"segment 3 at code {code}, {temp:g} C")
+
+
+@functools.cache
+def dead_ns(folder, code, temp, vdd):
+    """end of segment 3 to the next start, through the reset block with every phi and phib load of the core.
+
+    The end edge comes from three schematic coarse cells behind a copy of the launch, so that the
+    period is short, and the code register stays at 0 so that no select moves.
+    """
+    vctrl = locked_vctrl(folder, code, temp, vdd)
+    deck = f"""mbasp dead time at the locked vctrl of trim code {code}
+{header(temp)}{includes("mbasp_seg2", "mbasp_seg1", "mbasp_seg0", "mbasp_reset", "mbasp_out")}{bias(code, vdd)}
+vctrl vctrl 0 {vctrl}
+ven en 0 pwl(0 0 2n 0 2.1n {vdd})
+vdlow dlow 0 0
+xseg3 vdd 0 start tap0 phi phib vctrl c0 c1 c2 c3 cb0 cb1 cb2 cb3 e0 e1 e2 e3 eb0 eb1 eb2 eb3 end3 m3 mbasp_seg3
+xseg2 vdd 0 m3 phi phib vctrl b0 b1 b2 b3 bb0 bb1 bb2 bb3 cal m2 mbasp_seg2
+xseg1 vdd 0 m3 phib vfine row mbasp_seg1
+xpfd vdd 0 row cal phi up upb dn dnb mbasp_pfd
+xseg0 vdd 0 m2 phi phib vfine a0 a1 a2 a3 ab0 ab1 ab2 ab3 m0 mbasp_seg0
+xreset vdd 0 en end row cal m0 phi phib enb start tap0 mbasp_reset
+xout vdd 0 en enb phi phib m0 dlow dlow dlow dlow dlow dlow dlow dlow
++ a0 a1 a2 a3 ab0 ab1 ab2 ab3 b0 b1 b2 b3 bb0 bb1 bb2 bb3
++ c0 c1 c2 c3 cb0 cb1 cb2 cb3 e0 e1 e2 e3 eb0 eb1 eb2 eb3 pwm sync mbasp_out
+xwirevctrl vctrl 0 cparasitic c=20f
+xwirevfine vfine 0 cparasitic c=30f
+xwirem3 m3 0 cparasitic c=4f
+xpwmload pwm_load pwm vdd 0 sg13g2_inv_1
+xsyncload sync_load sync vdd 0 sg13g2_inv_1
+xearly vdd 0 phib phib vdd early early_tap mbasp_cell
+xlast0 vdd 0 early phib vctrl last1 last1_tap mbasp_cell_x4
+xlast1 vdd 0 last1 phib vctrl last2 last2_tap mbasp_cell_x4
+xlast2 vdd 0 last2 phib vctrl end end_tap mbasp_cell_x4
+.control
+save v(start) v(end) v(row) v(cal) v(m0) v(xreset.endrep)
+stop when time > 4n
+tran 50p 300n
+delete all
+stop when v(end) > {0.8 * vdd}
+resume
+delete all
+stop when v(start) < {0.2 * vdd}
+resume
+delete all
+stop when v(start) > {0.8 * vdd}
+resume
+let tend = -1
+let tstart = -1
+let trow = -1
+let tcal = -1
+let tm0 = -1
+let trep = -1
+meas tran tend when v(end)={vdd / 2} rise=1
+meas tran tstart when v(start)={vdd / 2} rise=2
+meas tran trow when v(row)={vdd / 2} rise=1
+meas tran tcal when v(cal)={vdd / 2} rise=1
+meas tran tm0 when v(m0)={vdd / 2} rise=1
+meas tran trep when v(xreset.endrep)={vdd / 2} rise=1
+echo "edges_ns = $&tend $&tstart $&trow $&tcal $&tm0 $&trep"
+.endc
+.end
+"""
+    out = simulate(folder, f"dead_{temp:g}_{code}", deck)
+    what = f"dead time at code {code}, {temp:g} C, see dead_{temp:g}_{code}.log"
+    line = [line for line in out.splitlines() if line.startswith("edges_ns = ")]
+    if not line:
+        raise MeasureError(f"{what}: no edges printed")
+    end, start, row, cal, m0, replica = (float(value) for value in line[0].split("=")[1].split())
+    if min(end, start, row, cal, m0, replica) <= 0:
+        raise MeasureError(f"{what}: an edge is missing")
+    # in lock the replica end is the last edge into the reset's and, as the plan asks
+    if replica <= max(row, cal, m0):
+        raise MeasureError(f"{what}: row, cal or m0 came after the replica end")
+    if start <= end:
+        raise MeasureError(f"{what}: the second start is not after the end")
+    return (start - end) * 1e9
+
+
+class Blocks:
+    """the locked period at a temperature from block decks, T = 16 coarse cells + dead time"""
+
+    def __init__(self, folder, temp, vdd):
+        self.folder, self.temp, self.vdd = folder, temp, vdd
+        self.dead = dead_ns(folder, UNTRIMMED, temp, vdd)
+
+    def row(self, code):
+        return row_time_ns(self.folder, code, self.temp, self.vdd)
+
+    def ratio(self, code):
+        """segment 3 over the fine row at the same code, which moves with the bias"""
+        return seg3_ns(self.folder, code, self.temp, self.vdd) / self.row(code)
+
+    def period(self, code):
+        return self.dead + self.row(code) * self.ratio(code)
+
+    def search(self, ratio_code):
+        """binary search, most significant bit first, for the row time that gives a 100 ns period"""
+        target = (PERIOD_NS - self.dead) / self.ratio(ratio_code)
+        code = 0
+        for bit in reversed(range(5)):
+            trial = code | (1 << bit)
+            if self.row(trial) > target:
+                code = trial
+        if code < 31 and abs(self.row(code + 1) - target) < abs(self.row(code) - target):
+            code += 1
+        return code
+
+    def trim(self):
+        """search from the untrimmed ratio, again from each new code's own ratio while the code moves,
+        and the measured code nearest 100 ns stands"""
+        measured = [UNTRIMMED]
+        code = self.search(UNTRIMMED)
+        while code not in measured and len(measured) < RATIO_RUNS:
+            measured.append(code)
+            code = self.search(code)
+        if code not in measured:
+            raise MeasureError(f"{self.temp:g} C: the code still moved after {RATIO_RUNS} segment 3 runs ({measured}, then {code})")
+        return min(measured, key=lambda code: abs(self.period(code) - PERIOD_NS))
+
+
+def macro_period_ns(folder, code, vdd, vctrl):
+    """the whole macro at this trim code, from vctrl held at the block estimate of its lock until en rises.
+
+    Gives the mean period, the mean dead time and vctrl at each launch of the measured periods.
+    """
+    name = f"macro_{code}"
+    # a supply ramp with uic, because the whole macro has no operating point at ss_cold. From
+    # the pump's preset the period at tt still fell by 0.8 ns a period over the measured periods,
+    # so the filter is held at the block estimate instead and opened before the first launch
+    deck = f"""mbasp whole macro at trim code {code}
+{header()}{includes(*LEVELS)}.param code=128 trim={code} enable=0 supply0=0 tramp=5n rise=1 ten={EN_RISE_NS}n
+.include {ROOT}/benches/macro.sp
+vhold hold 0 pwl(0 0 5n {vctrl})
+rhold hold xdut.vctrl 1
+.control
+save v(xdut.phi) v(xdut.start) v(xdut.end) v(xdut.vctrl) v(sync)
+stop when time > {EN_RISE_NS + 0.2}n
 tran 100p 5u uic
+alter rhold resistance = 1e12
+delete all
+stop when time > {EN_RISE_NS + 1}n
+resume
 set half = {vdd / 2}
 .include {ROOT}/benches/sync_level.sp
 repeat {SETTLE + MEASURED + 1}
@@ -139,14 +354,15 @@ rusage time
 let phi = v(xdut.phi)
 let start = v(xdut.start)
 let end = v(xdut.end)
+let vctrl = v(xdut.vctrl)
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt phi start end
+wrdata {name}.txt phi start end vctrl
 .endc
 .end
 """
     simulate(folder, name, deck)
-    waves = read_wrdata(folder / f"{name}.txt", need=["phi", "start", "end"])
+    waves = read_wrdata(folder / f"{name}.txt", need=["phi", "start", "end", "vctrl"])
     t = waves["time"]
     launch = launches(t, waves["phi"], vdd)
     periods = np.diff(launch) * 1e9
@@ -158,7 +374,8 @@ wrdata {name}.txt phi start end
     dead = periods[measured] - (end[measured] - start[measured]) * 1e9
     if not np.all(np.isfinite(dead)):
         raise MeasureError(f"macro at code {code}: a measured period has no start or end edge")
-    return float(np.mean(periods[measured])), float(np.mean(dead))
+    held = np.interp(launch[measured], t, waves["vctrl"])
+    return float(np.mean(periods[measured])), float(np.mean(dead)), periods[measured], held
 
 
 def error_pct(period_ns):
@@ -171,52 +388,28 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     spiceinit(folder)
 
-    # untrimmed macro, then the search on the row with the macro's own period scale
-    periods = {UNTRIMMED: macro_period_ns(folder, UNTRIMMED, vdd)}
-    period_16, dead = periods[UNTRIMMED]
-    found = search(folder, temp, vdd, row_target_ns(folder, temp, vdd, period_16, dead))
+    # search on blocks at the corner, then the code that a 27 C trim gives, on blocks at 27 C
+    corner = Blocks(folder, temp, vdd)
+    found = corner.trim()
+    found_27 = found if temp == 27 else Blocks(folder, 27, vdd).trim()
 
-    # the coarse ratio moves with the bias at the slow corner, so a second search takes the
-    # period as a line through the two macro runs in row time, and the better confirmed code stands
-    if found != UNTRIMMED:
-        periods[found] = macro_period_ns(folder, found, vdd)
-        row_16 = row_time_ns(folder, UNTRIMMED, temp, vdd)
-        row_found = row_time_ns(folder, found, temp, vdd)
-        if row_found != row_16:
-            slope = (periods[found][0] - period_16) / (row_found - row_16)
-            second = search(folder, temp, vdd, row_16 + (PERIOD_NS - period_16) / slope)
-            if second not in periods:
-                periods[second] = macro_period_ns(folder, second, vdd)
-            if abs(error_pct(periods[second][0])) < abs(error_pct(periods[found][0])):
-                found = second
-
-    # the code that a 27 C trim gives, scaled by the macro at 27 C
-    if temp == 27:
-        found_27 = found
-    else:
-        period_27, dead_27 = macro_period_ns(folder, UNTRIMMED, vdd, temp=27)
-        found_27 = search(folder, 27, vdd, row_target_ns(folder, 27, vdd, period_27, dead_27))
-
-    # the corner's period at the 27 C code is an estimate on the line through the corner's
-    # macro runs in row time, unless one of them ran that code
-    if found_27 in periods:
-        period_27c = periods[found_27][0]
-        estimated = 0
-    else:
-        known = sorted(periods)
-        rows = [row_time_ns(folder, code, temp, vdd) for code in known]
-        period_27c = period_on_line(row_time_ns(folder, found_27, temp, vdd), rows, [periods[code][0] for code in known], dead)
-        estimated = 1
+    # the one macro run of the bench confirms the found code
+    vctrl = locked_vctrl(folder, found, temp, vdd)
+    period, dead, periods, held = macro_period_ns(folder, found, vdd, vctrl)
 
     print(f"trim_code = {found}")
     print(f"trim_code_27c = {found_27}")
+    print(f"period_ns = {period:.4f}")
     print(f"t_dead_ns = {dead:.4f}")
-    print(f"period_ns = {periods[found][0]:.4f}")
-    print(f"freq_error_pct = {error_pct(periods[found][0]):.4f}")
-    print(f"untrimmed_error_pct = {error_pct(period_16):.4f}")
-    print(f"drift_27c_pct = {error_pct(period_27c):.4f}")
-    print(f"drift_27c_estimated = {estimated}")
-    print(f"macro_runs = {len(periods) + (temp != 27)}")
+    print(f"freq_error_pct = {error_pct(period):.4f}")
+    print(f"period_est_ns = {corner.period(found):.4f}")
+    print(f"t_dead_est_ns = {corner.dead:.4f}")
+    print(f"vctrl_est_v = {vctrl:.5f}")
+    print(f"untrimmed_error_est_pct = {error_pct(corner.period(UNTRIMMED)):.4f}")
+    print(f"drift_27c_est_pct = {error_pct(corner.period(found_27)):.4f}")
+    print("macro_runs = 1")
+    print("measured macro periods, ns: " + " ".join(f"{value:.3f}" for value in periods))
+    print("vctrl at their launches, V: " + " ".join(f"{value:.5f}" for value in held))
 
 
 if __name__ == "__main__":
