@@ -38,8 +38,37 @@ echo "preset $preset"
 set vtry = $vlock
 .include $ROOT/benches/hold.sp
 set rising = 1
+
+* settle at code 128 until the drift left over the ripple window, the move of vctrl per period
+* times (1 - G)/G, is under 0.02 LSB of pulse width, or for 16 periods at most. G = 0.3 lies under
+* the loop bench's gain at every corner, and 1.55 LSB/mV is the pulse width's slope at code 128
+* at tt. post_locked.py reads the same moves with the same constants and fails a run that stops
+* on the count
+let settle_gain = 0.3
+let settle_lsb_per_mv = 1.55
+let settle_periods = 1
+.include $ROOT/benches/next_period.sp
+.include $ROOT/benches/quiet.sp
+let settle_last = quiet
+let settle_left = 1
+dowhile settle_periods < 16
+  .include $ROOT/benches/next_period.sp
+  .include $ROOT/benches/quiet.sp
+  let settle_periods = settle_periods + 1
+  let settle_left = abs(quiet - settle_last) * 1e3 * settle_lsb_per_mv * (1 - settle_gain) / settle_gain
+  let settle_mv = (quiet - settle_last) * 1e3
+  echo "settle period $&settle_periods, move $&settle_mv mV, leftover $&settle_left LSB"
+  let settle_last = quiet
+  if settle_left < 0.02
+    break
+  end
+end
+rusage time
+
+* the ripple window starts at the launch after the phi rise that ended the last settling period
+let ripple_from = tquiet
 * a code set here is used two periods later, so the last two entries only close the run
-foreach c 128 128 128 128 128 128 128 0 3 4 15 16 63 64 127 191 192 255 255 255
+foreach c 128 128 128 128 128 128 0 3 4 15 16 63 64 127 191 192 255 255 255
 .include $ROOT/benches/next_period.sp
   foreach k 0 1 2 3 4 5 6 7
     let level = (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))) * $vddv
@@ -58,8 +87,9 @@ let phi = v(xdut.phi)
 let start = v(xdut.start)
 let end = v(xdut.end)
 let vctrl = v(xdut.vctrl)
+let ripple = time ge ripple_from
 set wr_singlescale
 set wr_vecnames
-wrdata locked.txt v(en) v(pwm) phi start end vctrl v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd)
+wrdata locked.txt v(en) v(pwm) phi start end vctrl ripple v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd)
 .endc
 .end

@@ -19,10 +19,22 @@ CARRIES = ((15, 16), (63, 64), (127, 128), (191, 192))
 RIPPLE_CODE = 128
 RIPPLE_PERIODS = 8
 PINS = [f"d{bit}" for bit in range(8)]
+# the settling criterion of benches/locked.sp, with its constants
+SETTLE_GAIN = 0.3
+SETTLE_LSB_PER_MV = 1.55
+SETTLE_LEFTOVER_LSB = 0.02
+QUIET_BEFORE_RISE = 2e-9
+MARK_TOLERANCE = 0.2e-9
 
 
-def measure(path, settle, vdd):
-    waves = read_wrdata(path, need=["en", "pwm", "phi", *PINS, "i(vdd)", "start", "end", "vctrl"])
+def settle_leftover_lsb(quiet):
+    """Drift left over the ripple window after the last settling period, from vctrl at each period's end."""
+    move_mv = (quiet[-1] - quiet[-2]) * 1e3
+    return abs(move_mv) * SETTLE_LSB_PER_MV * (1 - SETTLE_GAIN) / SETTLE_GAIN
+
+
+def measure(path, vdd):
+    waves = read_wrdata(path, need=["en", "pwm", "phi", *PINS, "i(vdd)", "start", "end", "vctrl", "ripple"])
 
     # the measured run starts at the last rise of en, the search's tries come before it
     enable = crossings(waves["time"], waves["en"], vdd / 2)
@@ -33,6 +45,24 @@ def measure(path, settle, vdd):
     t = waves["time"]
     launch = launches(t, waves["phi"], vdd)
     count = len(launch) - 1
+
+    # vctrl late in each evaluation, 2 ns before the phi rise, as the deck reads it
+    rises = first_in_periods(crossings(t, waves["phi"], vdd / 2), launch)
+    quiet = np.interp(rises - QUIET_BEFORE_RISE, t, waves["vctrl"])
+
+    # the deck's marker rises at the phi rise that ends its last settling period
+    marked = np.flatnonzero(waves["ripple"] > 0.5)
+    if len(marked) == 0:
+        raise MeasureError(f"{path}: the ripple marker never rises after en")
+    mark = t[marked[0]]
+    nearest = int(np.nanargmin(np.abs(rises - mark))) if np.any(np.isfinite(rises)) else 0
+    if not abs(rises[nearest] - mark) <= MARK_TOLERANCE:
+        raise MeasureError(f"{path}: the ripple marker at {mark * 1e9:.3f} ns is not at a rise of phi")
+    settle = nearest + 1
+    if settle < 2:
+        raise MeasureError(f"{path}: the ripple marker leaves {settle} settling period, at least 2 are needed")
+    if np.any(np.isnan(quiet[:settle])):
+        raise MeasureError(f"{path}: a settling period has no rise of phi")
     if count < settle + RIPPLE_PERIODS:
         raise MeasureError(f"{path}: {max(count, 0)} complete periods, {settle} to settle and {RIPPLE_PERIODS} of ripple need more")
     pulse = pulses(t, waves["pwm"], launch, vdd)
@@ -41,10 +71,6 @@ def measure(path, settle, vdd):
     start = first_in_periods(crossings(t, waves["start"], vdd / 2), launch)
     end = first_in_periods(crossings(t, waves["end"], vdd / 2), launch)
     durations = np.diff(launch)
-
-    # vctrl at the end of each evaluation, before the precharge kicks it
-    rises = first_in_periods(crossings(t, waves["phi"], vdd / 2), launch)
-    quiet = np.interp(rises, t, waves["vctrl"])
 
     # every measured period must be whole
     measured = range(settle, count)
@@ -86,6 +112,8 @@ def measure(path, settle, vdd):
     steps = {pair: dnl(width[pair[0]], width[pair[1]], step) for pair in STEPS}
     errors = [duty_error_pct(width[listed], period, listed) for listed in LISTED]
 
+    leftover = settle_leftover_lsb(quiet[:settle])
+
     report = Report()
     for (low, high), value in steps.items():
         report.figure(f"dnl_{low}_{high}", value)
@@ -98,22 +126,24 @@ def measure(path, settle, vdd):
     report.figure("t_dead_ns", dead * 1e9)
     report.figure("t_off_ns", width[0] * 1e9)
     report.figure("vctrl_drift_mv", (quiet[ripple[-1]] - quiet[ripple[0]]) * 1e3)
+    report.figure("settle_periods", settle)
+    report.figure("settle_leftover_lsb", leftover)
     for n in range(count):
         shown = "-" if code[n] is None else code[n]
         report.table("period", n + 1, "code", shown, "pw_ns", number(pulse[n].width), "t_ns", number(durations[n]),
                      "vctrl_mv", number(quiet[n], 1e3, 4))
+    if not leftover < SETTLE_LEFTOVER_LSB:
+        report.fail(f"the start did not settle within {settle} periods, {leftover:.4f} LSB of drift is left "
+                    f"over the ripple window against {SETTLE_LEFTOVER_LSB}")
     return report
 
 
 def main():
     parser = argparse.ArgumentParser(description="Linearity, ripple and supply current of the locked bench.")
     parser.add_argument("--file", default="locked.txt", help="wrdata file of the locked bench")
-    parser.add_argument("--settle", type=int, default=3, help="whole periods to skip at the start")
     parser.add_argument("--vdd", type=float, default=1.2, help="supply in V, the threshold is half of it")
     args = parser.parse_args()
-    if args.settle < 0:
-        parser.error("--settle must not be negative")
-    run(lambda: measure(args.file, args.settle, args.vdd), "post_locked")
+    run(lambda: measure(args.file, args.vdd), "post_locked")
 
 
 if __name__ == "__main__":

@@ -51,7 +51,10 @@ STEPS = [(0, 0.0), (3, 0.1), (4, 0.15), (3, -0.1), (15, 0.0), (16, -0.2), (63, 0
 T_OFF = 0.1 * NS
 
 
-def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None, with_vctrl=True, early_try=False, with_en=True):
+def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None, with_vctrl=True, early_try=False, with_en=True,
+                settle_slope=0.0, mark=-0.1 * NS, with_mark=True):
+    """settle_slope is the rise of vctrl in mV a microsecond while it settles, 2 mV a microsecond follow;
+    mark is the time of the ripple marker against the first ripple launch, at the phi rise before it unless given."""
     plan = SETTLE + [(code, T_OFF + (code + offset) * LSB, T) for code, offset in RIPPLE + steps]
     sent = [code for code, _, _ in plan]
     widths = [width for _, width, _ in plan]
@@ -67,8 +70,9 @@ def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None, with_vctrl=
         peak = 1e-3 if len(SETTLE) <= n < len(SETTLE) + len(RIPPLE) else 3e-3
         current_t += [launch[n] + 9.5 * NS, launch[n] + 10 * NS, launch[n] + 10.5 * NS]
         current_i += [-50e-6, -50e-6 - peak, -50e-6]
-    # vctrl rises by 2 mV a microsecond
-    vctrl = (np.array([0.0, launch[-1] + 5 * NS]), np.array([0.5, 0.5 + 2e-3 * (launch[-1] + 5 * NS) / 1e-6]))
+    settled, stop = launch[len(SETTLE)], launch[-1] + 5 * NS
+    at_settled = 0.5 + settle_slope * 1e-3 * settled / 1e-6
+    vctrl = (np.array([0.0, settled, stop]), np.array([0.5, at_settled, at_settled + 2e-3 * (stop - settled) / 1e-6]))
     # en rises 4 ns before the first launch; a search try before it has a launch and a pulse of its own
     enable, phi = [6 * NS], phi_edges(launch, lengths)
     if early_try:
@@ -77,11 +81,14 @@ def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None, with_vctrl=
         pwm = [3.05 * NS, 3.2 * NS] + pwm
     signals = {"v(en)": logic(enable), "v(pwm)": logic(pwm), "v(phi)": logic(phi, high=True),
                "v(start)": logic(start), "v(end)": logic(end), "vdd#branch": (np.array(current_t), np.array(current_i)),
-               "vctrl": vctrl}
+               "vctrl": vctrl, "ripple": (np.array([0.0, settled + mark, settled + mark + 1e-15, stop]),
+                                          np.array([0.0, 0.0, 1.0, 1.0]))}
     if not with_vctrl:
         del signals["vctrl"]
     if not with_en:
         del signals["v(en)"]
+    if not with_mark:
+        del signals["ripple"]
     signals.update({f"v({pin})": edges for pin, edges in code_pins(logic, launch, lengths, sent).items()})
     write_wrdata(folder / "locked.txt", record(launch[-1] + 5 * NS, signals))
 
@@ -89,12 +96,12 @@ def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None, with_vctrl=
 @pytest.mark.parametrize("early_try", [False, True])
 def test_post_locked(tmp_path, logic, record, early_try):
     locked_file(tmp_path, logic, record, early_try=early_try)
-    done, figures = post("post_locked.py", tmp_path, "--settle", "2")
+    done, figures = post("post_locked.py", tmp_path)
     assert done.returncode == 0, done.stderr
     expected = {"dnl_3_4": 0.15, "dnl_15_16": -0.2, "dnl_63_64": 0.3, "dnl_127_128": -0.4, "dnl_191_192": -0.05,
                 "dnl_seg3_max_abs": 0.4, "duty_error_pct": 0.1 + 0.3 * 100 / 256, "pw_pp_lsb": 0.08,
                 "idd_ua": 55.0, "period_ns": 100.0, "lsb_ps": 390.625, "t_dead_ns": 3.0, "t_off_ns": 0.1,
-                "vctrl_drift_mv": 1.4}
+                "vctrl_drift_mv": 1.4, "settle_periods": 2, "settle_leftover_lsb": 0.0}
     assert figures.keys() == expected.keys()
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
@@ -103,11 +110,31 @@ def test_post_locked(tmp_path, logic, record, early_try):
     assert table[0].split()[:4] == ["period", "1", "code", "-"]
     assert table[2].split()[:4] == ["period", "3", "code", "128"]
     assert table[-1].split()[3] == "255"
-    # the first settle period is 80 ns long from the launch at 10 ns, and phi rises 0.1 ns before its end
-    assert float(table[0].split()[9]) == pytest.approx(500 + 2 * 89.9e-3, abs=1e-6)
+    # vctrl is read 2 ns before phi rises, which the first ripple period does 99.9 ns after its launch at 170 ns
+    assert float(table[0].split()[9]) == pytest.approx(500, abs=1e-6)
+    assert float(table[2].split()[9]) == pytest.approx(500 + 2 * 97.9e-3, abs=1e-6)
 
 
-@pytest.mark.parametrize("fault", ["no code 192", "no pulse", "no vctrl", "no en", "no file"])
+@pytest.mark.parametrize("slope, met", [(0.05, True), (0.075, False), (2.0, False)])
+def test_post_locked_settling(tmp_path, logic, record, slope, met):
+    # the two settling periods are read 80 ns apart, so 0.05 mV a microsecond moves 0.004 mV a period
+    locked_file(tmp_path, logic, record, settle_slope=slope)
+    done, figures = post("post_locked.py", tmp_path)
+    leftover = slope * 1e-3 * 80 * 1.55 * 0.7 / 0.3
+    assert figures["settle_leftover_lsb"] == pytest.approx(leftover, rel=1e-6)
+    assert figures["settle_periods"] == 2
+    assert figures["vctrl_drift_mv"] == pytest.approx(1.4, abs=1e-6)
+    assert len(figures) == 16
+    if met:
+        assert done.returncode == 0, done.stderr
+        assert done.stderr == ""
+    else:
+        assert done.returncode != 0
+        assert done.stderr.startswith("post_locked: the start did not settle within 2 periods")
+
+
+@pytest.mark.parametrize("fault", ["no code 192", "no pulse", "no vctrl", "no en", "no file", "no marker",
+                                   "marker mid period", "marker after the launch", "marker before the second period"])
 def test_post_locked_fails(tmp_path, logic, record, fault):
     if fault == "no vctrl":
         locked_file(tmp_path, logic, record, with_vctrl=False)
@@ -117,7 +144,15 @@ def test_post_locked_fails(tmp_path, logic, record, fault):
         locked_file(tmp_path, logic, record, steps=[step for step in STEPS if step[0] != 192])
     elif fault == "no pulse":
         locked_file(tmp_path, logic, record, drop_pulse=len(SETTLE) + len(RIPPLE) + 4)
-    done, figures = post("post_locked.py", tmp_path, "--settle", "2")
+    elif fault == "no marker":
+        locked_file(tmp_path, logic, record, with_mark=False)
+    elif fault == "marker mid period":
+        locked_file(tmp_path, logic, record, mark=-40 * NS)
+    elif fault == "marker after the launch":
+        locked_file(tmp_path, logic, record, mark=0.3 * NS)
+    elif fault == "marker before the second period":
+        locked_file(tmp_path, logic, record, mark=-80.1 * NS)
+    done, figures = post("post_locked.py", tmp_path)
     assert done.returncode != 0
     assert figures == {}
     assert done.stderr.startswith("post_locked: ")

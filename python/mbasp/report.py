@@ -10,6 +10,11 @@ class Report:
 
     def __init__(self):
         self.lines = []
+        self.failure = None
+
+    def fail(self, message):
+        """A failure found after the figures were measured, which still prints them."""
+        self.failure = message
 
     def figure(self, name, value):
         """One figure as signoff reads it, name = number."""
@@ -36,10 +41,13 @@ def number(value, scale=1e9, digits=6):
 
 
 def run(main, name):
-    """Run a post-processor and print its report, or its failure on stderr with exit status 1."""
+    """Run a post-processor and print its report, and any failure on stderr with exit status 1."""
     try:
         report = main()
     except (MeasureError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
     print("\n".join(report.lines))
+    if report.failure:
+        print(f"{name}: {report.failure}", file=sys.stderr)
+        sys.exit(1)

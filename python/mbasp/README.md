@@ -19,11 +19,11 @@ Each runs in the bench's run folder and reads the file named in the table unless
 
 | command | vectors | figures |
 | --- | --- | --- |
-| `post_locked.py [--file locked.txt] [--settle 3] [--vdd 1.2]` | `pwm`, `phi`, `d0`..`d7`, `i(vdd)`, `start`, `end` | `dnl_3_4`, `dnl_15_16`, `dnl_63_64`, `dnl_127_128`, `dnl_191_192`, `dnl_seg3_max_abs`, `duty_error_pct`, `pw_pp_lsb`, `idd_ua`, `period_ns`, `lsb_ps`, `t_dead_ns`, `t_off_ns` |
+| `post_locked.py [--file locked.txt] [--vdd 1.2]` | `en`, `pwm`, `phi`, `d0`..`d7`, `i(vdd)`, `start`, `end`, `vctrl`, `ripple` | `dnl_3_4`, `dnl_15_16`, `dnl_63_64`, `dnl_127_128`, `dnl_191_192`, `dnl_seg3_max_abs`, `duty_error_pct`, `pw_pp_lsb`, `idd_ua`, `period_ns`, `lsb_ps`, `t_dead_ns`, `t_off_ns`, `vctrl_drift_mv`, `settle_periods`, `settle_leftover_lsb` |
 | `post_lock.py [--file lock.txt] [--periods 64] [--vdd 1.2]` | `en`, `phi`, `cal`, `row`, `vctrl` | `lock_periods`, `first_period_ns`, `e_final_ns`, `vctrl_final_v` |
 | `post_function.py [--file function.txt] [--lock-after 80] [--vdd 1.2]` | `en`, `pwm`, `phi`, `sync`, `d0`..`d7` | `duty_error_pct`, `sync_errors`, `periods_judged` |
 | `post_loop.py [--file loop.txt] [--vdd 1.2]` | `phi`, `cal`, `row` | `e1_ps`, `e2_ps`, `e3_ps`, `gain_per_period` |
 
-The locked bench skips `--settle` periods, holds code 128 for the next eight and then steps through codes 0, 3, 4, 15, 16, 63, 64, 127, 128, 191, 192 and 255 in any order. Its pulse widths are the means over the periods of each code. The lock bench compares the edge difference of each period with the run's own settled error, the mean of its last eight periods. It prints 81 for `lock_periods` when the run has fewer periods than `--periods`, when its last eight periods spread over more than 0.05 LSB, when vctrl lies within 0.15 V of either supply in any of them, or when no period from which every later one stays within 0.1 LSB is found. The function bench judges the periods of each enable that start after the first `--lock-after` periods and end before the enable falls. A missing or extra pulse in a judged period, and any time longer than 1 ns when `pwm` is high while `en` is low, count as a duty error of 100%.
+The locked bench measures from the last rise of `en`. Its deck settles at code 128 and raises the vector `ripple` just after the phi rise of its last settling period, and the ripple window is the eight periods at code 128 from the next launch, after which the codes 0, 3, 4, 15, 16, 63, 64, 127, 128, 191, 192 and 255 follow in any order. Its pulse widths are the means over the periods of each code. vctrl is read 2 ns before the phi rise of each period, as the deck reads it. `settle_leftover_lsb` is the move of that reading over the last settling period times 1.55 LSB/mV and (1 - G)/G with G = 0.3, the deck's own criterion, and a value of 0.02 LSB or more still prints every figure but ends with a message on stderr and exit status 1. The lock bench compares the edge difference of each period with the run's own settled error, the mean of its last eight periods. It prints 81 for `lock_periods` when the run has fewer periods than `--periods`, when its last eight periods spread over more than 0.05 LSB, when vctrl lies within 0.15 V of either supply in any of them, or when no period from which every later one stays within 0.1 LSB is found. The function bench judges the periods of each enable that start after the first `--lock-after` periods and end before the enable falls. A missing or extra pulse in a judged period, and any time longer than 1 ns when `pwm` is high while `en` is low, count as a duty error of 100%.
 
 Table lines follow the figures and carry no `=`, one for each period, the settling periods of the locked bench included.
