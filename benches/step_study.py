@@ -182,45 +182,85 @@ def corner_run(jobs):
 
 
 def compare(summary):
-    """Largest |width - reference width| in LSB of each case, and the code where it falls."""
+    """Largest width difference from the reference run of each case, with the code where it falls.
+
+    raw is in the reference's LSB. own takes each width in its own run's LSB, the unit of every
+    linearity and duty figure, so a step that scales all delays alike does not count in it.
+    """
     reference = summary["cases"].get(case_name(REFERENCE))
     rows = []
-    for name, result in summary["cases"].items():
-        worst, where = None, None
+    for _, result in sorted(summary["cases"].items(), key=lambda item: (item[1]["reltol"], item[1]["step_ps"])):
+        worst = {"raw": (None, None), "own": (None, None)}
         if reference is not None:
-            step = reference["lsb_ps"] * 1e-3
             for listed in LISTED:
-                diff = abs(result["width_ns"][str(listed)] - reference["width_ns"][str(listed)]) / step
-                if worst is None or diff > worst:
-                    worst, where = diff, listed
-        rows.append((name, result, worst, where))
+                width, known = result["width_ns"][str(listed)], reference["width_ns"][str(listed)]
+                diffs = {"raw": abs(width - known) / reference["lsb_ps"] * 1e3,
+                         "own": abs(width / result["lsb_ps"] - known / reference["lsb_ps"]) * 1e3}
+                for kind, diff in diffs.items():
+                    if worst[kind][0] is None or diff > worst[kind][0]:
+                        worst[kind] = (diff, listed)
+        period = None if reference is None else (result["period_ns"] / reference["period_ns"] - 1) * 100
+        rows.append((result, worst, period))
     return rows
 
 
-def table(corners):
-    lines = ["| corner | step ps | reltol | cpu min | pw std LSB | pw pp LSB | e std ps | e pp ps | max dpw LSB | at code |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
-    adoptable = {}
+def shown(value, form):
+    return "-" if value is None else format(value, form)
+
+
+def by_code(corners):
+    """Width of each code less the reference's, each in its own run's LSB."""
+    lines = ["| corner | step ps | reltol | " + " | ".join(str(listed) for listed in LISTED) + " |",
+             "| --- | --- | --- | " + " | ".join("---" for _ in LISTED) + " |"]
     for corner in corners:
         path = RESULTS / f"{corner}.json"
         if not path.is_file():
             continue
         summary = json.loads(path.read_text())
-        for name, result, worst, where in compare(summary):
-            shown = "-" if worst is None else f"{worst:.4f}"
+        reference = summary["cases"].get(case_name(REFERENCE))
+        if reference is None:
+            continue
+        for result in sorted(summary["cases"].values(), key=lambda item: (item["reltol"], item["step_ps"])):
+            diffs = [(result["width_ns"][str(listed)] / result["lsb_ps"] - reference["width_ns"][str(listed)]
+                      / reference["lsb_ps"]) * 1e3 for listed in LISTED]
+            lines.append(f"| {corner} | {result['step_ps']} | {result['reltol']:g} | "
+                         + " | ".join(f"{diff:+.3f}" for diff in diffs) + " |")
+    return "\n".join(lines)
+
+
+def table(corners):
+    lines = ["| corner | step ps | reltol | cpu min | pw std LSB | pw pp LSB | e std ps | e pp ps | e mean ps "
+             "| period % | max dpw LSB | at code | max dpw own LSB | at code |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    adoptable = {"raw": {}, "own": {}}
+    held = []
+    for corner in corners:
+        path = RESULTS / f"{corner}.json"
+        if not path.is_file():
+            continue
+        summary = json.loads(path.read_text())
+        held.append(f"{corner} {summary['vlock_v']:.6f} V ({'given' if summary['vlock_given'] else 'searched'})")
+        for result, worst, period in compare(summary):
             lines.append(f"| {corner} | {result['step_ps']} | {result['reltol']:g} | {result['cpu_s'] / 60:.1f} | "
                          f"{result['pw_std_lsb']:.4f} | {result['pw_pp_lsb']:.4f} | {result['e_std_ps']:.2f} | "
-                         f"{result['e_pp_ps']:.2f} | {shown} | {'-' if where is None else where} |")
-            if result["reltol"] == REFERENCE[1] and worst is not None:
-                adoptable.setdefault(result["step_ps"], []).append(worst <= BOUND_LSB)
-        lines.append(f"| {corner} | vctrl held at {summary['vlock_v']:.6f} V "
-                     f"({'given' if summary['vlock_given'] else 'searched'}) | | | | | | | | |")
+                         f"{result['e_pp_ps']:.2f} | {result['e_mean_ps']:.1f} | {shown(period, '+.4f')} | "
+                         f"{shown(worst['raw'][0], '.4f')} | {shown(worst['raw'][1], '')} | "
+                         f"{shown(worst['own'][0], '.4f')} | {shown(worst['own'][1], '')} |")
+            for kind in adoptable:
+                if result["reltol"] == REFERENCE[1] and worst[kind][0] is not None:
+                    adoptable[kind].setdefault(result["step_ps"], {})[corner] = worst[kind][0] <= BOUND_LSB
     print("\n".join(lines))
-    within = [step for step, verdicts in adoptable.items() if all(verdicts) and len(verdicts) == len(corners)]
-    if within:
-        print(f"largest step within {BOUND_LSB} LSB of the {REFERENCE[0]} ps run at every code and corner: {max(within)} ps")
-    else:
-        print(f"no step is within {BOUND_LSB} LSB of the {REFERENCE[0]} ps run at every code and corner")
+    print("vctrl held at " + ", ".join(held))
+    print()
+    print(by_code(corners))
+    print()
+    for kind, steps in adoptable.items():
+        within = [step for step, verdicts in steps.items() if all(verdicts.values()) and set(verdicts) == set(corners)]
+        if within:
+            print(f"largest step within {BOUND_LSB} LSB ({kind}) of the {REFERENCE[0]} ps run at every code and corner "
+                  f"run: {max(within)} ps")
+        else:
+            print(f"no step is within {BOUND_LSB} LSB ({kind}) of the {REFERENCE[0]} ps run at every code and corner run")
 
 
 def main():
@@ -251,8 +291,10 @@ def main():
             if args.cases:
                 cases = [[int(item.split(":")[0]), float(item.split(":")[1])] for item in args.cases]
                 env["STEP_STUDY_CASES"] = json.dumps(cases)
-            done = subprocess.run(["signoff", "sim", "benches/step_study.toml", "step_study", "--corner", corner],
-                                  cwd=ROOT, env=env)
+            # a folder of its own for each corner, so that corners may run at once from two commands
+            command = ["signoff", "sim", "benches/step_study.toml", "step_study", "--corner", corner,
+                       "--out", str(RESULTS / corner)]
+            done = subprocess.run(command, cwd=ROOT, env=env)
             if done.returncode != 0:
                 print(f"step_study: signoff sim at {corner} exited {done.returncode}", file=sys.stderr)
     table(args.corners)
