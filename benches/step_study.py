@@ -178,7 +178,7 @@ def corner_run(jobs):
     path.write_text(json.dumps(summary, indent=1) + "\n")
     for name, result in results.items():
         for figure in ("cpu_s", "pw_std_lsb", "pw_pp_lsb", "e_std_ps", "e_pp_ps"):
-            print(f"{name}_{figure} = {result[figure]:.6g}")
+            print(f"{name.replace('-', '')}_{figure} = {result[figure]:.6g}")
 
 
 def compare(summary):
