@@ -1,8 +1,9 @@
 mbasp trim dac over its 32 codes
 
-vdd vdd 0 {vdd}
-vext ext 0 {vdd}
-iref ext iref dc 10u pwl(0 0 100n 0 110n 10u)
+* supply ramp and reference as in the macro benches; the operating points ignore the ramp
+vdd vdd 0 dc {vdd} pwl(0 0 5n {vdd})
+vext ext 0 dc {vdd} pwl(0 0 5n {vdd})
+iref ext iref 10u
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
@@ -112,22 +113,26 @@ let idd_ua = idd[16] * 1e6
 print i_fine_min_ua i_fine_max_ua i_fine_16_ua step_min_pct step_max_pct
 print vfine_16_v vpreset_16_v icp_ua idd_ua
 
-* start-up at code 16, iref rises at 100 ns
+* start-up at code 16 from the supply ramp with every node at zero, as the macro benches start;
+* the settling times run from the start of the ramp to the last time outside 0.1% of the
+* operating point at code 16
+let vfine_final = vfine[16]
+let vpreset_final = vpreset[16]
 let level = supply
 alter vt4 dc = $&level
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
 alter vt3 dc = 0
-tran 1n 3u
-let last = length(time) - 1
-let final = vpreset[$&last]
-let late = abs(vpreset - final) gt 5m
-let vpreset_settle_ns = (vecmax(time * late) - 100n) * 1e9
-let final = vfine[$&last]
-let late = abs(vfine - final) gt 5m
-let vfine_settle_ns = (vecmax(time * late) - 100n) * 1e9
-print vpreset_settle_ns vfine_settle_ns
+alter vt4 pwl = [ 0 0 5n $&level ]
+tran 0.5n 500n 0 1n uic
+let final = {$results}.vfine_final
+let late = abs(vfine - final) gt 1e-3 * final
+let vfine_settle_ns = vecmax(time * late) * 1e9
+let final = {$results}.vpreset_final
+let late = abs(vpreset - final) gt 1e-3 * final
+let vpreset_settle_ns = vecmax(time * late) * 1e9
+print vfine_settle_ns vpreset_settle_ns
 .endc
 
 .end
