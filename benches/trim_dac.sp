@@ -1,6 +1,6 @@
 mbasp trim dac over its 32 codes
 
-* supply ramp and reference as in the macro benches; the operating points ignore the ramp
+* supply ramp and reference as in the macro benches, which the operating points ignore
 vdd vdd 0 dc {vdd} pwl(0 0 5n {vdd})
 vext ext 0 dc {vdd} pwl(0 0 5n {vdd})
 iref ext iref 10u
@@ -113,9 +113,9 @@ let idd_ua = idd[16] * 1e6
 print i_fine_min_ua i_fine_max_ua i_fine_16_ua step_min_pct step_max_pct
 print vfine_16_v vpreset_16_v icp_ua idd_ua
 
-* start-up at code 16 from the supply ramp with every node at zero, as the macro benches start;
-* the settling times run from the start of the ramp to the last time outside 0.1% of the
-* operating point at code 16
+* start-up at code 16 from the supply ramp with every node at zero, as the macro benches start.
+* Each settling time runs from the start of the ramp to the last time outside 0.1% of the
+* operating point at code 16, so a run that never settles prints the run's length.
 let vfine_final = vfine[16]
 let vpreset_final = vpreset[16]
 let level = supply
