@@ -33,6 +33,11 @@ def close(got, want):
     return got[0] == pytest.approx(want[0], rel=1e-3) and got[1] == pytest.approx(want[1], rel=1e-3)
 
 
+def junctions_are(out, name, drain, source):
+    got_drain, got_source = device(out, name)
+    return close(got_drain, drain) and close(got_source, source)
+
+
 # active less gate poly of the kit's PCells, measured in KLayout: (w, ng) and each diffusion's area and perimeter
 @pytest.mark.parametrize("w, end, shared", [
     (0.15, (0.1005, 1.34), None),
@@ -53,10 +58,8 @@ def test_pcell_geometry(w, end, shared):
 
 def test_known_answer():
     lines, out, counts = rewritten("junctions_known.spice")
-    assert close(device(out, "X3")[0], (0.306, 2.48))
-    assert close(device(out, "X3")[1], (0.306, 2.48))
-    assert close(device(out, "X26")[0], (0.1005, 1.34))
-    assert close(device(out, "X26")[1], (0.1005, 1.34))
+    assert junctions_are(out, "X3", (0.306, 2.48), (0.306, 2.48))
+    assert junctions_are(out, "X26", (0.1005, 1.34), (0.1005, 1.34))
     assert counts == {"end": 3, "shared": 0, "lump": 1}
 
 
@@ -71,31 +74,27 @@ def test_only_junctions_change():
 
 def test_lump_on_source():
     _, out, counts = rewritten("junctions_lump_source.spice")
-    assert close(device(out, "X10")[0], (1.36, 8.68))
-    assert close(device(out, "X10")[1], (1.36, 8.68))
-    assert close(device(out, "X12")[0], (0.153, 1.58))
-    assert close(device(out, "X12")[1], (0.153, 1.58))
+    assert junctions_are(out, "X10", (1.36, 8.68), (1.36, 8.68))
+    assert junctions_are(out, "X12", (0.153, 1.58), (0.153, 1.58))
     assert counts["lump"] == 2
 
 
 def test_lump_on_drain():
     _, out, _ = rewritten("junctions_lump_drain.spice")
-    assert close(device(out, "X1")[0], (0.17, 1.68))
-    assert close(device(out, "X1")[1], (0.17, 1.68))
-    assert close(device(out, "X2")[0], (0.408, 3.08))
-    assert close(device(out, "X2")[1], (0.408, 3.08))
+    assert junctions_are(out, "X1", (0.17, 1.68), (0.17, 1.68))
+    assert junctions_are(out, "X2", (0.408, 3.08), (0.408, 3.08))
 
 
 def test_fingers_keep_their_shared_halves():
     _, out, counts = rewritten("junctions_fingers.spice")
     end, half = (0.34, 2.68), (0.19, 1.38)
     # nmos: a | b shared | a, the lump on X1's drain is an end
-    assert close(device(out, "X0")[0], half) and close(device(out, "X0")[1], end)
-    assert close(device(out, "X1")[0], end) and close(device(out, "X1")[1], half)
+    assert junctions_are(out, "X0", half, end)
+    assert junctions_are(out, "X1", end, half)
     # pmos: vdd | c | d | e, the zero on the middle finger's drain is shared with X3's source
-    assert close(device(out, "X4")[0], half) and close(device(out, "X4")[1], end)
-    assert close(device(out, "X5")[0], half) and close(device(out, "X5")[1], half)
-    assert close(device(out, "X3")[0], end) and close(device(out, "X3")[1], half)
+    assert junctions_are(out, "X4", half, end)
+    assert junctions_are(out, "X5", half, half)
+    assert junctions_are(out, "X3", end, half)
     assert counts == {"end": 3, "shared": 5, "lump": 2}
 
 
