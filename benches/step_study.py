@@ -15,7 +15,7 @@ import numpy as np
 
 from mbasp import MeasureError
 from mbasp.edges import codes, crossings, first_in_periods, launches, pulses
-from mbasp.metrics import lsb
+from mbasp.metrics import lsb, pp_lsb
 from mbasp.waves import read_wrdata
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -133,7 +133,7 @@ def measure(path, vdd):
         "period_ns": step * 256 * 1e9,
         "width_ns": {str(listed): value * 1e9 for listed, value in mean_width.items()},
         "pw_std_lsb": float(np.std(widths, ddof=1) / step),
-        "pw_pp_lsb": float(np.ptp(widths) / step),
+        "pw_pp_lsb": pp_lsb(widths, step),
         "e_mean_ps": float(np.mean(errors) * 1e12),
         "e_std_ps": float(np.std(errors, ddof=1) * 1e12),
         "e_pp_ps": float(np.ptp(errors) * 1e12),
