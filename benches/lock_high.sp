@@ -40,9 +40,9 @@ let vctrl_en_v = v(xdut.vctrl)[length(v(xdut.vctrl)) - 1]
 let vpreset_en_v = v(xdut.vpreset)[length(v(xdut.vpreset)) - 1]
 print vctrl_en_v vpreset_en_v
 
-* 32 periods at code 255; lock is judged against the run's own last eight periods
+* 48 periods at code 255; lock is judged against the run's own last eight periods
 set rising = 1
-repeat 32
+repeat 48
 .include $ROOT/benches/next_period.sp
 end
 
