@@ -341,3 +341,10 @@ Lock judged by a first-order fit
 --------------------------------
 
 Judged against the settled value of a first-order fit, the 20-period lock run at tt on the project's extraction came within 0.1 LSB of its settled error from period 13, one period too late for a run that must last the lock period plus eight, and printed 81. ss_cold locked at period 11. At ff_hot the error still fell by 3 to 4 ps a period at the end of the run, a slow tail after the fast settling, and the last eight periods lay up to 0.11 LSB from the fit (signoff sim of the lock bench on commit 34d85a3). With 24 periods the bench locks at period 13, 11 and 14 at tt, ss_cold and ff_hot, with fitted gains of 0.29, 0.41 and 0.27 a period and settled errors of -0.025, -0.001 and 0.26 LSB, for 20.4, 22.6 and 18.5 CPU-minutes (signoff sim of the lock bench on commit fa04bb5). The slow tail at ff_hot is likely the bias, since vpreset there settles to 0.1% only 372 ns after the supply and en rises at 340 ns. This has not been confirmed.
+
+Lock from 100 mV above the preset
+---------------------------------
+
+Review finding 11 saw the error of a lock run from 100 mV above the preset fall by about 0.2 ns a period, as if the pump's charge were clipped. It is not the pump. On a scratch deck of the detector and pump alone at tt, with row and cal apart by -4 to +4 ns, the charge into the filter is linear in the skew within 4% over the whole range (29.6, 14.7 and 7.2 mV down and 7.2, 14.2 and 28.2 mV up for 4, 2 and 1 ns), and the up and dn pulses are as long as the skew plus 145 ps. The cause is the delay's own gain. Four segment 2 cells on a held vctrl take 6.42 ns at 0.48 V, 3.31 ns at 0.56 V and 2.60 ns at 0.60 V at tt (scratch deck), so d(t_cal - t_row)/dvctrl is about 66 ps/mV at the lock and 18 ps/mV 100 mV above it, and the gain per period falls from 0.29 to about 0.08 there. A first-order iteration of the pump on that curve from 100 mV above the lock gives an error that falls by 0.28 to 0.32 ns a period for the first eight periods, as seen.
+
+A 48-period run at tt (signoff sim of lock_high in benches/crossings.toml with the deck of commit 780e0a7, project extraction, 32.9 CPU-minutes) starts at -3.19 ns and comes within 0.05 LSB of the mean of its last eight periods (-0.027 ns) from period 26, and no later period leaves it by more than 0.05 LSB. The first-order fit over the whole run does not follow the slow start, puts e_final at +0.068 ns with a fitted gain of 0.11, and so prints 81 because the last eight periods lie about 0.24 LSB from it. The loop does lock, well inside the 80-period row, but not by the plan's first-order definition. A gain that holds up far from the lock (a pump current that grows with the error, or a starving device nearer to weak inversion) would mend it and was not tried. This stays open in the pending list.
