@@ -225,8 +225,8 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 43
      - A 32-period lock run at code 255 from 100 mV above the preset locked at no corner.
      - medium
-     - Not rerun, because repairs 39 to 41 are not all in. Open.
-     - review_finding_11 in the pending list.
+     - The pump is linear to 4 ns of skew, and the slow start is the delay's gain, which falls from 66 to about 18 ps/mV of t_cal - t_row 100 mV above the lock. A 48-period run at tt settles from period 26 but prints 81, because the first-order fit over the whole run does not follow the slow start (Design notes, section "Lock from 100 mV above the preset"). A gain that holds up far from the lock was not tried. Open.
+     - lock_high in benches/crossings.toml at tt, outside CI, and review_finding_11 in the pending list.
    * - 44
      - The trim bench ran up to three macro runs a corner and read a period that was still moving.
      - high
