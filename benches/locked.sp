@@ -42,22 +42,31 @@ set rising = 1
 * settle at code 128 until the drift left over the ripple window, the move of vctrl per period
 * times (1 - G)/G, is under 0.02 LSB of pulse width, or for 16 periods at most. G = 0.3 lies under
 * the loop bench's gain at every corner, and 1.55 LSB/mV is the pulse width's slope at code 128
-* at tt. post_locked.py reads the same moves with the same constants and prints a note for a run
-* that stops on the count
+* at tt. The move is the mean over the last two periods once there are two, because a single
+* move has about 0.005 mV of reading noise, which let ss_cold stop while vctrl still crept by
+* 0.02 mV a period. post_locked.py reads the same moves with the same constants and prints a note
+* for a run that stops on the count
 let settle_gain = 0.3
 let settle_lsb_per_mv = 1.55
 let settle_periods = 1
 .include $ROOT/benches/next_period.sp
 .include $ROOT/benches/quiet.sp
 let settle_last = quiet
+let settle_before = quiet
 let settle_left = 1
 dowhile settle_periods < 16
   .include $ROOT/benches/next_period.sp
   .include $ROOT/benches/quiet.sp
   let settle_periods = settle_periods + 1
-  let settle_left = abs(quiet - settle_last) * 1e3 * settle_lsb_per_mv * (1 - settle_gain) / settle_gain
-  let settle_mv = (quiet - settle_last) * 1e3
+  if settle_periods > 2
+    let settle_move = (quiet - settle_before) / 2
+  else
+    let settle_move = quiet - settle_last
+  end
+  let settle_left = abs(settle_move) * 1e3 * settle_lsb_per_mv * (1 - settle_gain) / settle_gain
+  let settle_mv = settle_move * 1e3
   echo "settle period $&settle_periods, move $&settle_mv mV, leftover $&settle_left LSB"
+  let settle_before = settle_last
   let settle_last = quiet
   if settle_left < 0.02
     break

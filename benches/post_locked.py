@@ -28,8 +28,12 @@ MARK_TOLERANCE = 0.2e-9
 
 
 def settle_leftover_lsb(quiet):
-    """Drift left over the ripple window after the last settling period, from vctrl at each period's end."""
-    move_mv = (quiet[-1] - quiet[-2]) * 1e3
+    """Drift left over the ripple window after the last settling period, from vctrl at each period's end.
+    The move is the mean of the last two once there are three readings, as the bench takes it."""
+    if len(quiet) > 2:
+        move_mv = (quiet[-1] - quiet[-3]) / 2 * 1e3
+    else:
+        move_mv = (quiet[-1] - quiet[-2]) * 1e3
     return abs(move_mv) * SETTLE_LSB_PER_MV * (1 - SETTLE_GAIN) / SETTLE_GAIN
 
 

@@ -52,10 +52,12 @@ T_OFF = 0.1 * NS
 
 
 def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None, with_vctrl=True, early_try=False, with_en=True,
-                settle_slope=0.0, mark=-0.1 * NS, with_mark=True):
+                settle_slope=0.0, mark=-0.1 * NS, with_mark=True, settle_reads=None):
     """settle_slope is the rise of vctrl in mV a microsecond while it settles, 2 mV a microsecond follow;
+    settle_reads instead gives vctrl in mV above 0.5 V at the reading of each settling period, one period each;
     mark is the time of the ripple marker against the first ripple launch, at the phi rise before it unless given."""
-    plan = SETTLE + [(code, T_OFF + (code + offset) * LSB, T) for code, offset in RIPPLE + steps]
+    settle = SETTLE if settle_reads is None else [SETTLE[0]] * len(settle_reads)
+    plan = settle + [(code, T_OFF + (code + offset) * LSB, T) for code, offset in RIPPLE + steps]
     sent = [code for code, _, _ in plan]
     widths = [width for _, width, _ in plan]
     lengths = [length for _, _, length in plan]
@@ -67,12 +69,18 @@ def locked_file(folder, logic, record, steps=STEPS, drop_pulse=None, with_vctrl=
             pwm += [launch[n] + 0.05 * NS, launch[n] + 0.05 * NS + width]
         start += [launch[n] + 0.3 * NS, launch[n] + lengths[n] - 0.08 * NS]
         end += [launch[n] + 97.3 * NS - (T - lengths[n]), launch[n] + lengths[n] - 0.07 * NS]
-        peak = 1e-3 if len(SETTLE) <= n < len(SETTLE) + len(RIPPLE) else 3e-3
+        peak = 1e-3 if len(settle) <= n < len(settle) + len(RIPPLE) else 3e-3
         current_t += [launch[n] + 9.5 * NS, launch[n] + 10 * NS, launch[n] + 10.5 * NS]
         current_i += [-50e-6, -50e-6 - peak, -50e-6]
-    settled, stop = launch[len(SETTLE)], launch[-1] + 5 * NS
+    settled, stop = launch[len(settle)], launch[-1] + 5 * NS
     at_settled = 0.5 + settle_slope * 1e-3 * settled / 1e-6
     vctrl = (np.array([0.0, settled, stop]), np.array([0.5, at_settled, at_settled + 2e-3 * (stop - settled) / 1e-6]))
+    if settle_reads is not None:
+        # read 2 ns before each phi rise, which comes 0.1 ns before the next launch
+        read = launch[1:len(settle) + 1] - 2.1 * NS
+        level = 0.5 + np.array(settle_reads) * 1e-3
+        vctrl = (np.concatenate([[0.0], read, [stop]]),
+                 np.concatenate([[level[0]], level, [level[-1] + 2e-3 * (stop - read[-1]) / 1e-6]]))
     # en rises 4 ns before the first launch; a search try before it has a launch and a pulse of its own
     enable, phi = [6 * NS], phi_edges(launch, lengths)
     if early_try:
@@ -131,6 +139,19 @@ def test_post_locked_settling(tmp_path, logic, record, slope, met):
         assert notes == []
     else:
         assert len(notes) == 1 and notes[0].startswith("note: the start did not settle within 2 periods")
+
+
+@pytest.mark.parametrize("reads, periods, move_mv", [([0.0, 0.02, 0.021], 3, 0.0105), ([0.0, 0.003], 2, 0.003)])
+def test_post_locked_settling_two_moves(tmp_path, logic, record, reads, periods, move_mv):
+    # from the third reading on the move is the mean of the last two, so a creep that stalls for one
+    # period still counts
+    locked_file(tmp_path, logic, record, settle_reads=reads)
+    done, figures = post("post_locked.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["settle_periods"] == periods
+    assert figures["settle_leftover_lsb"] == pytest.approx(move_mv * 1.55 * 0.7 / 0.3, rel=1e-6)
+    notes = [line for line in done.stdout.splitlines() if line.startswith("note: ")]
+    assert len(notes) == (1 if move_mv * 1.55 * 0.7 / 0.3 >= 0.02 else 0)
 
 
 @pytest.mark.parametrize("fault", ["no code 192", "no pulse", "no vctrl", "no en", "no file", "no marker",
