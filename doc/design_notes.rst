@@ -182,7 +182,9 @@ With the loop bench's events clocked at 104 ns, segment 3 at ss_cold did not rea
 Reversed detector fault at ss_cold
 ----------------------------------
 
-The pfd_swap fault reverses the detector's inputs and must fail the loop gain row. In the CI run of commit 0fe1979 the faulty loop bench gave -0.40 a period at tt and -1.13 at ff_hot, both outside the row, but at ss_cold ngspice found no operating point for the faulty deck, so the row became an error and signoff did not count the fault as caught. The clean loop bench finds its operating point at ss_cold. This is open.
+The pfd_swap fault reverses the detector's inputs and must fail the loop gain row. In the CI run of commit 0fe1979 the faulty loop bench gave -0.40 a period at tt and -1.13 at ff_hot, both outside the row, but at ss_cold ngspice found no operating point for the faulty deck, so the row became an error and signoff did not count the fault as caught. The clean loop bench finds its operating point at ss_cold. The supply-ramp start mended this (section "Start from a supply ramp").
+
+The fault now aims at the pfd_cp bench, the shortest bench that shows it. Its patch swaps cal and row at the gates of the detector that set up and dn, and the pfd_cp bench's pump gain row asks for at least the 5 uA of the bench's pump reference in charge per ps that cal lags row. The clean detector gives 0.0132, 0.0132 and 0.0135 fC/ps at tt, ss_cold and ff_hot, and the reversed one -0.0132 at tt and ss_cold (signoff sim of pfd_cp on commit a423670 and on a copy with the patch applied, about 0.75 CPU-minutes a corner), against about 5 CPU-minutes a corner for the loop bench.
 
 
 Transistor count of the coarse cell
@@ -285,7 +287,45 @@ The sources of the kicks on vctrl were separated on scratch decks at tt (branch 
 Trim DAC start-up
 -----------------
 
-The plan asks for vfine within 0.1% of its final value 100 ns after the supply. Started from the supply ramp as the macro benches start, the trim DAC settles vfine in 328, 289 and 387 ns and vpreset in 327, 313 and 372 ns at tt, ss_cold and ff_hot (signoff sim of the trim_dac bench on commit 34d85a3). With the reference node held at its final value from the first step by an ideal source, vfine still took 209 to 266 ns and vpreset about 255 ns (scratch deck of the trim DAC alone). The 4 x 5 um mirror stacks need about 25 ns to build their channel charge at a few microamperes before the summing node moves, the summing node then settles with a tail of about 35 ns, and vfine and vpreset add tails of about 25 ns on their 1.5 pF and 1.8 pF. A start-up path on the reference node can therefore reach only the ideal-source bound. Three start-up paths were tried on scratch decks. An NMOS follower from the split reference diode onto the mirror gates, with a bleed, a 1 pF MIM and an RC timer, gave vfine in 179 to 304 ns and vpreset in 254 to 292 ns over the corners, but rang and left a switch in the diode connection. An amplifier buffer on the mirror gates with matched replica buffers for vfine and vpreset was slower, because the stacks draw gate charge for about 50 ns and the amplifier's tail current limited its drive. Clamping the stacks' internal nodes to ground shorts the lower devices and is wrong as a method. None was kept. The 100 ns needs a faster mirror, with shorter stacks and the 2% trim step matched another way, which moves the DAC's figures and waits for a redesign. The macro benches keep their 340 ns idle with en low, which is already shorter than the settling of vpreset at ss_cold and ff_hot.
+The first DAC settled vfine to 0.1% in 328, 289 and 387 ns and vpreset in 327, 313 and 372 ns after the supply at tt, ss_cold and ff_hot (signoff sim of the trim_dac bench on commit 34d85a3), and three start-up paths on its reference node were dropped, because even with that node held by an ideal source vfine took 209 to 266 ns. Fed by an ideal 10 uA from the first step, the replica diodes on vfine and vpreset alone take 143 to 219 ns on their 0.65 pF and 1.8 pF, so the outputs themselves must be driven harder while the bias starts. The macro benches idled 340 ns with en low, and at 340 ns vctrl still sat 30 mV under its preset at tt, which put a 4.8 LSB error into the first period of the lock run.
+
+The DAC now boosts its outputs during start-up. Legs with three and five times the output fingers and replicas join vfine and vpreset through transmission gates, each at the current density of its output, so that it settles at the same voltage. A 9 um x 9 um MIM to vdd, drained at about 1 uA from the reference mirror, ends the boost after 85 to 94 ns, and two delayed copies of that signal turn off the legs and the timer itself, so that the supply current afterwards equals the operating point's within 0.01% at every corner. The mirror stacks are now four 0.15 um x 2.5 um fingers in series per LSB with cascodes biased from the iref input, and the bits switch their stack gates instead of their drains, which removed the subthreshold leakage of the off switches that made the 2.03% top step at ff_hot. The summing PMOS mirror runs at L = 0.5 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vfine settled to 0.1% (ns)
+     - 107.7
+     - 101.3
+     - 94.1
+   * - vpreset settled to 0.1% (ns)
+     - 94.6
+     - 99.2
+     - 93.1
+   * - largest step (%)
+     - 1.901
+     - 1.789
+     - 1.927
+   * - smallest step (%)
+     - 1.807
+     - 1.644
+     - 1.839
+   * - fine current at code 16 (uA)
+     - 10.097
+     - 9.540
+     - 10.581
+   * - supply with the pump bias (uA)
+     - 28.80
+     - 27.48
+     - 30.15
+
+These are signoff sims of the trim_dac bench on branch helper-dac2, commit 471cc5d, and code 16 at tt moved by -0.08% against the first DAC. Nine sizings and timers were tried on scratch decks before it. Shorter fingers alone gave 207 to 260 ns, boost legs with a 1 um summing mirror 314 to 358 ns, a pull-down pulse on the summing node overshot the outputs, and a timer cap 0.25 um larger or smaller moved the worst case to 121 and 133 ns. vfine still misses 100 ns at tt and ss_cold, by 7.7 and 1.3 ns, because switching the legs off disturbs the outputs by 0.1 to 0.3%, which then recovers at the unboosted rate, and the transmission gates are weak at 1.08 V and -40 C. This is open.
+
+The shorter stacks match worse. Over 30 fixed-seed samples of the kit's mismatch models at tt the step to code 16 has a sigma of 0.25 LSB of trim step against 0.14 LSB for the first DAC, and every sample stayed monotonic with a smallest step of 0.57%. The iref pin now sits at 0.71, 0.96 and 0.45 V at tt, ss_cold and ff_hot, so at ss_cold the reference source has 0.12 V of headroom under the 1.08 V supply, and the cascodes there lose theirs. A reference source that needs more than that is not served, and this is listed in the pending list.
 
 Trim bench on block decks
 -------------------------
@@ -348,3 +388,139 @@ Lock from 100 mV above the preset
 Review finding 11 saw the error of a lock run from 100 mV above the preset fall by about 0.2 ns a period, as if the pump's charge were clipped. It is not the pump. On a scratch deck of the detector and pump alone at tt, with row and cal apart by -4 to +4 ns, the charge into the filter is linear in the skew within 4% over the whole range (29.6, 14.7 and 7.2 mV down and 7.2, 14.2 and 28.2 mV up for 4, 2 and 1 ns), and the up and dn pulses are as long as the skew plus 145 ps. The cause is the delay's own gain. Four segment 2 cells on a held vctrl take 6.42 ns at 0.48 V, 3.31 ns at 0.56 V and 2.60 ns at 0.60 V at tt (scratch deck), so d(t_cal - t_row)/dvctrl is about 66 ps/mV at the lock and 18 ps/mV 100 mV above it, and the gain per period falls from 0.29 to about 0.08 there. A first-order iteration of the pump on that curve from 100 mV above the lock gives an error that falls by 0.28 to 0.32 ns a period for the first eight periods, as seen.
 
 A 48-period run at tt (signoff sim of lock_high in benches/crossings.toml with the deck of commit 780e0a7, project extraction, 32.9 CPU-minutes) starts at -3.19 ns and comes within 0.05 LSB of the mean of its last eight periods (-0.027 ns) from period 26, and no later period leaves it by more than 0.05 LSB. The first-order fit over the whole run does not follow the slow start, puts e_final at +0.068 ns with a fitted gain of 0.11, and so prints 81 because the last eight periods lie about 0.24 LSB from it. The loop does lock, well inside the 80-period row, but not by the plan's first-order definition. A gain that holds up far from the lock (a pump current that grows with the error, or a starving device nearer to weak inversion) would mend it and was not tried. This stays open in the pending list.
+
+Coarse cell as four segment 2 cells
+-----------------------------------
+
+With the output stage of the revised plan in every cell, the time-scaled coarse cell of branch edges moved by several percent over the corners. On a scratch chain deck with vctrl from an ideal source at the vctrl where a segment 2 cell is 1562.5 ps, with four segment 2 loads on the coarse cell, it gave 1.110, 1.089 and 1.130 of four segment 2 cells at tt, ss_cold and ff_hot. The cause is the core, not the stages. The coarse cell kept the segment 2 starving NMOS itself, so n1 carried four times the wiring and junctions but one device's channel, and that channel sits in triode before the cell fires and holds a charge that grows with the overdrive. With charge-free current sinks in place of both starving devices the ratio came to 1.004 to 1.013 at tt. Cut at the core output's 50% point, the four output stages differed from four segment 2 stages by only -54, +21 and -34 ps.
+
+Three structures were tried on that deck (branch helper-coarse).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coarse cell
+     - Devices
+     - tt
+     - ss_cold
+     - ff_hot
+     - First step, tt / ss_cold / ff_hot (ps)
+   * - time-scaled core, load 2.27 um, as on branch edges
+     - 56
+     - 1.0266
+     - 1.0165
+     - 1.0379
+     - -11 / -34 / -14
+   * - time-scaled core, MOS capacitor 0.36 um x 2 um on n1, load 2.31 um
+     - 57
+     - 0.9992
+     - 0.9998
+     - 0.9968
+     - -19 / -40 / -15
+   * - four segment 2 cells in series, inner taps kept as loads
+     - 72
+     - 1.0004
+     - 1.0007
+     - 1.0003
+     - +10 / +3 / +14
+
+The four-cell coarse cell matches by construction at every corner, and its block bench on commit e8633ea (signoff sim of benches/coarse_block.toml, schematic) gives 1.0004, 1.0007 and 1.0004 with the first step within 0.036 LSB. Over 20 fixed-seed samples at tt its sigma over mean is 1.57%, against 2.66% for the mended time-scaled cell and the 1.4% of the coarse_sigma row. It costs segment 3 about 1.45 times the device evaluations a period of the time-scaled cell, so the macro would have 2517 transistors against 1451 today, and it holds only if each drawn copy carries the wiring that the segment 2 cell is given (20% more wiring on X gave 1.032 at every corner). The layout script still draws the old cell, and the fine cell with its output stage reaches no more than 439 ps at ss_cold inside the trim range, where about 375 ps is needed (the output stage is 127 to 138 ps of it). Neither the four-cell segment nor the revised fine cell is in main, for those reasons and for the CI time.
+
+Fine cell delay at ss_cold
+--------------------------
+
+The fine cell with the output stage of branch edges, on a scratch row of twelve cells on the trim DAC of main, gives 499, 375, 327 and 318 ps at trim codes 0, 16, 28 and 31 at tt and 628, 496, 446 and 437 ps at ss_cold, where a period of 100 ns needs about 375 ps. Fitted as a + b/I, the part that does not depend on the current is 108 ps at tt and 216 ps at ss_cold, while the part that does grows by only 6%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase of the fixed part
+     - tt (ps)
+     - ss_cold (ps)
+   * - input switch and charge into n1
+     - -44
+     - +17
+   * - inverter on X
+     - 78
+     - 85, and 80 that grows with 1/I
+   * - NAND with phib
+     - 42
+     - 61
+   * - second inverter
+     - 31
+     - 52
+
+The inverter on X is the main cause. At 1.08 V and -40 C its PMOS barely turns on, so its output rises slowly while X falls towards 0.3 V, where the starving device leaves saturation. With an ideal output stage driven by that output, code 28 at ss_cold would still be 386 ps once code 16 at tt is back at 377 ps, while an ideal first gate that switches at once gives 324 to 336 ps. Twenty-three sizings of the switch, the inverter on X, the snap, the keeper, the NAND, the tap inverter and the wiring estimates gave 426 to 482 ps at code 28 once code 16 at tt was retuned. The best committed one, a 2 um NAND pair with a 0.72 um X load (branch helper-fine, commit ab293bd), gives 439 ps at code 28 and 429 ps at code 31 at ss_cold and 376 ps at code 16 at tt, and it moves segment 2's lock by under 2 mV at every corner. About 1.69 times the nominal current would be needed at ss_cold, against the DAC's 1.29. A first gate whose output rises fast at ss_cold, or a wider trim range, is still needed. This is open, and it stands behind the freq_trimmed row at ss_cold with the cell of main as well.
+
+Truncation tolerance and the closed-loop floor
+----------------------------------------------
+
+The widths of the whole-macro benches depend more on ngspice's truncation-error tolerance than on the maximum step. At the default trtol of 7 almost every step sits at the maximum, so the step, not the error, sets the accuracy, and at 50 ps the listed widths at tt lie up to 0.087 LSB from a 25 ps run, mostly because the reference row and the fine path switch 30 ps early or late. With trtol 1 the step follows the error at the fast edges. These screens hold vctrl by a source (`python3 benches/step_study.py --screen`, branch helper-step2, commit eb3c5f0, codes 0, 3, 16, 64, 128 and 255).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - Largest change in own LSB against 25 ps, trtol 7
+     - Period change
+     - t_cal - t_row mean (ps)
+     - CPU (minutes)
+   * - 25 ps, trtol 7
+     - tt
+     - reference
+     -
+     - 210.4
+     - 23.9
+   * - 25 ps, trtol 1
+     - tt
+     - 0.020
+     - -0.017%
+     - 222.3
+     - 25.7
+   * - 50 ps, trtol 7, as in the benches
+     - tt
+     - 0.087
+     - -0.002%
+     - 236.3
+     - 11.8
+   * - 50 ps, trtol 7, KLU
+     - tt
+     - 0.087
+     - -0.002%
+     - 236.3
+     - 13.2
+   * - 50 ps, trtol 1
+     - tt
+     - 0.023
+     - -0.038%
+     - 254.3
+     - 16.0
+   * - 100 ps, trtol 1
+     - tt
+     - 0.031
+     - -0.111%
+     - 254.7
+     - 10.8
+   * - 200 ps, trtol 1
+     - tt
+     - 0.015
+     - -0.456%
+     - 254.9
+     - 8.7
+   * - 200 ps, trtol 1, all codes
+     - ss_cold
+     - 0.082
+     - -0.371%
+     - 417.4 against 389.8
+     - 18.9
+   * - 200 ps, trtol 1, all codes
+     - ff_hot
+     - 0.078
+     - -0.673%
+     - 297.2 against 239.1
+     - 18.0
+
+No setting both saves CPU and stays within 0.02 LSB at every corner, so the benches keep 50 ps at the default trtol. KLU gives the same widths for 11% more CPU, because loading the devices takes 85% of the analysis time. A larger maximum step with trtol 1 shortens the slow coarse ramps, so the period falls by 0.11% at 100 ps and 0.46% at 200 ps, and at ff_hot trtol 1 holds the median step at 47 ps, so a 200 ps limit saves nothing there. A 500 ps maximum with trtol 1 stopped at 440 ns with "timestep too small" on iref (scratch run at tt, commit eb3c5f0). The 25 ps reference itself moves the short codes by 0.020 LSB when trtol is tightened, so it is not settled to the 0.02 LSB that a change of setting needs, and a 12.5 ps run was not made.
+
+The closed loop shows the tolerance more than the held line does. The locked bench at ss_cold at 50 ps and trtol 7 read vctrl moving by 0.03 to 0.08 mV from one period to the next while it settled, so the two-period criterion of the locked start ran to its count of 16 periods, and the ripple at code 128 came to 0.195 LSB (signoff sim on commit 61d5beb, 48.6 CPU-minutes). The same bench with 200 ps and trtol 1 gave 0.045 LSB and a drift of 0.003 mV over the window (a scratch copy of that commit's deck with only the step and trtol changed, 24.1 CPU-minutes, whose settling stopped after two periods), so most of the scatter on the filter node at ss_cold is the integrated truncation error of the default tolerance. 50 ps with trtol 1 costs about 36% more CPU on the screen at tt, and its closed-loop floor was not run.

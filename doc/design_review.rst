@@ -205,7 +205,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 39
      - vfine rises with a 40 ns time constant and is still moving 200 ns after the supply, so every macro bench idles 340 ns with en low and a lock run may still see the bias move.
      - high
-     - A start-up path that settles vfine within 0.1% in 100 ns. Three paths were tried and none reached it, because the mirror stacks take over 200 ns even with an ideal reference (Design notes, section "Trim DAC start-up"). Open.
+     - The DAC's stacks are shorter with cascodes and gate-switched bits, and boost legs drive vfine and vpreset for about 90 ns from a timer that then turns itself off. vfine settles in 107.7, 101.3 and 94.1 ns and vpreset in 94.6, 99.2 and 93.1 ns at tt, ss_cold and ff_hot, so tt and ss_cold still miss 100 ns, and the top step at ff_hot fell from 2.03% to 1.93% (Design notes, section "Trim DAC start-up"). The locked, loop and trim benches idle 160 ns, and the lock bench keeps 340 ns because the filter's own preset takes about 100 ns a time constant. Open.
      - trim_dac bench vfine_settle_ns and vpreset_settle_ns at every corner.
    * - 40
      - vctrl scatters by about 0.3 mV a period at reltol 1e-3, 0.47 LSB of pulse width at code 128, more than the ripple row.
@@ -215,7 +215,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 41
      - The locked start reads its drift on tries that begin at code 0 and starts the measured run at once, so vctrl moved by 2.79 mV over the ripple window at tt.
      - high
-     - vctrl is read 2 ns before each phi rise, each try of the search takes the move over its second period, and the bench settles at code 128 until the predicted drift over the ripple window is under 0.02 LSB, printing vctrl and the pulse width of every period (Design notes, section "Locked start").
+     - vctrl is read 2 ns before each phi rise, each try of the search takes the move over its second period, and the bench settles at code 128 until the predicted drift over the ripple window, from the mean move of the last two periods, is under 0.02 LSB, printing vctrl and the pulse width of every period (Design notes, sections "Locked start" and "Truncation tolerance and the closed-loop floor").
      - locked bench settle_periods, vctrl and pulse width of every period.
    * - 42
      - Lock was judged against the mean of the last eight periods, which a dead pump or a slow loop can satisfy.
@@ -235,7 +235,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 45
      - The step comparisons ran with the loop closed, so each run settled differently and no step could be adopted.
      - high
-     - With vctrl held, 50, 100 and 200 ps move a single code's width by up to 0.085, 0.17 and 0.26 LSB against 25 ps at tt, so no larger step is adopted and the 50 ps step's error stands in the pending list. The comparison at ss_cold and ff_hot is not finished. Open.
+     - With vctrl held, 50, 100 and 200 ps move a single code's width by up to 0.085, 0.17 and 0.26 LSB against 25 ps at tt. With trtol 1, 200 ps came within 0.015 LSB at tt but moved widths by 0.082 and 0.078 LSB at ss_cold and ff_hot and the period by up to 0.67%, and KLU gave the same widths for 11% more CPU, so no setting is adopted and the 50 ps step's error stands in the pending list (Design notes, section "Truncation tolerance and the closed-loop floor"). Open.
      - step study outside CI, benches/step_study.py.
    * - 46
      - About 312 CPU-minutes a CI run against the 150 that a 2-core machine allows.
