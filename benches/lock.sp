@@ -15,9 +15,7 @@ mbasp lock from enable with vctrl at its preset
 set num_threads=1
 save v(ref) v(en) v(xdut.phi) v(xdut.cal) v(xdut.row) v(pwm) v(sync) v(xdut.vctrl)
 * supply ramp from zero, because the whole macro has no operating point at ss_cold; en rises at
-* 340 ns, once the bias has started and the filter has come near its preset, whose time constant
-* is about 100 ns: from 160 ns the first error at ss_cold was 5.1 ns and the fit printed 81. Then
-* 24 periods at code 128. The run must last the lock period
+* 340 ns once the bias has started, then 24 periods at code 128. The run must last the lock period
 * plus eight, so a loop that locks after period 16 prints 81. At a 100 ps step the error wandered
 * by 0.125 LSB over the last eight periods at tt where 50 ps settled within 0.03 LSB
 stop when time > 341n

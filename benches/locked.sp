@@ -8,7 +8,7 @@ mbasp locked linearity, ripple and supply current
 .include $ROOT/spice/mbasp_reset.sp
 .include $ROOT/spice/mbasp_out.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param code=128 trim=16 enable=0 supply0=0 tramp=5n rise=1 ten=160n
+.param code=128 trim=16 enable=0 supply0=0 tramp=5n rise=1 ten=340n
 .include $ROOT/benches/macro.sp
 
 * vctrl hold, a bench source that pulls the filter to each try while en is low and opens once en
@@ -21,8 +21,8 @@ set num_threads=1
 save v(ref) v(en) v(xdut.vpreset) v(xdut.phi) v(xdut.start) v(xdut.end) v(pwm) v(sync) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) i(vdd) v(xdut.vctrl)
 
 * supply ramp from zero, because the whole macro has no operating point at ss_cold; en stays low
-* for 160 ns while the bias starts, which the trim dac's boost settles in about 100 ns
-stop when time > 220n
+* while the bias starts and rises for the last 60 ns, so that vpreset settles as the line runs
+stop when time > 400n
 tran 50p 20u uic
 rusage time
 let h = v(ref)[length(time) - 1] / 2
@@ -44,8 +44,8 @@ set rising = 1
 * the loop bench's gain at every corner, and 1.55 LSB/mV is the pulse width's slope at code 128
 * at tt. The move is the mean over the last two periods, and the settling ends no sooner, because
 * a single move has 0.005 mV of reading noise at tt and more at ss_cold, which let ss_cold stop
-* while vctrl still crept by 0.02 mV a period. post_locked.py reads the same moves with the same constants and prints a note
-* for a run that stops on the count
+* while vctrl still crept by 0.02 mV a period. post_locked.py reads the same moves with the same
+* constants and prints a note for a run that stops on the count
 let settle_gain = 0.3
 let settle_lsb_per_mv = 1.55
 let settle_periods = 1

@@ -15,8 +15,8 @@ vt0 t0 0 0
 
 * three calibration events on a free filter, started 20 mV under the preset; the period is as long
 * as the macro's at ss_cold, so that segment 3 reaches tap 8 in every event at every corner. The
-* events begin at 160 ns, once the bias has started from the supply ramp
-vclk clk 0 pulse(0 {vdd} 160n 100p 100p 1n 200n)
+* events begin at 400 ns, once the bias has started from the supply ramp
+vclk clk 0 pulse(0 {vdd} 400n 100p 100p 1n 200n)
 xrep vdd 0 clk t0 t1 t2 t3 t4 vctrl cal row calloop
 xwirevctrl vctrl 0 cparasitic c=20f
 
@@ -30,8 +30,8 @@ set num_threads=1
 save v(vdd) v(xrep.vpreset) v(xrep.phi) v(cal) v(row) v(vctrl)
 
 * supply ramp from zero, because with a reversed detector the deck has no operating point at ss_cold
-stop when time > 150n
-tran 50p 770n uic
+stop when time > 390n
+tran 50p 1010n uic
 let tnow = time[length(time) - 1]
 let vnow = v(vctrl)[length(time) - 1]
 let vs = v(xrep.vpreset)[length(time) - 1] - 0.02
@@ -39,7 +39,7 @@ let tstart = tnow + 0.4n
 let tpulled = tnow + 1.4n
 alter @vhold[pwl] = [ 0 $&vnow $&tstart $&vnow $&tpulled $&vs ]
 delete all
-stop when time > 159.5n
+stop when time > 399.5n
 resume
 alter rhold resistance = 1e12
 delete all

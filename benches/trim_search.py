@@ -24,7 +24,7 @@ FIT_FROM = 2
 MIN_FIT_GAIN = 0.05
 UNTRIMMED = 16
 # the macro idles with en low until the trim dac's bias is up; shorten it once the dac starts faster
-EN_RISE_NS = 160
+EN_RISE_NS = 340
 # each new block estimate of the coarse ratio may move the code again, and each costs a segment 3 run
 RATIO_RUNS = 3
 # bisection on vctrl from 0.25 V to vdd - 0.25 V, to about 0.05 mV
