@@ -287,14 +287,14 @@ The sources of the kicks on vctrl were separated on scratch decks at tt (branch 
 Trim DAC start-up
 -----------------
 
-The first DAC settled vfine to 0.1% in 328, 289 and 387 ns and vpreset in 327, 313 and 372 ns after the supply at tt, ss_cold and ff_hot (signoff sim of the trim_dac bench on commit 34d85a3), and three start-up paths on its reference node were dropped, because even with that node held by an ideal source vfine took 209 to 266 ns. Fed by an ideal 10 uA from the first step, the replica diodes on vfine and vpreset alone take 143 to 219 ns on their 0.65 pF and 1.8 pF, so the outputs themselves must be driven harder while the bias starts. The macro benches idled 340 ns with en low, and at 340 ns vctrl still sat 30 mV under its preset at tt, which put a 4.8 LSB error into the first period of the lock run.
+The DAC of main settles vfine to 0.1% in 328, 289 and 387 ns and vpreset in 327, 313 and 372 ns after the supply at tt, ss_cold and ff_hot (signoff sim of the trim_dac bench on commit 34d85a3), and three start-up paths on its reference node were dropped, because even with that node held by an ideal source vfine took 209 to 266 ns (scratch decks). Fed by an ideal 10 uA from the first step, the replica diodes on vfine and vpreset alone take 143 to 219 ns on their 0.65 pF and 1.8 pF, so the outputs themselves must be driven harder while the bias starts. The macro benches idle 340 ns with en low, and at 340 ns vctrl still sits 30 mV under its preset at tt, which puts a 1.87 ns error into the first period of the lock run (CI run of commit 4b5abd2).
 
-The DAC now boosts its outputs during start-up. Legs with three and five times the output fingers and replicas join vfine and vpreset through transmission gates, each at the current density of its output, so that it settles at the same voltage. A 9 um x 9 um MIM to vdd, drained at about 1 uA from the reference mirror, ends the boost after 85 to 94 ns, and two delayed copies of that signal turn off the legs and the timer itself, so that the supply current afterwards equals the operating point's within 0.01% at every corner. The mirror stacks are now four 0.15 um x 2.5 um fingers in series per LSB with cascodes biased from the iref input, and the bits switch their stack gates instead of their drains, which removed the subthreshold leakage of the off switches that made the 2.03% top step at ff_hot. The summing PMOS mirror runs at L = 0.5 um.
+A second DAC that boosts its outputs during start-up was built on branch helper-dac2 (commit 471cc5d) and is not in main. Legs with three and five times the output fingers and replicas join vfine and vpreset through transmission gates, each at the current density of its output, so that it settles at the same voltage. A 9 um x 9 um MIM to vdd, drained at about 1 uA from the reference mirror, ends the boost after 85 to 94 ns, and two delayed copies of that signal turn off the legs and the timer itself, so that the supply current afterwards equals the operating point's within 0.01% at every corner. Its mirror stacks are four 0.15 um x 2.5 um fingers in series per LSB with cascodes biased from the iref input, and the bits switch their stack gates instead of their drains, which removed the subthreshold leakage of the off switches that made the 2.03% top step at ff_hot. The summing PMOS mirror runs at L = 0.5 um.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure of the second DAC
      - tt
      - ss_cold
      - ff_hot
@@ -323,9 +323,9 @@ The DAC now boosts its outputs during start-up. Legs with three and five times t
      - 27.48
      - 30.15
 
-These are signoff sims of the trim_dac bench on branch helper-dac2, commit 471cc5d, and code 16 at tt moved by -0.08% against the first DAC. Nine sizings and timers were tried on scratch decks before it. Shorter fingers alone gave 207 to 260 ns, boost legs with a 1 um summing mirror 314 to 358 ns, a pull-down pulse on the summing node overshot the outputs, and a timer cap 0.25 um larger or smaller moved the worst case to 121 and 133 ns. vfine still misses 100 ns at tt and ss_cold, by 7.7 and 1.3 ns, because switching the legs off disturbs the outputs by 0.1 to 0.3%, which then recovers at the unboosted rate, and the transmission gates are weak at 1.08 V and -40 C. This is open.
+These are signoff sims of the trim_dac bench on commit 471cc5d, and code 16 at tt moved by -0.08% against the first DAC. Nine sizings and timers were tried on scratch decks before it. Shorter fingers alone gave 207 to 260 ns, boost legs with a 1 um summing mirror 314 to 358 ns, a pull-down pulse on the summing node overshot the outputs, and a timer cap 0.25 um larger or smaller moved the worst case to 121 and 133 ns. vfine still missed 100 ns at tt and ss_cold, by 7.7 and 1.3 ns, because switching the legs off disturbs the outputs by 0.1 to 0.3%, which then recovers at the unboosted rate, and the transmission gates are weak at 1.08 V and -40 C. Its shorter stacks match worse, with a sigma of 0.25 LSB of trim step on the step to code 16 over 30 fixed-seed samples at tt against 0.14 LSB, all of them monotonic.
 
-The shorter stacks match worse. Over 30 fixed-seed samples of the kit's mismatch models at tt the step to code 16 has a sigma of 0.25 LSB of trim step against 0.14 LSB for the first DAC, and every sample stayed monotonic with a smallest step of 0.57%. The iref pin now sits at 0.71, 0.96 and 0.45 V at tt, ss_cold and ff_hot, so at ss_cold the reference source has 0.12 V of headroom under the 1.08 V supply, and the cascodes there lose theirs. A reference source that needs more than that is not served, and this is listed in the pending list.
+Two faults kept it out of main. Its cascodes put the iref pin at 0.71, 0.96 and 0.45 V at tt, ss_cold and ff_hot, which leaves a reference source 0.12 V under the 1.08 V supply at ss_cold. And in the trim bench's dead-time block deck at ss_cold, whose operating point starts from the full supply, ngspice failed gmin stepping, source stepping and the transient operating point with "trouble with node iref" (signoff sim of the trim bench at ss_cold on the DAC of commit 471cc5d). With that DAC the macro's filter still took about 100 ns a time constant to reach its preset through the preset switch, so at 160 ns vctrl sat 28 mV under the preset at tt, and the lock bench from 160 ns printed 81 at ss_cold after a first error of 5.1 ns, so the lock bench could not have shortened its idle in any case. The benches keep the first DAC and their 340 ns idle.
 
 Trim bench on block decks
 -------------------------

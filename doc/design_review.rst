@@ -205,7 +205,7 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 39
      - vfine rises with a 40 ns time constant and is still moving 200 ns after the supply, so every macro bench idles 340 ns with en low and a lock run may still see the bias move.
      - high
-     - The DAC's stacks are shorter with cascodes and gate-switched bits, and boost legs drive vfine and vpreset for about 90 ns from a timer that then turns itself off. vfine settles in 107.7, 101.3 and 94.1 ns and vpreset in 94.6, 99.2 and 93.1 ns at tt, ss_cold and ff_hot, so tt and ss_cold still miss 100 ns, and the top step at ff_hot fell from 2.03% to 1.93% (Design notes, section "Trim DAC start-up"). The locked, loop and trim benches idle 160 ns, and the lock bench keeps 340 ns because the filter's own preset takes about 100 ns a time constant. Open.
+     - A second DAC with shorter cascoded stacks, gate-switched bits and a self-timed boost of vfine and vpreset settled them in 94 to 108 ns and brought the top step at ff_hot to 1.93%, but it put the iref pin 0.12 V under the supply at ss_cold and its operating point failed in the trim bench's block deck there, so it stays on branch helper-dac2. The filter's own preset takes about 100 ns a time constant, so the lock bench needs its 340 ns idle with either DAC (Design notes, section "Trim DAC start-up"). Open.
      - trim_dac bench vfine_settle_ns and vpreset_settle_ns at every corner.
    * - 40
      - vctrl scatters by about 0.3 mV a period at reltol 1e-3, 0.47 LSB of pulse width at code 128, more than the ripple row.
