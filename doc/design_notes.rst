@@ -377,6 +377,8 @@ Locked start
 
 The locked start drifted because each try of the secant compared two period means, the first of which held the jump of the first period away from the held start, and so put the zero about 1.5 mV above the lock at tt. vctrl is now read 2 ns before each phi rise, late in the evaluation and before the precharge kick, whose leading edge had made the old reading jump by about 2 mV from period to period. Each try takes the move of that reading over its second period, and after the search the bench settles at code 128 until the move per period times 1.55 LSB/mV times (1 - G)/G with G = 0.3 is under 0.02 LSB, for 16 periods at most, before the eight ripple periods. At tt this settled in 7 periods and the ripple fell from 1.39 to 0.076 LSB, with DNL 127/128 from -0.51 to 0.017 LSB, for 30.3 CPU-minutes against 25.5 (signoff sim of the locked bench on branch helper-settle, commit cd4fc1f). The criterion stopped on a period whose move happened to be small, and the reading still crept by about 0.007 mV a period through the ripple window, so a single move cannot tell this creep from the reading's noise of about 0.005 mV. The 1.55 LSB/mV slope is the tt figure and is used at every corner.
 
+At ss_cold a single move stopped the settling after five periods on a reading that happened to be small, while vctrl still crept by about 0.02 mV a period, and the ripple came to 0.253 LSB. The criterion now takes the mean move of the last two periods and ends no sooner than the third reading. At ss_cold the readings then scattered by 0.03 to 0.08 mV a period and the settling ran to its count of 16, and the ripple fell to 0.195 LSB with DNL 127/128 at -0.31 LSB (signoff sim of the locked bench on commit 61d5beb, and the same figures on ca44730). tt stopped after seven periods as before, with the same figures, and ff_hot after five, with the ripple at 0.135 LSB where the 16-period count had left 0.091. The ripple and 127/128 rows now hold at every corner. The scatter at ss_cold is mostly the truncation error of the default tolerance (section "Truncation tolerance and the closed-loop floor"), so the 0.195 LSB there carries little margin.
+
 Lock judged by a first-order fit
 --------------------------------
 
