@@ -240,5 +240,5 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 46
      - About 312 CPU-minutes a CI run against the 150 that a 2-core machine allows.
      - high
-     - The trim bench runs one macro run a corner, which took 11.5 to 16.2 CPU-minutes against about 24. No larger step and no shorter idle could be adopted, and the whole CI took 327.8 CPU-minutes with the project extraction (CI run of commit 4b5abd2). Open.
+     - The trim bench runs one macro run a corner, which took 11.5 to 16.2 CPU-minutes against about 24, and the reversed detector fault now fails the pump gain row of the pfd_cp bench, about 1 CPU-minute a corner against about 5 on the loop bench. No step, tolerance or solver and no shorter idle could be adopted, and the whole CI took 321.4 CPU-minutes on 8 cores (CI run of commit ba4fd31). Open.
      - the CPU time of every bench and of the whole CI in the README.

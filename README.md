@@ -26,22 +26,23 @@ MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a har
 
 ## Results
 
-Segment 3 is drawn and extracted, and every macro bench simulates the project's extraction of it. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit 4b5abd2 (`.ci/run` on a clean clone, 2026-12-23, 8 cores), which ended SIGNOFF OPEN for both configurations. A figure in bold misses its limit, and every such row stands in `signoff/pending` with its reason.
+Segment 3 is drawn and extracted, and every macro bench simulates the project's extraction of it. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit ba4fd31 (`.ci/run` on a clean clone, 2026-12-24, 8 cores), which ended SIGNOFF OPEN for both configurations. A figure in bold misses its limit, and every such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| DNL 3/4 (LSB) | within 0.5 | 0.26 | 0.25 | 0.09 | extracted segment 3 |
-| DNL 15/16 (LSB) | within 0.5 | **1.77** | 0.48 | **2.52** | extracted segment 3 |
-| DNL 63/64 (LSB) | within 0.5 | -0.02 | -0.39 | -0.03 | extracted segment 3 |
-| DNL 127/128 (LSB) | within 0.5 | 0.02 | **-0.71** | -0.26 | extracted segment 3 |
-| DNL 191/192 (LSB) | within 0.5 | -0.02 | -0.46 | -0.09 | extracted segment 3 |
-| duty error, locked (%) | 1.5 | **2.37** | **2.70** | **2.28** | extracted segment 3 |
-| pulse width ripple at code 128 (LSB) | 0.2 | 0.076 | **0.253** | 0.091 | extracted segment 3 |
+| DNL 3/4 (LSB) | within 0.5 | 0.26 | 0.29 | 0.11 | extracted segment 3 |
+| DNL 15/16 (LSB) | within 0.5 | **1.77** | 0.46 | **2.50** | extracted segment 3 |
+| DNL 63/64 (LSB) | within 0.5 | -0.02 | -0.44 | -0.03 | extracted segment 3 |
+| DNL 127/128 (LSB) | within 0.5 | 0.02 | -0.31 | -0.24 | extracted segment 3 |
+| DNL 191/192 (LSB) | within 0.5 | -0.02 | -0.49 | -0.04 | extracted segment 3 |
+| duty error, locked (%) | 1.5 | **2.37** | **2.69** | **2.27** | extracted segment 3 |
+| pulse width ripple at code 128 (LSB) | 0.2 | 0.076 | 0.195 | 0.135 | extracted segment 3 |
 | supply current at code 128 (uA) | 200 (tt) | 127.0 | | | extracted segment 3 |
 | duty error, cold start to code steps (%) | 1.0 (tt) | **1.84** | | | extracted segment 3 |
 | first period after enable (ns) | 250 | 120.1 | 148.7 | 103.3 | extracted segment 3 |
 | lock (periods) | 80 | 13 | 11 | 14 | extracted segment 3 |
 | loop gain per period | 0.02 to 1 | 0.29 | 0.42 | 0.33 | extracted segment 3 |
+| pump charge per ps of skew (fC/ps) | own, 0.005 | 0.0132 | 0.0132 | 0.0135 | schematic |
 | frequency error, trimmed (%) | within 3 | -0.18 (code 16) | **-4.09 (code 31)** | **-3.40 (code 7)** | extracted segment 3 |
 | frequency error, untrimmed (%) | printed | -0.01 (estimate) | -14.84 (estimate) | 19.83 (estimate) | block decks |
 | drift of a 27 C trim (%) | printed | -0.01 (estimate) | -3.79 (estimate) | 13.31 (estimate) | block decks |
@@ -52,9 +53,9 @@ Segment 3 is drawn and extracted, and every macro bench simulates the project's 
 | trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** | schematic |
 | vfine settled to 0.1% after the supply (ns) | plan, 100 | **328** | **289** | **387** | schematic |
 
-The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window is under 0.02 LSB before it measures. That brought the ripple within its limit at tt and ff_hot, but at ss_cold vctrl still moved by 0.17 mV over the window, and at ff_hot the settling ran to its count of 16 periods. The 15/16 carry takes the step from tap 0 to tap 1 of segment 3, the sharp launch edge against the slow coarse edges, and the 127/128 carry at ss_cold takes the coarse interval, which is 2.97% short there. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run, whose settled period comes from a first-order fit. At ss_cold even code 31 leaves the period at 104.3 ns, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. With the detector reversed, the loop bench's gain row fails at the three corners, so that fault is caught, and the long tap wire cannot be caught while the segment 3 row fails without it.
+The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. The ripple and the 127/128 carry now hold at every corner, but at ss_cold the settling ran to its count of 16 periods, because the filter node there scatters by 0.03 to 0.08 mV a period at the benches' truncation tolerance. The 15/16 carry takes the step from tap 0 to tap 1 of segment 3, the sharp launch edge against the slow coarse edges. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
 
-The corner crossings, review finding 11 and the capture window of the code register were run once outside CI, on the earlier drawing of segment 3, and are recorded in Corner crossings and review finding 11.
+The cells of the revised plan, with an output stage in every cell and a coarse cell of four segment 2 cells in series, a trim DAC whose outputs settle in about 100 ns, and the study of the simulator's step and tolerance, were built on branches and are recorded in Design notes with their figures, each with the reason it is not in main. The corner crossings, review finding 11 and the capture window of the code register were run outside CI and are recorded in Corner crossings and review finding 11 and in Design notes.
 
 ## Layout
 
@@ -90,22 +91,23 @@ make test    # measurement tests, then signoff run on both configurations at onc
 
 ## Benches and CPU time
 
-Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit 4b5abd2 took 59.4 minutes of wall time and 327.8 minutes of CPU (user time) on 8 cores, against 61.0 and 312.6 minutes for commit 066e6ef, which simulated Magic's netlist of segment 3. That is over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The table gives each run's CPU time in minutes, from ngspice's total analysis time, or from the times of its run folder where ngspice printed none (ratio, mismatch, trim_dac and the block decks of trim).
+Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit ba4fd31 took 53.7 minutes of wall time and 321.4 minutes of CPU (user time) on 8 cores, against 59.4 and 327.8 minutes for commit 4b5abd2. That is over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The table gives each run's CPU time in minutes, from ngspice's total analysis time, or from the times of its run folder where ngspice printed none (ratio, mismatch, pfd_cp, trim_dac, the block decks of trim and the pfd_swap fault).
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| locked | supply ramp, three search tries, settling at code 128 for up to 16 periods, then 19 whole-macro periods at 50 ps | 36.6 | 37.7 | 41.7 |
-| lock | supply ramp, then 24 whole-macro periods from enable at 50 ps | 28.1 | 30.1 | 26.7 |
-| function | supply ramp, 100 ns disable, about 25 periods | 23.7 | | |
-| trim | block search, then one macro run of ten periods at 100 ps | 11.5 | 15.7 | 16.2 |
-| ratio | segments 2 and 3 at the locked vctrl | 2.2 | 2.8 | 2.2 |
-| loop | supply ramp, then three calibration events of 200 ns | 5.4 | 5.0 | 5.1 |
-| mismatch | 20 samples of two segment 2 and four coarse cells | 3.4 in all | | |
+| locked | supply ramp, three search tries, settling at code 128 for 3 to 16 periods, then 19 whole-macro periods at 50 ps | 37.2 | 51.8 | 32.2 |
+| lock | supply ramp, then 24 whole-macro periods from enable at 50 ps | 29.6 | 31.8 | 25.4 |
+| function | supply ramp, 100 ns disable, about 25 periods | 26.1 | | |
+| trim | block search, then one macro run of ten periods at 100 ps | 10.3 | 15.8 | 15.6 |
+| ratio | segments 2 and 3 at the locked vctrl | 2.0 | 3.0 | 2.3 |
+| loop | supply ramp, then three calibration events of 200 ns | 3.9 | 4.5 | 4.2 |
+| mismatch | 20 samples of two segment 2 and four coarse cells | 2.9 in all | | |
+| pfd_cp | detector and pump, currents, charge against skew and offset | 0.8 | 0.8 | 1.0 |
 | trim_dac | 32 operating points and a 500 ns start-up transient | under 0.1 | under 0.1 | under 0.1 |
-| seg3 | segment 3 alone, sixteen codes through the mux tree | 2.8 | 2.8 | 3.0 |
-| pfd_swap fault | the loop bench with the detector reversed | 4.9 | 4.9 | 4.7 |
-| long_tap_wire fault | the seg3 bench with one tap wire drawn long | 2.9 | 2.9 | 2.7 |
+| seg3 | segment 3 alone, sixteen codes through the mux tree | 3.5 | 3.3 | 2.6 |
+| pfd_swap fault | the pfd_cp bench with cal and row swapped at the detector | 1.0 | 0.9 | 1.0 |
+| long_tap_wire fault | the seg3 bench with one tap wire drawn long | 3.3 | 3.4 | 2.6 |
 
-The pfd_cp bench, which prints the pump's static offset as offset_ps, judges no row, so signoff does not run it in CI. The time step study and the corner crossings run outside CI.
+The locked bench at ss_cold settled for its full 16 periods, which costs about 14 CPU-minutes more than the five it took before. Moving the reversed detector fault from the loop bench to the pfd_cp bench saved about 9 CPU-minutes, the pfd_cp bench itself counted. The time step study, the corner crossings and the lock run of review finding 11 run outside CI.
 
 In the same CI run segment 3 passed DRC with no violation in 12 s, matched its schematic in LVS in 7 s, and was extracted in 7 s.
