@@ -101,27 +101,29 @@ xmb1 vdd 0 btap4 0 0 0 0 0 0 0 vdd vdd vdd vdd phi mb1 mbasp_mux4
 
 .control
 set num_threads=1
-op
-let h = v(vdd) / 2
+* the supply from its source, because the operating point of the launch latch fails at ss_cold
+let h = @vdd[dc] / 2
 set half = "$&h"
-let top = v(vdd) - 0.25
+let top = @vdd[dc] - 0.25
 set hi = "$&top"
 set lo = 0.25
 
-* bisection on vctrl for 1.5625 ns a segment 2 cell, cells 1 to 4
-save v(a1) v(a5)
+* bisection on vctrl for 1.5625 ns a segment 2 cell: a5 is read five cells after the input
+* stage, so that a chain too slow to reach it still gives a figure
+save v(a0) v(a5)
 repeat 14
   let m = ($lo + $hi) / 2
   set mid = "$&m"
   alter vctrl $mid
-  tran 20p 18n
-  meas tran ta1 when v(a1)=$half rise=1
-  meas tran ta5 when v(a5)=$half rise=1
-  let seg2 = (ta5 - ta1) / 4
-  if seg2 > 1.5625e-9
-    set lo = $mid
-  else
+  tran 20p 14n
+  meas tran ta0 when v(a0)=$half rise=1
+  let tlock = ta0 + 5 * 1.5625e-9
+  set tl = "$&tlock"
+  meas tran va5 find v(a5) at=$tl
+  if va5 > $half
     set hi = $mid
+  else
+    set lo = $mid
   end
   destroy all
 end
