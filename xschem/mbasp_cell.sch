@@ -53,12 +53,12 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l26 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {opens the snap path during precharge} 830 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mload l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mload l=1u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {mos load on x, sized for about 385 ps a fine cell near trim code 16 at tt} 1230 -20 0 0 0.2 0.2 {}
+T {mos load on x, sized for about 377 ps a fine cell at trim code 16 at tt with the 2 um nand pair} 1230 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mchainp l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=x}
@@ -83,13 +83,13 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l46 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l47 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {raises ob at once in precharge, so that the next input falls before its x is high} 1230 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Ms1n l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Ms1n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=o}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l51 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {output stage, first gate; the nmos pair wide so that ob falls fast as o rises} 30 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Ms1m l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output stage, first gate; the nmos pair at 2 um so that ob falls as soon as o passes the stack threshold, which is most of the stage delay at ss cold} 30 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Ms1m l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l53 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l54 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l55 sig_type=std_logic lab=vss}

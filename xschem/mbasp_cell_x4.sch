@@ -53,12 +53,12 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l26 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {as in segment 2: opens the snap path during precharge} 830 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mload_1 l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=Mload_1 l=1u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 sig_type=std_logic lab=x_1}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {as in segment 2: mos load on x, sized for about 385 ps a fine cell near trim code 16 at tt} 1230 -20 0 0 0.2 0.2 {}
+T {as in segment 2: mos load on x, sized for about 377 ps a fine cell at trim code 16 at tt} 1230 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mchainp_1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=x_1}
@@ -83,13 +83,13 @@ C {devices/lab_pin.sym} 1180 200 0 0 {name=l46 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l47 sig_type=std_logic lab=ob_1}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {as in segment 2: raises ob at once in precharge, so that the next input falls before its x is high} 1230 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Ms1n_1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Ms1n_1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=ob_1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=o_1}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l51 sig_type=std_logic lab=sn_1}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {as in segment 2: output stage, first gate; the nmos pair wide so that ob falls fast as o rises} 30 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Ms1m_1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as in segment 2: output stage, first gate; the nmos pair at 2 um so that ob falls as soon as o passes the stack threshold} 30 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Ms1m_1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l53 sig_type=std_logic lab=sn_1}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l54 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l55 sig_type=std_logic lab=vss}
@@ -161,12 +161,12 @@ C {devices/lab_pin.sym} 780 1400 0 0 {name=l98 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 820 1430 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 1400 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {as in segment 2: opens the snap path during precharge} 830 1380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=Mload_2 l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=Mload_2 l=1u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1370 0 0 {name=l101 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 1400 0 0 {name=l102 sig_type=std_logic lab=x_2}
 C {devices/lab_pin.sym} 1220 1430 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1400 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {as in segment 2: mos load on x, sized for about 385 ps a fine cell near trim code 16 at tt} 1230 1380 0 0 0.2 0.2 {}
+T {as in segment 2: mos load on x, sized for about 377 ps a fine cell at trim code 16 at tt} 1230 1380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=Mchainp_2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l106 sig_type=std_logic lab=x_2}
@@ -191,13 +191,13 @@ C {devices/lab_pin.sym} 1180 1600 0 0 {name=l118 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 1220 1630 0 0 {name=l119 sig_type=std_logic lab=ob_2}
 C {devices/lab_pin.sym} 1220 1600 0 0 {name=l120 sig_type=std_logic lab=vdd}
 T {as in segment 2: raises ob at once in precharge, so that the next input falls before its x is high} 1230 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Ms1n_2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Ms1n_2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l121 sig_type=std_logic lab=ob_2}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l122 sig_type=std_logic lab=o_2}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l123 sig_type=std_logic lab=sn_2}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {as in segment 2: output stage, first gate; the nmos pair wide so that ob falls fast as o rises} 30 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=Ms1m_2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as in segment 2: output stage, first gate; the nmos pair at 2 um so that ob falls as soon as o passes the stack threshold} 30 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=Ms1m_2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l125 sig_type=std_logic lab=sn_2}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l126 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 420 1830 0 0 {name=l127 sig_type=std_logic lab=vss}
@@ -269,12 +269,12 @@ C {devices/lab_pin.sym} 780 2800 0 0 {name=l170 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 820 2830 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 2800 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {as in segment 2: opens the snap path during precharge} 830 2780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=Mload_3 l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2800 0 0 {name=Mload_3 l=1u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2770 0 0 {name=l173 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 2800 0 0 {name=l174 sig_type=std_logic lab=x_3}
 C {devices/lab_pin.sym} 1220 2830 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 2800 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {as in segment 2: mos load on x, sized for about 385 ps a fine cell near trim code 16 at tt} 1230 2780 0 0 0.2 0.2 {}
+T {as in segment 2: mos load on x, sized for about 377 ps a fine cell at trim code 16 at tt} 1230 2780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=Mchainp_3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2970 0 0 {name=l177 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 3000 0 0 {name=l178 sig_type=std_logic lab=x_3}
@@ -299,13 +299,13 @@ C {devices/lab_pin.sym} 1180 3000 0 0 {name=l190 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 1220 3030 0 0 {name=l191 sig_type=std_logic lab=ob_3}
 C {devices/lab_pin.sym} 1220 3000 0 0 {name=l192 sig_type=std_logic lab=vdd}
 T {as in segment 2: raises ob at once in precharge, so that the next input falls before its x is high} 1230 2980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=Ms1n_3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=Ms1n_3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 3170 0 0 {name=l193 sig_type=std_logic lab=ob_3}
 C {devices/lab_pin.sym} -20 3200 0 0 {name=l194 sig_type=std_logic lab=o_3}
 C {devices/lab_pin.sym} 20 3230 0 0 {name=l195 sig_type=std_logic lab=sn_3}
 C {devices/lab_pin.sym} 20 3200 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {as in segment 2: output stage, first gate; the nmos pair wide so that ob falls fast as o rises} 30 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3200 0 0 {name=Ms1m_3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as in segment 2: output stage, first gate; the nmos pair at 2 um so that ob falls as soon as o passes the stack threshold} 30 3180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3200 0 0 {name=Ms1m_3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 3170 0 0 {name=l197 sig_type=std_logic lab=sn_3}
 C {devices/lab_pin.sym} 380 3200 0 0 {name=l198 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 420 3230 0 0 {name=l199 sig_type=std_logic lab=vss}
@@ -377,12 +377,12 @@ C {devices/lab_pin.sym} 780 4200 0 0 {name=l242 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 820 4230 0 0 {name=l243 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 4200 0 0 {name=l244 sig_type=std_logic lab=vss}
 T {as in segment 2: opens the snap path during precharge} 830 4180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4200 0 0 {name=Mload_4 l=1u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4200 0 0 {name=Mload_4 l=1u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 4170 0 0 {name=l245 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 4200 0 0 {name=l246 sig_type=std_logic lab=x_4}
 C {devices/lab_pin.sym} 1220 4230 0 0 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 4200 0 0 {name=l248 sig_type=std_logic lab=vss}
-T {as in segment 2: mos load on x, sized for about 385 ps a fine cell near trim code 16 at tt} 1230 4180 0 0 0.2 0.2 {}
+T {as in segment 2: mos load on x, sized for about 377 ps a fine cell at trim code 16 at tt} 1230 4180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=Mchainp_4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 4370 0 0 {name=l249 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 4400 0 0 {name=l250 sig_type=std_logic lab=x_4}
@@ -407,13 +407,13 @@ C {devices/lab_pin.sym} 1180 4400 0 0 {name=l262 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 1220 4430 0 0 {name=l263 sig_type=std_logic lab=ob_4}
 C {devices/lab_pin.sym} 1220 4400 0 0 {name=l264 sig_type=std_logic lab=vdd}
 T {as in segment 2: raises ob at once in precharge, so that the next input falls before its x is high} 1230 4380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 4600 0 0 {name=Ms1n_4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4600 0 0 {name=Ms1n_4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 4570 0 0 {name=l265 sig_type=std_logic lab=ob_4}
 C {devices/lab_pin.sym} -20 4600 0 0 {name=l266 sig_type=std_logic lab=o_4}
 C {devices/lab_pin.sym} 20 4630 0 0 {name=l267 sig_type=std_logic lab=sn_4}
 C {devices/lab_pin.sym} 20 4600 0 0 {name=l268 sig_type=std_logic lab=vss}
-T {as in segment 2: output stage, first gate; the nmos pair wide so that ob falls fast as o rises} 30 4580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 4600 0 0 {name=Ms1m_4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as in segment 2: output stage, first gate; the nmos pair at 2 um so that ob falls as soon as o passes the stack threshold} 30 4580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 4600 0 0 {name=Ms1m_4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 4570 0 0 {name=l269 sig_type=std_logic lab=sn_4}
 C {devices/lab_pin.sym} 380 4600 0 0 {name=l270 sig_type=std_logic lab=phib}
 C {devices/lab_pin.sym} 420 4630 0 0 {name=l271 sig_type=std_logic lab=vss}
