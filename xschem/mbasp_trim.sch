@@ -16,13 +16,13 @@ C {devices/opin.sym} -400 -280 0 0 {name=p9 lab=vfine}
 C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=vpreset}
 C {devices/opin.sym} -400 -200 0 0 {name=p11 lab=icp}
 T {i_fine = iref x (36 + code) / 52, the sum diode carries a quarter of it} -420 -680 0 0 0.2 0.2 {}
-T {st holds the boost legs on for about 65 ns after the supply, then the timer parks itself} -420 -720 0 0 0.2 0.2 {}
+T {st holds the boost legs on for about 85 ns after the supply, then the timer parks itself} -420 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=Msum l=0.5u w=0.495u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=sum}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=sum}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-T {quarter of an output, 0.495 u keeps code 16 at the old fine current} -60 -360 0 0 0.2 0.2 {}
+T {quarter of an output, 0.495 u with the 51-finger diode keeps code 16 at the old fine current} -60 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=Mfine l=0.5u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l6 lab=sum}
@@ -65,42 +65,42 @@ C {devices/lab_pin.sym} 2080 -400 0 0 {name=l30 lab=iref}
 C {devices/lab_pin.sym} 2120 -370 0 1 {name=l31 lab=ref}
 C {devices/lab_pin.sym} 2120 -400 0 1 {name=l32 lab=vss}
 T {one cascode vgs above ref, so every stack drain sits at the diode's vds} 2040 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=Mdiode l=1.25u w=7.5u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -180 0 0 {name=Mdiode l=2.5u w=7.65u ng=51 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l33 lab=ref}
 C {devices/lab_pin.sym} -20 -180 0 0 {name=l34 lab=ref}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l36 lab=vss}
-T {50 fingers, one finger is 4 lsb} -60 -140 0 0 0.2 0.2 {}
+T {51 fingers, one finger is 4 lsb, one less than 52 sets code 16 to the old fine current} -60 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -180 0 0 {name=Mbase_c l=0.5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -210 0 1 {name=l37 lab=sum}
 C {devices/lab_pin.sym} 280 -180 0 0 {name=l38 lab=iref}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l39 lab=base_x}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l40 lab=vss}
 T {cascode, holds the stack drain at ref} 240 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=Mbase_1 l=1.25u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -180 0 0 {name=Mbase_1 l=2.5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -210 0 1 {name=l41 lab=base_x}
 C {devices/lab_pin.sym} 580 -180 0 0 {name=l42 lab=ref}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l43 lab=base_1}
 C {devices/lab_pin.sym} 620 -180 0 1 {name=l44 lab=vss}
-T {36 lsb, 1 of 4, l 1.25 u for speed} 540 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -180 0 0 {name=Mbase_2 l=1.25u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {36 lsb, 1 of 4, l 2.5 u, matching against speed} 540 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -180 0 0 {name=Mbase_2 l=2.5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -210 0 1 {name=l45 lab=base_1}
 C {devices/lab_pin.sym} 880 -180 0 0 {name=l46 lab=ref}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l47 lab=base_2}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l48 lab=vss}
-T {36 lsb, 2 of 4, l 1.25 u for speed} 840 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -180 0 0 {name=Mbase_3 l=1.25u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {36 lsb, 2 of 4, l 2.5 u, matching against speed} 840 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -180 0 0 {name=Mbase_3 l=2.5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -210 0 1 {name=l49 lab=base_2}
 C {devices/lab_pin.sym} 1180 -180 0 0 {name=l50 lab=ref}
 C {devices/lab_pin.sym} 1220 -150 0 1 {name=l51 lab=base_3}
 C {devices/lab_pin.sym} 1220 -180 0 1 {name=l52 lab=vss}
-T {36 lsb, 3 of 4, l 1.25 u for speed} 1140 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -180 0 0 {name=Mbase_4 l=1.25u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {36 lsb, 3 of 4, l 2.5 u, matching against speed} 1140 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -180 0 0 {name=Mbase_4 l=2.5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -210 0 1 {name=l53 lab=base_3}
 C {devices/lab_pin.sym} 1480 -180 0 0 {name=l54 lab=ref}
 C {devices/lab_pin.sym} 1520 -150 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1520 -180 0 1 {name=l56 lab=vss}
-T {36 lsb, 4 of 4, l 1.25 u for speed} 1440 -140 0 0 0.2 0.2 {}
+T {36 lsb, 4 of 4, l 2.5 u, matching against speed} 1440 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -180 0 0 {name=Mbit0pass l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -210 0 1 {name=l57 lab=g0}
 C {devices/lab_pin.sym} 1780 -180 0 0 {name=l58 lab=t0}
@@ -131,30 +131,30 @@ C {devices/lab_pin.sym} 580 40 0 0 {name=l74 lab=iref}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l75 lab=bit0_x}
 C {devices/lab_pin.sym} 620 40 0 1 {name=l76 lab=vss}
 T {cascode, holds the stack drain at ref} 540 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=Mbit0_1 l=1.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 40 0 0 {name=Mbit0_1 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 10 0 1 {name=l77 lab=bit0_x}
 C {devices/lab_pin.sym} 880 40 0 0 {name=l78 lab=g0}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l79 lab=bit0_1}
 C {devices/lab_pin.sym} 920 40 0 1 {name=l80 lab=vss}
-T {1 lsb, 1 of 4, l 1.25 u for speed} 840 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 40 0 0 {name=Mbit0_2 l=1.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 lsb, 1 of 4, l 2.5 u, matching against speed} 840 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 40 0 0 {name=Mbit0_2 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 10 0 1 {name=l81 lab=bit0_1}
 C {devices/lab_pin.sym} 1180 40 0 0 {name=l82 lab=g0}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l83 lab=bit0_2}
 C {devices/lab_pin.sym} 1220 40 0 1 {name=l84 lab=vss}
-T {1 lsb, 2 of 4, l 1.25 u for speed} 1140 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 40 0 0 {name=Mbit0_3 l=1.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 lsb, 2 of 4, l 2.5 u, matching against speed} 1140 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 40 0 0 {name=Mbit0_3 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 10 0 1 {name=l85 lab=bit0_2}
 C {devices/lab_pin.sym} 1480 40 0 0 {name=l86 lab=g0}
 C {devices/lab_pin.sym} 1520 70 0 1 {name=l87 lab=bit0_3}
 C {devices/lab_pin.sym} 1520 40 0 1 {name=l88 lab=vss}
-T {1 lsb, 3 of 4, l 1.25 u for speed} 1440 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 40 0 0 {name=Mbit0_4 l=1.25u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 lsb, 3 of 4, l 2.5 u, matching against speed} 1440 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 40 0 0 {name=Mbit0_4 l=2.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 10 0 1 {name=l89 lab=bit0_3}
 C {devices/lab_pin.sym} 1780 40 0 0 {name=l90 lab=g0}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 1820 40 0 1 {name=l92 lab=vss}
-T {1 lsb, 4 of 4, l 1.25 u for speed} 1740 80 0 0 0.2 0.2 {}
+T {1 lsb, 4 of 4, l 2.5 u, matching against speed} 1740 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 40 0 0 {name=Mbit1pass l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 10 0 1 {name=l93 lab=g1}
 C {devices/lab_pin.sym} 2080 40 0 0 {name=l94 lab=t1}
@@ -185,30 +185,30 @@ C {devices/lab_pin.sym} 880 260 0 0 {name=l110 lab=iref}
 C {devices/lab_pin.sym} 920 290 0 1 {name=l111 lab=bit1_x}
 C {devices/lab_pin.sym} 920 260 0 1 {name=l112 lab=vss}
 T {cascode, holds the stack drain at ref} 840 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=Mbit1_1 l=1.25u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=Mbit1_1 l=2.5u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l113 lab=bit1_x}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l114 lab=g1}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l115 lab=bit1_1}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l116 lab=vss}
-T {2 lsb, 1 of 4, l 1.25 u for speed} 1140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=Mbit1_2 l=1.25u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 lsb, 1 of 4, l 2.5 u, matching against speed} 1140 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=Mbit1_2 l=2.5u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l117 lab=bit1_1}
 C {devices/lab_pin.sym} 1480 260 0 0 {name=l118 lab=g1}
 C {devices/lab_pin.sym} 1520 290 0 1 {name=l119 lab=bit1_2}
 C {devices/lab_pin.sym} 1520 260 0 1 {name=l120 lab=vss}
-T {2 lsb, 2 of 4, l 1.25 u for speed} 1440 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=Mbit1_3 l=1.25u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 lsb, 2 of 4, l 2.5 u, matching against speed} 1440 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=Mbit1_3 l=2.5u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l121 lab=bit1_2}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l122 lab=g1}
 C {devices/lab_pin.sym} 1820 290 0 1 {name=l123 lab=bit1_3}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l124 lab=vss}
-T {2 lsb, 3 of 4, l 1.25 u for speed} 1740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=Mbit1_4 l=1.25u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 lsb, 3 of 4, l 2.5 u, matching against speed} 1740 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=Mbit1_4 l=2.5u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l125 lab=bit1_3}
 C {devices/lab_pin.sym} 2080 260 0 0 {name=l126 lab=g1}
 C {devices/lab_pin.sym} 2120 290 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 2120 260 0 1 {name=l128 lab=vss}
-T {2 lsb, 4 of 4, l 1.25 u for speed} 2040 300 0 0 0.2 0.2 {}
+T {2 lsb, 4 of 4, l 2.5 u, matching against speed} 2040 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=Mbit2pass l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l129 lab=g2}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l130 lab=t2}
@@ -239,30 +239,30 @@ C {devices/lab_pin.sym} 1180 480 0 0 {name=l146 lab=iref}
 C {devices/lab_pin.sym} 1220 510 0 1 {name=l147 lab=bit2_x}
 C {devices/lab_pin.sym} 1220 480 0 1 {name=l148 lab=vss}
 T {cascode, holds the stack drain at ref} 1140 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 480 0 0 {name=Mbit2_1 l=1.25u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 480 0 0 {name=Mbit2_1 l=2.5u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 450 0 1 {name=l149 lab=bit2_x}
 C {devices/lab_pin.sym} 1480 480 0 0 {name=l150 lab=g2}
 C {devices/lab_pin.sym} 1520 510 0 1 {name=l151 lab=bit2_1}
 C {devices/lab_pin.sym} 1520 480 0 1 {name=l152 lab=vss}
-T {4 lsb, 1 of 4, l 1.25 u for speed} 1440 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=Mbit2_2 l=1.25u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 lsb, 1 of 4, l 2.5 u, matching against speed} 1440 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 480 0 0 {name=Mbit2_2 l=2.5u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 450 0 1 {name=l153 lab=bit2_1}
 C {devices/lab_pin.sym} 1780 480 0 0 {name=l154 lab=g2}
 C {devices/lab_pin.sym} 1820 510 0 1 {name=l155 lab=bit2_2}
 C {devices/lab_pin.sym} 1820 480 0 1 {name=l156 lab=vss}
-T {4 lsb, 2 of 4, l 1.25 u for speed} 1740 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 480 0 0 {name=Mbit2_3 l=1.25u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 lsb, 2 of 4, l 2.5 u, matching against speed} 1740 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 480 0 0 {name=Mbit2_3 l=2.5u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 450 0 1 {name=l157 lab=bit2_2}
 C {devices/lab_pin.sym} 2080 480 0 0 {name=l158 lab=g2}
 C {devices/lab_pin.sym} 2120 510 0 1 {name=l159 lab=bit2_3}
 C {devices/lab_pin.sym} 2120 480 0 1 {name=l160 lab=vss}
-T {4 lsb, 3 of 4, l 1.25 u for speed} 2040 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=Mbit2_4 l=1.25u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 lsb, 3 of 4, l 2.5 u, matching against speed} 2040 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=Mbit2_4 l=2.5u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l161 lab=bit2_3}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l162 lab=g2}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l163 lab=vss}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l164 lab=vss}
-T {4 lsb, 4 of 4, l 1.25 u for speed} -60 740 0 0 0.2 0.2 {}
+T {4 lsb, 4 of 4, l 2.5 u, matching against speed} -60 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=Mbit3pass l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 670 0 1 {name=l165 lab=g3}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l166 lab=t3}
@@ -293,30 +293,30 @@ C {devices/lab_pin.sym} 1480 700 0 0 {name=l182 lab=iref}
 C {devices/lab_pin.sym} 1520 730 0 1 {name=l183 lab=bit3_x}
 C {devices/lab_pin.sym} 1520 700 0 1 {name=l184 lab=vss}
 T {cascode, holds the stack drain at ref} 1440 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mbit3_1 l=1.25u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=Mbit3_1 l=2.5u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 670 0 1 {name=l185 lab=bit3_x}
 C {devices/lab_pin.sym} 1780 700 0 0 {name=l186 lab=g3}
 C {devices/lab_pin.sym} 1820 730 0 1 {name=l187 lab=bit3_1}
 C {devices/lab_pin.sym} 1820 700 0 1 {name=l188 lab=vss}
-T {8 lsb, 1 of 4, l 1.25 u for speed} 1740 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=Mbit3_2 l=1.25u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 lsb, 1 of 4, l 2.5 u, matching against speed} 1740 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=Mbit3_2 l=2.5u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 670 0 1 {name=l189 lab=bit3_1}
 C {devices/lab_pin.sym} 2080 700 0 0 {name=l190 lab=g3}
 C {devices/lab_pin.sym} 2120 730 0 1 {name=l191 lab=bit3_2}
 C {devices/lab_pin.sym} 2120 700 0 1 {name=l192 lab=vss}
-T {8 lsb, 2 of 4, l 1.25 u for speed} 2040 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=Mbit3_3 l=1.25u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 lsb, 2 of 4, l 2.5 u, matching against speed} 2040 740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 920 0 0 {name=Mbit3_3 l=2.5u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 890 0 1 {name=l193 lab=bit3_2}
 C {devices/lab_pin.sym} -20 920 0 0 {name=l194 lab=g3}
 C {devices/lab_pin.sym} 20 950 0 1 {name=l195 lab=bit3_3}
 C {devices/lab_pin.sym} 20 920 0 1 {name=l196 lab=vss}
-T {8 lsb, 3 of 4, l 1.25 u for speed} -60 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 920 0 0 {name=Mbit3_4 l=1.25u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 lsb, 3 of 4, l 2.5 u, matching against speed} -60 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 920 0 0 {name=Mbit3_4 l=2.5u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 890 0 1 {name=l197 lab=bit3_3}
 C {devices/lab_pin.sym} 280 920 0 0 {name=l198 lab=g3}
 C {devices/lab_pin.sym} 320 950 0 1 {name=l199 lab=vss}
 C {devices/lab_pin.sym} 320 920 0 1 {name=l200 lab=vss}
-T {8 lsb, 4 of 4, l 1.25 u for speed} 240 960 0 0 0.2 0.2 {}
+T {8 lsb, 4 of 4, l 2.5 u, matching against speed} 240 960 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 920 0 0 {name=Mbit4pass l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 890 0 1 {name=l201 lab=g4}
 C {devices/lab_pin.sym} 580 920 0 0 {name=l202 lab=t4}
@@ -347,70 +347,70 @@ C {devices/lab_pin.sym} 1780 920 0 0 {name=l218 lab=iref}
 C {devices/lab_pin.sym} 1820 950 0 1 {name=l219 lab=bit4_x}
 C {devices/lab_pin.sym} 1820 920 0 1 {name=l220 lab=vss}
 T {cascode, holds the stack drain at ref} 1740 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 920 0 0 {name=Mbit4_1 l=1.25u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 920 0 0 {name=Mbit4_1 l=2.5u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 890 0 1 {name=l221 lab=bit4_x}
 C {devices/lab_pin.sym} 2080 920 0 0 {name=l222 lab=g4}
 C {devices/lab_pin.sym} 2120 950 0 1 {name=l223 lab=bit4_1}
 C {devices/lab_pin.sym} 2120 920 0 1 {name=l224 lab=vss}
-T {16 lsb, 1 of 4, l 1.25 u for speed} 2040 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1140 0 0 {name=Mbit4_2 l=1.25u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 lsb, 1 of 4, l 2.5 u, matching against speed} 2040 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1140 0 0 {name=Mbit4_2 l=2.5u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1110 0 1 {name=l225 lab=bit4_1}
 C {devices/lab_pin.sym} -20 1140 0 0 {name=l226 lab=g4}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l227 lab=bit4_2}
 C {devices/lab_pin.sym} 20 1140 0 1 {name=l228 lab=vss}
-T {16 lsb, 2 of 4, l 1.25 u for speed} -60 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1140 0 0 {name=Mbit4_3 l=1.25u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 lsb, 2 of 4, l 2.5 u, matching against speed} -60 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1140 0 0 {name=Mbit4_3 l=2.5u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1110 0 1 {name=l229 lab=bit4_2}
 C {devices/lab_pin.sym} 280 1140 0 0 {name=l230 lab=g4}
 C {devices/lab_pin.sym} 320 1170 0 1 {name=l231 lab=bit4_3}
 C {devices/lab_pin.sym} 320 1140 0 1 {name=l232 lab=vss}
-T {16 lsb, 3 of 4, l 1.25 u for speed} 240 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1140 0 0 {name=Mbit4_4 l=1.25u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 lsb, 3 of 4, l 2.5 u, matching against speed} 240 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1140 0 0 {name=Mbit4_4 l=2.5u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1110 0 1 {name=l233 lab=bit4_3}
 C {devices/lab_pin.sym} 580 1140 0 0 {name=l234 lab=g4}
 C {devices/lab_pin.sym} 620 1170 0 1 {name=l235 lab=vss}
 C {devices/lab_pin.sym} 620 1140 0 1 {name=l236 lab=vss}
-T {16 lsb, 4 of 4, l 1.25 u for speed} 540 1180 0 0 0.2 0.2 {}
+T {16 lsb, 4 of 4, l 2.5 u, matching against speed} 540 1180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1140 0 0 {name=Mpump_c l=0.5u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 1110 0 1 {name=l237 lab=pump}
 C {devices/lab_pin.sym} 880 1140 0 0 {name=l238 lab=iref}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l239 lab=pump_x}
 C {devices/lab_pin.sym} 920 1140 0 1 {name=l240 lab=vss}
 T {cascode, holds the stack drain at ref} 840 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1140 0 0 {name=Mpump_1 l=1.25u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1140 0 0 {name=Mpump_1 l=2.5u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1110 0 1 {name=l241 lab=pump_x}
 C {devices/lab_pin.sym} 1180 1140 0 0 {name=l242 lab=ref}
 C {devices/lab_pin.sym} 1220 1170 0 1 {name=l243 lab=pump_1}
 C {devices/lab_pin.sym} 1220 1140 0 1 {name=l244 lab=vss}
-T {13 fingers for 0.63 ua, 1 of 4, l 1.25 u for speed} 1140 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1140 0 0 {name=Mpump_2 l=1.25u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {13 fingers for 0.63 ua, 1 of 4, l 2.5 u, matching against speed} 1140 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1140 0 0 {name=Mpump_2 l=2.5u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1110 0 1 {name=l245 lab=pump_1}
 C {devices/lab_pin.sym} 1480 1140 0 0 {name=l246 lab=ref}
 C {devices/lab_pin.sym} 1520 1170 0 1 {name=l247 lab=pump_2}
 C {devices/lab_pin.sym} 1520 1140 0 1 {name=l248 lab=vss}
-T {13 fingers for 0.63 ua, 2 of 4, l 1.25 u for speed} 1440 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1140 0 0 {name=Mpump_3 l=1.25u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {13 fingers for 0.63 ua, 2 of 4, l 2.5 u, matching against speed} 1440 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1140 0 0 {name=Mpump_3 l=2.5u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1110 0 1 {name=l249 lab=pump_2}
 C {devices/lab_pin.sym} 1780 1140 0 0 {name=l250 lab=ref}
 C {devices/lab_pin.sym} 1820 1170 0 1 {name=l251 lab=pump_3}
 C {devices/lab_pin.sym} 1820 1140 0 1 {name=l252 lab=vss}
-T {13 fingers for 0.63 ua, 3 of 4, l 1.25 u for speed} 1740 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1140 0 0 {name=Mpump_4 l=1.25u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {13 fingers for 0.63 ua, 3 of 4, l 2.5 u, matching against speed} 1740 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1140 0 0 {name=Mpump_4 l=2.5u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1110 0 1 {name=l253 lab=pump_3}
 C {devices/lab_pin.sym} 2080 1140 0 0 {name=l254 lab=ref}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l255 lab=vss}
 C {devices/lab_pin.sym} 2120 1140 0 1 {name=l256 lab=vss}
-T {13 fingers for 0.63 ua, 4 of 4, l 1.25 u for speed} 2040 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1360 0 0 {name=Ctimer model=cap_cmim w=8.5u l=8.5u m=1 spiceprefix=X}
+T {13 fingers for 0.63 ua, 4 of 4, l 2.5 u, matching against speed} 2040 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1360 0 0 {name=Ctimer model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1330 0 1 {name=l257 lab=vdd}
 C {devices/lab_pin.sym} 0 1390 0 1 {name=l258 lab=tc}
 T {timing cap, follows vdd up with the supply} -60 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1360 0 0 {name=Mtimer l=1.25u w=0.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1360 0 0 {name=Mtimer l=2.5u w=0.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 1330 0 1 {name=l259 lab=tc}
 C {devices/lab_pin.sym} 280 1360 0 0 {name=l260 lab=tg}
 C {devices/lab_pin.sym} 320 1390 0 1 {name=l261 lab=vss}
 C {devices/lab_pin.sym} 320 1360 0 1 {name=l262 lab=vss}
-T {5 diode fingers drain the timing cap at about 1 ua} 240 1400 0 0 0.2 0.2 {}
+T {5 diode fingers drain the timing cap at about 1 ua, st falls near 85 ns} 240 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1360 0 0 {name=Mtimerpass l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 1330 0 1 {name=l263 lab=tg}
 C {devices/lab_pin.sym} 580 1360 0 0 {name=l264 lab=stdd}
@@ -665,4 +665,4 @@ C {devices/lab_pin.sym} 1180 2460 0 0 {name=l428 lab=stddb}
 C {devices/lab_pin.sym} 1220 2490 0 1 {name=l429 lab=vss}
 C {devices/lab_pin.sym} 1220 2460 0 1 {name=l430 lab=vss}
 T {turns the boost replica off after start-up} 1140 2500 0 0 0.2 0.2 {}
-T {unit finger 0.15u x 1.25u, an lsb is four in series (0.75 um2 of gate)} -420 -760 0 0 0.2 0.2 {}
+T {unit finger 0.15u x 2.5u, an lsb is four in series (1.5 um2 of gate)} -420 -760 0 0 0.2 0.2 {}
