@@ -31,9 +31,8 @@ set vddv = "$&vr"
 set half = "$&h"
 .include $ROOT/benches/sync_level.sp
 
-* ten periods at 128, then one period of each other code; a code set here is used two periods
-* later, so the last two entries only close the run
-foreach c 128 128 128 128 128 128 128 128 0 3 4 15 16 63 64 127 191 192 255 255 255
+* settling and floor periods at 128, then one period of each other code, from benches/step_study.py
+foreach c $SEQUENCE
 .include $ROOT/benches/next_period.sp
   foreach k 0 1 2 3 4 5 6 7
     let level = (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))) * $vddv
@@ -46,7 +45,7 @@ delete all
 stop when v(pwm) > $half
 resume
 delete all
-rusage time
+rusage all
 
 let phi = v(xdut.phi)
 let cal = v(xdut.cal)
