@@ -24,7 +24,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 Case = collections.namedtuple("Case", "step reltol trtol klu", defaults=(7, False))
 # the first is the reference, the longest runs go first
 CASES = (Case(25, 1e-3), Case(25, 1e-3, 1), Case(50, 1e-4), Case(50, 1e-3), Case(50, 1e-3, klu=True),
-         Case(100, 1e-3), Case(200, 1e-3), Case(100, 1e-3, 1), Case(200, 1e-3, 1))
+         Case(50, 1e-3, 1), Case(100, 1e-3), Case(200, 1e-3), Case(100, 1e-3, 1), Case(200, 1e-3, 1))
 REFERENCE = CASES[0]
 LISTED = (0, 3, 4, 15, 16, 63, 64, 127, 128, 191, 192, 255)
 SETTLE = 2
