@@ -40,7 +40,7 @@ let vctrl_en_v = v(xdut.vctrl)[length(v(xdut.vctrl)) - 1]
 let vpreset_en_v = v(xdut.vpreset)[length(v(xdut.vpreset)) - 1]
 print vctrl_en_v vpreset_en_v
 
-* 48 periods at code 255; lock is judged against the run's own last eight periods
+* 48 periods at code 255; post_lock.py judges lock by its first-order fit over the run
 set rising = 1
 repeat 48
 .include $ROOT/benches/next_period.sp
