@@ -76,8 +76,10 @@ rusage time
 
 * the ripple window starts at the launch after the phi rise that ended the last settling period
 let ripple_from = tquiet
-* a code set here is used two periods later, so the last two entries only close the run
-foreach c 128 128 128 128 128 128 0 3 4 15 16 63 64 127 191 192 255 255 255
+* a code set here is used two periods later, so the last two entries only close the run. The steps
+* from 16 to 15 and from 127 to 3 move segment 3's first level onto tap 0, which the launch drives
+* at once, and each is held for a second period to compare the first pulse with a settled one
+foreach c 128 128 128 128 128 128 0 3 4 15 16 15 15 63 64 127 3 3 191 192 255 255 255
 .include $ROOT/benches/next_period.sp
   foreach k 0 1 2 3 4 5 6 7
     let level = (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1))) * $vddv

@@ -16,6 +16,8 @@ from mbasp.waves import Waves, read_wrdata
 LISTED = (0, 3, 4, 15, 16, 63, 64, 127, 128, 191, 192, 255)
 STEPS = ((3, 4), (15, 16), (63, 64), (127, 128), (191, 192))
 CARRIES = ((15, 16), (63, 64), (127, 128), (191, 192))
+# steps that move segment 3's first level onto tap 0, each followed by a held period
+ENTRIES = ((16, 15), (127, 3))
 RIPPLE_CODE = 128
 RIPPLE_PERIODS = 8
 PINS = [f"d{bit}" for bit in range(8)]
@@ -104,10 +106,22 @@ def measure(path, vdd):
     ripple_pp = pp_lsb(ripple_widths, step)
     idd = mean_current_ua(t, waves["i(vdd)"], launch[ripple[0]], launch[ripple[-1] + 1])
 
-    # mean width per code
+    # first pulse after each step into tap 0, against the held period after it and the code before
+    entered = {}
+    for before, after in ENTRIES:
+        found = [n for n in later if n + 1 < count and code[n - 1] == before and code[n] == after and code[n + 1] == after]
+        if not found:
+            raise MeasureError(f"no step from {before} to {after} followed by a held period")
+        entered[(before, after)] = found[0]
+    memory = {pair: (pulse[n].width - pulse[n + 1].width) / step for pair, n in entered.items()}
+    first_step = {(before, after): (pulse[n].width - pulse[n - 1].width) / step - (after - before)
+                  for (before, after), n in entered.items()}
+    skipped = {m for n in entered.values() for m in (n, n + 1)}
+
+    # mean width per code, away from the steps into tap 0
     width = {}
     for listed in LISTED:
-        found = [pulse[n].width for n in later if code[n] == listed]
+        found = [pulse[n].width for n in later if code[n] == listed and n not in skipped]
         if not found and listed == RIPPLE_CODE:
             found = ripple_widths
         if not found:
@@ -122,6 +136,10 @@ def measure(path, vdd):
     for (low, high), value in steps.items():
         report.figure(f"dnl_{low}_{high}", value)
     report.figure("dnl_seg3_max_abs", max_abs([steps[pair] for pair in CARRIES]))
+    for (before, after), value in memory.items():
+        report.figure(f"first_less_held_{before}_{after}", value)
+    for (before, after), value in first_step.items():
+        report.figure(f"first_step_{before}_{after}", value)
     report.figure("duty_error_pct", max(errors))
     report.figure("pw_pp_lsb", ripple_pp)
     report.figure("idd_ua", idd)

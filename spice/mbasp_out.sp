@@ -29,14 +29,28 @@ xb2 b2 q2 qn3 vdd vss sg13g2_nor2_1
 xbb2 bb2 b2 vdd vss sg13g2_inv_1
 xb3 b3 qn2 qn3 vdd vss sg13g2_nor2_1
 xbb3 bb3 b3 vdd vss sg13g2_inv_1
-xc0 c0 q4 q5 vdd vss sg13g2_nor2_1
-xcb0 cb0 c0 vdd vss sg13g2_inv_1
-xc1 c1 qn4 q5 vdd vss sg13g2_nor2_1
-xcb1 cb1 c1 vdd vss sg13g2_inv_1
-xc2 c2 q4 qn5 vdd vss sg13g2_nor2_1
-xcb2 cb2 c2 vdd vss sg13g2_inv_1
-xc3 c3 qn4 qn5 vdd vss sg13g2_nor2_1
-xcb3 cb3 c3 vdd vss sg13g2_inv_1
+
+* segment 3's first level; its lines cross the whole segment (about 75 fF with the pass gates)
+* and must settle before tap 0 reaches its pass gate, about 0.5 ns after the launch, so each line
+* and its complement has its own inv_4
+xc0n c0n qn4 qn5 vdd vss sg13g2_nand2_1
+xc0 c0 c0n vdd vss sg13g2_inv_4
+xcb0n cb0n q4 q5 vdd vss sg13g2_nor2_1
+xcb0 cb0 cb0n vdd vss sg13g2_inv_4
+xc1n c1n q4 qn5 vdd vss sg13g2_nand2_1
+xc1 c1 c1n vdd vss sg13g2_inv_4
+xcb1n cb1n qn4 q5 vdd vss sg13g2_nor2_1
+xcb1 cb1 cb1n vdd vss sg13g2_inv_4
+xc2n c2n qn4 q5 vdd vss sg13g2_nand2_1
+xc2 c2 c2n vdd vss sg13g2_inv_4
+xcb2n cb2n q4 qn5 vdd vss sg13g2_nor2_1
+xcb2 cb2 cb2n vdd vss sg13g2_inv_4
+xc3n c3n q4 q5 vdd vss sg13g2_nand2_1
+xc3 c3 c3n vdd vss sg13g2_inv_4
+xcb3n cb3n qn4 qn5 vdd vss sg13g2_nor2_1
+xcb3 cb3 cb3n vdd vss sg13g2_inv_4
+
+* segment 3's second level
 xe0 e0 q6 q7 vdd vss sg13g2_nor2_1
 xeb0 eb0 e0 vdd vss sg13g2_inv_1
 xe1 e1 qn6 q7 vdd vss sg13g2_nor2_1

@@ -46,8 +46,8 @@ def phi_edges(launch, lengths):
 # locked bench: 2 settle periods of 80 ns, 8 ripple periods at 128, then the listed codes
 SETTLE = [(128, 20 * NS, 80 * NS)] * 2
 RIPPLE = [(128, 0.02), (128, -0.03), (128, 0.05), (128, 0.0), (128, 0.01), (128, -0.01), (128, 0.04), (128, -0.02)]
-STEPS = [(0, 0.0), (3, 0.1), (4, 0.15), (3, -0.1), (15, 0.0), (16, -0.2), (63, 0.0), (64, 0.3), (127, 0.0),
-         (128, -0.4), (191, 0.05), (192, 0.0), (255, 0.0)]
+STEPS = [(0, 0.0), (3, 0.1), (4, 0.15), (3, -0.1), (15, 0.0), (16, -0.2), (15, 0.7), (15, 0.0), (63, 0.0),
+         (64, 0.3), (127, 0.0), (128, -0.4), (127, 0.0), (3, 0.5), (3, 0.0), (191, 0.05), (192, 0.0), (255, 0.0)]
 T_OFF = 0.1 * NS
 
 
@@ -109,7 +109,9 @@ def test_post_locked(tmp_path, logic, record, early_try):
     expected = {"dnl_3_4": 0.15, "dnl_15_16": -0.2, "dnl_63_64": 0.3, "dnl_127_128": -0.4, "dnl_191_192": -0.05,
                 "dnl_seg3_max_abs": 0.4, "duty_error_pct": 0.1 + 0.3 * 100 / 256, "pw_pp_lsb": 0.08,
                 "idd_ua": 55.0, "period_ns": 100.0, "lsb_ps": 390.625, "t_dead_ns": 3.0, "t_off_ns": 0.1,
-                "vctrl_drift_mv": 1.4, "settle_periods": 2, "settle_leftover_lsb": 0.0}
+                "vctrl_drift_mv": 1.4, "settle_periods": 2, "settle_leftover_lsb": 0.0,
+                "first_less_held_16_15": 0.7, "first_less_held_127_3": 0.5, "first_step_16_15": 0.9,
+                "first_step_127_3": 0.5}
     assert figures.keys() == expected.keys()
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
@@ -132,7 +134,7 @@ def test_post_locked_settling(tmp_path, logic, record, slope, met):
     assert figures["settle_leftover_lsb"] == pytest.approx(leftover, rel=1e-6)
     assert figures["settle_periods"] == 2
     assert figures["vctrl_drift_mv"] == pytest.approx(1.4, abs=1e-6)
-    assert len(figures) == 16
+    assert len(figures) == 20
     assert done.returncode == 0, done.stderr
     notes = [line for line in done.stdout.splitlines() if line.startswith("note: ")]
     if met:
@@ -154,7 +156,7 @@ def test_post_locked_settling_two_moves(tmp_path, logic, record, reads, periods,
     assert len(notes) == (1 if move_mv * 1.55 * 0.7 / 0.3 >= 0.02 else 0)
 
 
-@pytest.mark.parametrize("fault", ["no code 192", "no pulse", "no vctrl", "no en", "no file", "no marker",
+@pytest.mark.parametrize("fault", ["no code 192", "no held period at 3", "no pulse", "no vctrl", "no en", "no file", "no marker",
                                    "marker mid period", "marker after the launch", "marker before the second period"])
 def test_post_locked_fails(tmp_path, logic, record, fault):
     if fault == "no vctrl":
@@ -163,6 +165,10 @@ def test_post_locked_fails(tmp_path, logic, record, fault):
         locked_file(tmp_path, logic, record, with_en=False)
     elif fault == "no code 192":
         locked_file(tmp_path, logic, record, steps=[step for step in STEPS if step[0] != 192])
+    elif fault == "no held period at 3":
+        steps = list(STEPS)
+        del steps[steps.index((3, 0.0))]
+        locked_file(tmp_path, logic, record, steps=steps)
     elif fault == "no pulse":
         locked_file(tmp_path, logic, record, drop_pulse=len(SETTLE) + len(RIPPLE) + 4)
     elif fault == "no marker":
