@@ -526,3 +526,33 @@ The widths of the whole-macro benches depend more on ngspice's truncation-error 
 No setting both saves CPU and stays within 0.02 LSB at every corner, so the benches keep 50 ps at the default trtol. KLU gives the same widths for 11% more CPU, because loading the devices takes 85% of the analysis time. A larger maximum step with trtol 1 shortens the slow coarse ramps, so the period falls by 0.11% at 100 ps and 0.46% at 200 ps, and at ff_hot trtol 1 holds the median step at 47 ps, so a 200 ps limit saves nothing there. A 500 ps maximum with trtol 1 stopped at 440 ns with "timestep too small" on iref (scratch run at tt, commit eb3c5f0). The 25 ps reference itself moves the short codes by 0.020 LSB when trtol is tightened, so it is not settled to the 0.02 LSB that a change of setting needs, and a 12.5 ps run was not made.
 
 The closed loop shows the tolerance more than the held line does. The locked bench at ss_cold at 50 ps and trtol 7 read vctrl moving by 0.03 to 0.08 mV from one period to the next while it settled, so the two-period criterion of the locked start ran to its count of 16 periods, and the ripple at code 128 came to 0.195 LSB (signoff sim on commit 61d5beb, 48.6 CPU-minutes). The same bench with 200 ps and trtol 1 gave 0.045 LSB and a drift of 0.003 mV over the window (a scratch copy of that commit's deck with only the step and trtol changed, 24.1 CPU-minutes, whose settling stopped after two periods), so most of the scatter on the filter node at ss_cold is the integrated truncation error of the default tolerance. 50 ps with trtol 1 costs about 36% more CPU on the screen at tt, and its closed-loop floor was not run.
+
+First pulse after a step into tap 0
+-----------------------------------
+
+A step of the code that moved segment 3's first level onto tap 0 from another input (16 to 15, 127 to 3) lengthened the first pulse at the new code. The first-level select lines cross the whole segment and carry about 71 fF of drawn wiring each, and a nor2_1 with an inv_1 behind it drove each line and its complement. The lines settle after phi rises, and tap 0 comes from the launch about 0.5 ns after phib rises, while every other tap comes at least one coarse cell later. On a scratch deck of the whole macro with vctrl held by a source (commit 972cf53, extracted segment 3), the line c0 rose 0.52 ns and its complement fell 0.92 ns after the launch at tt, so the pass gate of tap 0 opened late and the mux output followed it. At ss_cold the same edges came 0.80 and 1.54 ns after the launch, because the precharge lasts only 1.38 ns there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Select drivers, held vctrl deck
+     - Corner
+     - First pulse at 15 after 16 less held (ns)
+     - First pulse at 3 after 127 less held (ns)
+   * - nor2_1 and inv_1
+     - tt
+     - 0.370
+     - 0.132
+   * - nor2_1 and inv_1
+     - ss_cold
+     - 0.738
+     - 0.334
+   * - inv_4 on each line and its complement
+     - ss_cold
+     - -0.010
+     - -0.011
+
+Each line and its complement now has its own inv_4, driven by a nand2_1 and a nor2_1 from the register's two outputs. At ss_cold both settle about 0.6 ns before the launch. The second level and segments 2 and 0 keep their small drivers, because their tap 0 arrives after at least one mux.
+
+The locked bench now steps from 16 to 15 and from 127 to 3 and holds each new code for a second period. With the old drivers it gave 0.97 LSB for the first pulse at 15 less the held one and 0.35 LSB at 3 at tt (signoff sim on commit 972cf53 with the bench of commit ae83780). With the new drivers it gave -0.009 LSB for both at ff_hot (signoff sim on commit ae83780). The step from 16 to 15 in its first period still carries the static 15/16 carry, -2.55 LSB at ff_hot, which is pending with the DNL 15/16 row. The locked runs at tt and ss_cold with the new drivers ran past their time-out on this machine and were taken from the CI run.
+

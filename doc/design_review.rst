@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below names a failing case that was worked through by hand, the fix that the plan now carries, and the bench or run that covers it. A second reading of the plan added finding 15. Findings 16 to 25 come from a review of the first whole-macro run and its figures, and were fixed or left open as the table says. Findings 26 to 30 come from a second review of the plan after segment 3 was drawn and the corners were run, repairs 31 to 38 from the figures of that run, and repairs 39 to 46 from the review of the loop and the CI time. No limit of the specification was eased for any of them.
+The plan was read before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below names a failing case that was worked through by hand, the fix that the plan now carries, and the bench or run that covers it. A second reading of the plan added finding 15. Findings 16 to 25 come from a review of the first whole-macro run and its figures, and were fixed or left open as the table says. Findings 26 to 30 come from a second review of the plan after segment 3 was drawn and the corners were run, repairs 31 to 38 from the figures of that run, repairs 39 to 46 from the review of the loop and the CI time, and repair 47 from a step of the code onto tap 0. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,8 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
      - high
      - The trim bench runs one macro run a corner, which took 11.5 to 16.2 CPU-minutes against about 24, and the reversed detector fault now fails the pump gain row of the pfd_cp bench, about 1 CPU-minute a corner against about 5 on the loop bench. No step, tolerance or solver and no shorter idle could be adopted, and the whole CI took 321.4 CPU-minutes on 8 cores (CI run of commit ba4fd31). Open.
      - the CPU time of every bench and of the whole CI in the README.
+   * - 47
+     - A step onto segment 3's tap 0 lengthened the next pulse by 0.74 ns at ss_cold, because the long select lines settled late.
+     - high
+     - An inv_4 drives each first-level select line and its complement.
+     - locked bench tap0_entry rows.
