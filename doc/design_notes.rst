@@ -554,5 +554,5 @@ A step of the code that moved segment 3's first level onto tap 0 from another in
 
 Each line and its complement now has its own inv_4, driven by a nand2_1 and a nor2_1 from the register's two outputs. At ss_cold both settle about 0.6 ns before the launch. The second level and segments 2 and 0 keep their small drivers, because their tap 0 arrives after at least one mux.
 
-The locked bench now steps from 16 to 15 and from 127 to 3 and holds each new code for a second period. With the old drivers it gave 0.97 LSB for the first pulse at 15 less the held one and 0.35 LSB at 3 at tt (signoff sim on commit 972cf53 with the bench of commit ae83780). With the new drivers it gave -0.009 LSB for both at ff_hot (signoff sim on commit ae83780). The step from 16 to 15 in its first period still carries the static 15/16 carry, -2.55 LSB at ff_hot, which is pending with the DNL 15/16 row. The locked runs at tt and ss_cold with the new drivers ran past their time-out on this machine and were taken from the CI run.
+The locked bench now steps from 16 to 15 and from 127 to 3 and holds each new code for a second period. With the old drivers it gave 0.97 LSB for the first pulse at 15 less the held one and 0.35 LSB at 3 at tt (signoff sim on commit 972cf53 with the bench of commit ae83780). With the new drivers it gave 0.007, -0.011 and -0.009 LSB at 15 and 0.001, 0.005 and -0.009 LSB at 3 at tt, ss_cold and ff_hot (CI run of commit f9c5e9e). The step from 16 to 15 in its first period still carries the static 15/16 carry, -2.55 LSB at ff_hot, which is pending with the DNL 15/16 row.
 
