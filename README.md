@@ -56,7 +56,7 @@ Segment 3 is drawn and extracted, and every macro bench simulates the project's 
 | trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** | schematic |
 | vfine settled to 0.1% after the supply (ns) | plan, 100 | **328** | **289** | **387** | schematic |
 
-The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. The ripple and the 127/128 carry held at every corner in that run, where at ss_cold the settling ran to its count of 16 periods, because the filter node there scatters by 0.03 to 0.08 mV a period at the benches' truncation tolerance. The 15/16 carry takes the step from tap 0 to tap 1 of segment 3, the sharp launch edge against the slow coarse edges. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. The three rows of those steps come from the CI run of commit f9c5e9e, and the step from 16 to 15 carries the static 15/16 carry. In that run the settling at ss_cold ended after 9 periods, vctrl wandered by about 0.2 mV over the ripple window, and the ripple came to 0.394 LSB and DNL 127/128 to -0.57 LSB there. Both stand in `signoff/pending`. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
+The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. The ripple and the 127/128 carry held at every corner in that run, where at ss_cold the settling ran to its count of 16 periods, because the filter node there scatters by 0.03 to 0.08 mV a period at the benches' truncation tolerance. The 15/16 carry takes the step from tap 0 to tap 1 of segment 3, the sharp launch edge against the slow coarse edges. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. The three rows of those steps come from the CI run of commit f9c5e9e, and the step from 16 to 15 carries the static 15/16 carry. In that run the settling at ss_cold ended after 9 periods, vctrl wandered by about 0.2 mV over the ripple window, and the ripple came to 0.394 LSB and DNL 127/128 to -0.57 LSB there. Both stand in `signoff/pending`. In the same run the trim bench gave no figure at ss_cold, because its dead-time block deck, which starts from an operating point at the full supply, stopped at its first time point on the iref node. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
 
 The cells of the revised plan, with an output stage in every cell and a coarse cell of four segment 2 cells in series, a trim DAC whose outputs settle in about 100 ns, and the study of the simulator's step and tolerance, were built on branches and are recorded in Design notes with their figures, each with the reason it is not in main. The corner crossings, review finding 11 and the capture window of the code register were run outside CI and are recorded in Corner crossings and review finding 11 and in Design notes.
 
