@@ -111,6 +111,6 @@ Every bench runs one ngspice thread a run. `make test` runs the models configura
 | pfd_swap fault | the pfd_cp bench with cal and row swapped at the detector | 1.0 | 0.9 | 1.0 |
 | long_tap_wire fault | the seg3 bench with one tap wire drawn long | 3.3 | 3.4 | 2.6 |
 
-The locked bench at ss_cold settled for its full 16 periods, which costs about 14 CPU-minutes more than the five it took before. Moving the reversed detector fault from the loop bench to the pfd_cp bench saved about 9 CPU-minutes, the pfd_cp bench itself counted. The time step study, the corner crossings and the lock run of review finding 11 run outside CI.
+The locked bench at ss_cold settled for its full 16 periods, which costs about 14 CPU-minutes more than the five it took before. Moving the reversed detector fault from the loop bench to the pfd_cp bench saved about 9 CPU-minutes, the pfd_cp bench itself counted. The time step study, the corner crossings and the lock run of review finding 11 run outside CI. The CI run of commit f9c5e9e ran on a machine of eight 2.0 GHz cores, about twice as slow a core, and took 105.9 minutes of wall time and 608.1 CPU-minutes. By ngspice's total analysis time in that run the locked bench took 87.6, 87.0 and 84.9 CPU-minutes at tt, ss_cold and ff_hot, the lock bench 53.6, 58.1 and 47.3, the loop bench 9.4, 8.6 and 8.1, and the function bench 47.1 at tt. The other benches of that run were not read.
 
 In the same CI run segment 3 passed DRC with no violation in 12 s, matched its schematic in LVS in 7 s, and was extracted in 7 s.
