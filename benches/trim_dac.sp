@@ -106,11 +106,12 @@ let i_fine_max_ua = vecmax(ifine) * 1e6
 let i_fine_16_ua = ifine[16] * 1e6
 let step_min_pct = vecmin(steps)
 let step_max_pct = vecmax(steps)
+let range_pct = (ifine[31] - ifine[0]) / (ifine[31] + ifine[0]) * 200
 let vfine_16_v = vfine[16]
 let vpreset_16_v = vpreset[16]
 let icp_ua = icp[16] * 1e6
 let idd_ua = idd[16] * 1e6
-print i_fine_min_ua i_fine_max_ua i_fine_16_ua step_min_pct step_max_pct
+print i_fine_min_ua i_fine_max_ua i_fine_16_ua step_min_pct step_max_pct range_pct
 print vfine_16_v vpreset_16_v icp_ua idd_ua
 
 * start-up at code 16 from the supply ramp with every node at zero, as the macro benches start.
