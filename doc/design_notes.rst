@@ -327,6 +327,55 @@ These are signoff sims of the trim_dac bench on commit 471cc5d, and code 16 at t
 
 Two faults kept it out of main. Its cascodes put the iref pin at 0.71, 0.96 and 0.45 V at tt, ss_cold and ff_hot, which leaves a reference source 0.12 V under the 1.08 V supply at ss_cold. And in the trim bench's dead-time block deck at ss_cold, whose operating point starts from the full supply, ngspice failed gmin stepping, source stepping and the transient operating point with "trouble with node iref" (signoff sim of the trim bench at ss_cold on the DAC of commit 471cc5d). With that DAC the macro's filter still took about 100 ns a time constant to reach its preset through the preset switch, so at 160 ns vctrl sat 28 mV under the preset at tt, and the lock bench from 160 ns printed 81 at ss_cold after a first error of 5.1 ns, so the lock bench could not have shortened its idle in any case. The benches keep the first DAC and their 340 ns idle.
 
+Trim DAC range
+--------------
+
+The DAC sets the fine current to iref x (34.5 + code) / 51. The NMOS stacks sum into a PMOS diode that carries a quarter of it, and the fine and preset outputs mirror that diode four times at L = 2 um. The base has 34 fingers and a half-LSB finger eight devices deep, and the reference diode 51 fingers, so that code 16 sits near the nominal current while the range exceeds 60% of its middle.
+
+With the ratio (36 + code) / 52 and a 1 um mirror, the fine current at code 31 less code 0 came to 58.56%, 58.17% and 58.42% of their mean at tt, ss_cold and ff_hot (signoff sim of the trim_dac bench on commit b5ecf8b), against 60%. The stacks were not the cause. On the operating point at tt, the base and bit stacks carried the same current per finger within 0.4%, and the summing diode's current at code 31 over code 0 was 1.863 against the 1.861 of the ratio. The mirror from that diode to vfine gave 4.042 at code 0 and 3.967 at code 31. vfine, which is the replica's gate, rises from 0.644 to 0.790 V over the codes, so the output's Vds falls by 0.146 V while the diode's own Vds rises by 0.047 V. At L = 1 um that took 1.9% off the top of the range, and the old ratio left only 0.2 points above 60% before any loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC, scratch copies of the trim_dac deck
+     - Range tt (%)
+     - Range ss_cold (%)
+     - Range ff_hot (%)
+     - Largest step tt (%)
+     - vfine settled tt (ns)
+   * - (36 + code) / 52, L = 1 um
+     - 58.56
+     - 58.17
+     - 58.42
+     - 1.92
+     - 328
+   * - (34.5 + code) / 51, L = 1 um
+     - 60.34
+     - 59.95
+     - 60.20
+     - 1.96
+     - 338
+   * - (34 + code) / 51, L = 1 um
+     - 60.96
+     - 60.57
+     - 60.82
+     - 1.96
+     - 326
+   * - (36 + code) / 52, L = 2 um, widths doubled
+     - 59.18
+     - 58.93
+     - 58.98
+     - 1.93
+     - 400
+   * - (34.5 + code) / 51, L = 2 um, widths kept
+     - 60.92
+     - 60.70
+     - 60.66
+     - 1.96
+     - 366
+
+The ratio (34 + code) / 51 held the range at L = 1 um, but it cut the current at code 31 by 1.0% at ss_cold, where even code 31 leaves the trimmed period long. L = 3 um did not settle vfine within the bench's 500 ns. The DAC of main, the last row, gives 1.96%, 1.89% and 2.06% for its largest step and 329 and 427 ns for vfine at ss_cold and ff_hot (signoff sim of the trim_dac bench on commit e4246c2). Its longer mirror added about 40 ns to the start-up, and the half-LSB finger about 10 ns.
+
 Trim bench on block decks
 -------------------------
 

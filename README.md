@@ -18,9 +18,9 @@ MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a har
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, -40 to 105 C |
 | iref | input | 10 uA reference current, sunk by the macro |
-| en | input | high runs the line; low holds the line in precharge, clears pwm and the code register, and presets vctrl |
+| en | input | high runs the line; low holds the line in precharge, clears pwm and the code register, and presets vctrl. Raise en no sooner than 340 ns after the supply is up, as every macro bench does. With en high from power-up the first period is far longer than the start-up row allows, because vctrl is preset only while en is low |
 | d[7:0] | input | duty code, captured at the end of each period and used in the next; change it only after a sync edge |
-| t[4:0] | input | frequency trim, 0.70 to 1.30 of the nominal fine current in 1.94% steps |
+| t[4:0] | input | frequency trim, a fine current of iref x (34.5 + code) / 51, 0.69 to 1.29 of its value at code 16 at tt, in steps of 1.96% of 10 uA |
 | pwm | output | pulse of d x T/256 plus a fixed offset |
 | sync | output | toggles once a period |
 
@@ -43,7 +43,7 @@ Segment 3 is drawn and extracted, and every macro bench simulates the project's 
 | supply current at code 128 (uA) | 200 (tt) | 127.0 | | | extracted segment 3 |
 | duty error, cold start to code steps (%) | 1.0 (tt) | **1.84** | | | extracted segment 3 |
 | first period after enable (ns) | 250 | 120.1 | 148.7 | 103.3 | extracted segment 3 |
-| lock (periods) | 80 | 13 | 11 | 14 | extracted segment 3 |
+| lock, t_cal - t_row within 0.1 LSB of its settled value (periods) | 80 | 13 | 11 | 14 | extracted segment 3 |
 | loop gain per period | 0.02 to 1 | 0.29 | 0.42 | 0.33 | extracted segment 3 |
 | pump charge per ps of skew (fC/ps) | own, 0.005 | 0.0132 | 0.0132 | 0.0135 | schematic |
 | frequency error, trimmed (%) | within 3 | -0.18 (code 16) | **-4.09 (code 31)** | **-3.40 (code 7)** | extracted segment 3 |
@@ -53,10 +53,11 @@ Segment 3 is drawn and extracted, and every macro bench simulates the project's 
 | coarse delay sigma over mean, 20 samples (%) | own, 1.4 | **2.34** | | | schematic |
 | coarse interval over four segment 2 cells (%) | own, 1.0 (stretch) | 0.40 | 2.97 | 0.95 | extracted segment 3 |
 | tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 1.50 | 0.53 | 2.43 | extracted segment 3 |
-| trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** | schematic |
-| vfine settled to 0.1% after the supply (ns) | plan, 100 | **328** | **289** | **387** | schematic |
+| trim DAC range, code 31 less code 0 over their mean (%) | 60 | 60.92 | 60.70 | 60.66 | schematic |
+| trim DAC largest step (%) | own, 2 | 1.96 | 1.89 | **2.06** | schematic |
+| vfine settled to 0.1% after the supply (ns) | plan, 100 | **366** | **329** | **427** | schematic |
 
-The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. The ripple and the 127/128 carry held at every corner in that run, where at ss_cold the settling ran to its count of 16 periods, because the filter node there scatters by 0.03 to 0.08 mV a period at the benches' truncation tolerance. The 15/16 carry takes the step from tap 0 to tap 1 of segment 3, the sharp launch edge against the slow coarse edges. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. The three rows of those steps come from the CI run of commit f9c5e9e, and the step from 16 to 15 carries the static 15/16 carry. In that run the settling at ss_cold ended after 9 periods, vctrl wandered by about 0.2 mV over the ripple window, and the ripple came to 0.394 LSB and DNL 127/128 to -0.57 LSB there. Both stand in `signoff/pending`. In the same run the trim bench gave no figure at ss_cold, because its dead-time block deck, which starts from an operating point at the full supply, stopped at its first time point on the iref node. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
+The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. The ripple and the 127/128 carry held at every corner in that run, where at ss_cold the settling ran to its count of 16 periods, because the filter node there scatters by 0.03 to 0.08 mV a period at the benches' truncation tolerance. The 15/16 carry takes the step from tap 0 to tap 1 of segment 3, the sharp launch edge against the slow coarse edges. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. The three rows of those steps come from the CI run of commit f9c5e9e, and the step from 16 to 15 carries the static 15/16 carry. In that run the settling at ss_cold ended after 9 periods, vctrl wandered by about 0.2 mV over the ripple window, and the ripple came to 0.394 LSB and DNL 127/128 to -0.57 LSB there. Both stand in `signoff/pending`. In the same run the trim bench gave no figure at ss_cold, because its dead-time block deck, which starts from an operating point at the full supply, stopped at its first time point on the iref node. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The trimmed frequency also fails at ss, 1.08 V and 105 C, where even code 31 leaves the period long. No bench of the project runs that condition, so no figure is given for it. The three trim DAC rows come from signoff sims of the trim_dac bench on commit e4246c2, which widened the DAC's range. The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
 
 The cells of the revised plan, with an output stage in every cell and a coarse cell of four segment 2 cells in series, a trim DAC whose outputs settle in about 100 ns, and the study of the simulator's step and tolerance, were built on branches and are recorded in Design notes with their figures, each with the reason it is not in main. The corner crossings, review finding 11 and the capture window of the code register were run outside CI and are recorded in Corner crossings and review finding 11 and in Design notes.
 
