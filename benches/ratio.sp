@@ -24,9 +24,10 @@ xb1 phi clk vdd 0 sg13g2_buf_4
 xb2 phib clk vdd 0 sg13g2_inv_8
 xwirephib phib 0 cparasitic c=60f
 
-* launch biased from vdd as in the reset block, with the set flop on tap 0; segment 3 at tap 0 for
+* launch biased from vdd and tap 0 cell as in the reset block, with the set flop on tap 0; segment 3 at tap 0 for
 * the search and at tap 3 for the intervals, so taps 0 to 2 carry equal loads
-xlaunch vdd 0 phib phib vdd start tap0 mbasp_cell
+xlaunch vdd 0 phib phib vdd start launchtap mbasp_cell
+xtap0 vdd 0 phib phib vctrl tap0out tap0 mbasp_tap0
 xsetload setq setqn tap0 vdd vdd vdd 0 sg13g2_dfrbp_1
 vs0 s0 0 {vdd}
 vs3 s3 0 0

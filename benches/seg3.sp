@@ -1,6 +1,7 @@
 mbasp segment 3 alone at a fixed vctrl, tap to tap through the mux tree
 .include $ROOT/spice/mbasp_seg3.sp
 .include $ROOT/build/xschem/mbasp_cell.spice
+.include $ROOT/build/xschem/mbasp_tap0.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
@@ -16,8 +17,9 @@ rclk clk_src clk 1k
 xb1 phi clk vdd 0 sg13g2_buf_4
 xb2 phib clk vdd 0 sg13g2_inv_8
 
-* launch as in the reset block: a fine cell biased from vdd, fired by phib
-xlaunch vdd 0 phib phib vdd start tap0 mbasp_cell
+* launch and tap 0 as in the reset block, a fine cell biased from vdd and a tap 0 cell starved by vctrl, both fired by phib
+xlaunch vdd 0 phib phib vdd start launchtap mbasp_cell
+xtap0 vdd 0 phib phib vctrl tap0out tap0 mbasp_tap0
 
 * select lines through 1k and a buffer, as the code register drives them
 vs0 s0_src 0 0

@@ -224,7 +224,7 @@ xseg2 vdd 0 m3 phi phib vctrl b0 b1 b2 b3 bb0 bb1 bb2 bb3 cal m2 mbasp_seg2
 xseg1 vdd 0 m3 phib vfine row mbasp_seg1
 xpfd vdd 0 row cal phi up upb dn dnb mbasp_pfd
 xseg0 vdd 0 m2 phi phib vfine a0 a1 a2 a3 ab0 ab1 ab2 ab3 m0 mbasp_seg0
-xreset vdd 0 en end row cal m0 phi phib enb start tap0 mbasp_reset
+xreset vdd 0 en end row cal m0 phi phib vctrl enb start tap0 mbasp_reset
 xout vdd 0 en enb phi phib m0 dlow dlow dlow dlow dlow dlow dlow dlow
 + a0 a1 a2 a3 ab0 ab1 ab2 ab3 b0 b1 b2 b3 bb0 bb1 bb2 bb3
 + c0 c1 c2 c3 cb0 cb1 cb2 cb3 e0 e1 e2 e3 eb0 eb1 eb2 eb3 pwm sync mbasp_out

@@ -1,4 +1,4 @@
-.subckt mbasp_reset vdd vss en end row cal m0 phi phib enb start tap0
+.subckt mbasp_reset vdd vss en end row cal m0 phi phib vctrl enb start tap0
 
 * end through a replica of the longest mux path
 xrep0 vdd vss end vss vss vss vdd vss vss vss vss vdd vdd vdd phi rep1 mbasp_mux4
@@ -17,6 +17,10 @@ xwirephi phi vss cparasitic c=40f
 xwirephib phib vss cparasitic c=60f
 
 * launch through a cell's own output pair, biased from vdd so that it adds little dead time
-xlaunch vdd vss phib phib vdd start tap0 mbasp_cell
+xlaunch vdd vss phib phib vdd start launchtap mbasp_cell
+
+* tap 0 from a cell fired with the launch and starved by vctrl, so that its tap inverter sees a
+* slow ramp as every coarse tap inverter does
+xtap0 vdd vss phib phib vctrl tap0out tap0 mbasp_tap0
 
 .ends
