@@ -374,7 +374,7 @@ With the ratio (36 + code) / 52 and a 1 um mirror, the fine current at code 31 l
      - 1.96
      - 366
 
-The ratio (34 + code) / 51 held the range at L = 1 um, but it cut the current at code 31 by 1.0% at ss_cold, where even code 31 leaves the trimmed period long. L = 3 um did not settle vfine within the bench's 500 ns. The DAC of main, the last row, gives 1.96%, 1.89% and 2.06% for its largest step and 329 and 427 ns for vfine at ss_cold and ff_hot (signoff sim of the trim_dac bench on commit e4246c2). Its longer mirror added about 40 ns to the start-up, and the half-LSB finger about 10 ns.
+The ratio (34 + code) / 51 held the range at L = 1 um, but it cut the current at code 31 by 1.0% at ss_cold, where even code 31 leaves the trimmed period long. L = 3 um did not settle vfine within the bench's 500 ns. The DAC of main, the last row, gives 1.96%, 1.89% and 2.06% for its largest step and 329 and 427 ns for vfine at ss_cold and ff_hot (signoff sim of the trim_dac bench on commit e4246c2). Its longer mirror added about 40 ns to the start-up, and the half-LSB finger about 10 ns. With the trim bench's dead-time deck given a 1 TOhm shunt on every node so that its operating point converges at ss_cold, a scratch copy of the trim bench on commit 938cec1 gave a trimmed frequency of -3.97% with code 31 at ss_cold, against -4.09% before the range widened.
 
 Trim bench on block decks
 -------------------------
@@ -604,4 +604,63 @@ A step of the code that moved segment 3's first level onto tap 0 from another in
 Each line and its complement now has its own inv_4, driven by a nand2_1 and a nor2_1 from the register's two outputs. At ss_cold both settle about 0.6 ns before the launch. The second level and segments 2 and 0 keep their small drivers, because their tap 0 arrives after at least one mux.
 
 The locked bench now steps from 16 to 15 and from 127 to 3 and holds each new code for a second period. With the old drivers it gave 0.97 LSB for the first pulse at 15 less the held one and 0.35 LSB at 3 at tt (signoff sim on commit 972cf53 with the bench of commit ae83780). With the new drivers it gave 0.007, -0.011 and -0.009 LSB at 15 and 0.001, 0.005 and -0.009 LSB at 3 at tt, ss_cold and ff_hot (CI run of commit f9c5e9e). The step from 16 to 15 in its first period still carries the static 15/16 carry, -2.55 LSB at ff_hot, which is pending with the DNL 15/16 row.
+
+Tap 0 behind the launch
+-----------------------
+
+Tap 0 of segment 3 leaves its own cell, mbasp_tap0, which phib fires together with the launch. It is the domino cell of segment 2 with a 4.5 um starving device on vctrl, so its tap inverter sees a slow ramp as every coarse tap inverter does, and tap 0 leaves about 0.7 LSB behind the launch's own tap at every corner. The launch still starts the first coarse cell, so no other tap moves.
+
+The 15/16 carry is the interval from tap 0 to tap 1 against the others. Tap 0 was the launch cell's tap, a sharp edge, while tap 1 leaves a tap inverter on the first coarse cell's slow ramp. On a block deck of schematic cells with vctrl held at the trim search's locked estimate, taking a quarter of a segment 2 cell as the LSB, the interval from the launch's tap to the first coarse tap was 0.75, 0.00 and 2.09 LSB longer than the next one at tt, ss_cold and ff_hot. The inv_4 select drivers of repair 47 then shortened every tap 0 code, and the locked bench gave DNL 15/16 of 0.512 LSB at ss_cold on commit 938cec1, against its row of 0.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Starving width of the tap 0 cell, block deck
+     - tt (LSB)
+     - ss_cold (LSB)
+     - ff_hot (LSB)
+   * - 4 um
+     - 0.94
+     - 0.92
+     - 0.88
+   * - 4.5 um
+     - 0.69
+     - 0.69
+     - 0.61
+   * - 5 um
+     - 0.51
+     - 0.52
+     - 0.40
+   * - 8 um
+     - -0.05
+     - -0.01
+     - -0.13
+
+The cell's delay behind the launch's tap holds within 0.08 LSB over the corners at 4.5 um, because it follows vctrl as the coarse cells do. A delay from plain gates would grow at ss_cold, where the carry was smallest. 4.5 um leaves margin both ways at ss_cold, where the carry was 0.51 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Locked bench, signoff sim
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DNL 15/16, commit 938cec1 (LSB)
+     -
+     - 0.512
+     -
+   * - DNL 15/16, commit 09de89b (LSB)
+     - 1.434
+     - -0.075
+     - 2.284
+   * - first pulse at 15 after 16 less held, commit 09de89b (LSB)
+     - 0.012
+     - -0.011
+     - -0.006
+   * - first pulse at 3 after 127 less held, commit 09de89b (LSB)
+     - 0.008
+     - 0.003
+     - 0.003
+
+In the extracted macro the cell moved the codes on tap 0 by 0.23 to 0.26 ns at ss_cold, about 0.55 LSB, less than on the block deck. The seg3 bench's worst step fell to 1.05, 0.18 and 1.38 LSB at tt, ss_cold and ff_hot (signoff sim on commit 09de89b). At ss_cold the same locked runs scattered by 0.15 ns in the pulse at code 128 and by 0.5 ns in the period from one period to the next, with and without the cell, and DNL 127/128 and 191/192 came to -0.67 and -0.64 LSB with it and -0.22 and -0.24 LSB without it. Neither pair of codes passes tap 0, the pulse at 192 was the same in both runs to 1 ps, and vctrl at the launches of 191 and 192 agreed within 0.02 mV, so these are read as the closed-loop scatter of section "Truncation tolerance and the closed-loop floor", though no run has separated the two.
 

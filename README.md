@@ -26,20 +26,21 @@ MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a har
 
 ## Results
 
-Segment 3 is drawn and extracted, and every macro bench simulates the project's extraction of it. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit ba4fd31 (`.ci/run` on a clean clone, 2026-12-24, 8 cores), which ended SIGNOFF OPEN for both configurations. A figure in bold misses its limit, and every such row stands in `signoff/pending` with its reason.
+Segment 3 is drawn and extracted, and every macro bench simulates the project's extraction of it. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit ba4fd31 (`.ci/run` on a clean clone, 2026-12-24, 8 cores), which ended SIGNOFF OPEN for both configurations, except the rows that the text below the table names with their runs. A figure in bold misses its limit, and every such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| DNL 3/4 (LSB) | within 0.5 | 0.26 | 0.29 | 0.11 | extracted segment 3 |
-| DNL 15/16 (LSB) | within 0.5 | **1.77** | 0.46 | **2.50** | extracted segment 3 |
-| DNL 63/64 (LSB) | within 0.5 | -0.02 | -0.44 | -0.03 | extracted segment 3 |
-| DNL 127/128 (LSB) | within 0.5 | 0.02 | -0.31 | -0.24 | extracted segment 3 |
-| DNL 191/192 (LSB) | within 0.5 | -0.02 | -0.49 | -0.04 | extracted segment 3 |
-| first pulse at 15 after 16 less the held pulse (LSB) | own, within 0.5 | 0.007 | -0.011 | -0.009 | extracted segment 3 |
-| step from 16 to 15 in its first period less one LSB (LSB) | own, within 0.5 | **-1.81** | **-0.52** | **-2.55** | extracted segment 3 |
-| first pulse at 3 after 127 less the held pulse (LSB) | own, within 0.5 | 0.001 | 0.005 | -0.009 | extracted segment 3 |
-| duty error, locked (%) | 1.5 | **2.37** | **2.69** | **2.27** | extracted segment 3 |
-| pulse width ripple at code 128 (LSB) | 0.2 | 0.076 | 0.195 | 0.135 | extracted segment 3 |
+| DNL 3/4 (LSB) | within 0.5 | 0.25 | 0.29 | 0.12 | extracted segment 3 |
+| DNL 15/16 (LSB) | within 0.5 | **1.43** | -0.08 | **2.28** | extracted segment 3 |
+| DNL 15/16 at ss_cold (LSB) | own, within 0.5 | | -0.08 | | extracted segment 3 |
+| DNL 63/64 (LSB) | within 0.5 | 0.00 | -0.43 | -0.01 | extracted segment 3 |
+| DNL 127/128 (LSB) | within 0.5 | -0.06 | **-0.67** | -0.32 | extracted segment 3 |
+| DNL 191/192 (LSB) | within 0.5 | -0.03 | **-0.64** | -0.08 | extracted segment 3 |
+| first pulse at 15 after 16 less the held pulse (LSB) | own, within 0.5 | 0.012 | -0.011 | -0.006 | extracted segment 3 |
+| step from 16 to 15 in its first period less one LSB (LSB) | own, within 0.5 | **-1.43** | 0.06 | **-2.29** | extracted segment 3 |
+| first pulse at 3 after 127 less the held pulse (LSB) | own, within 0.5 | 0.008 | 0.003 | 0.003 | extracted segment 3 |
+| duty error, locked (%) | 1.5 | **2.37** | **2.79** | **2.25** | extracted segment 3 |
+| pulse width ripple at code 128 (LSB) | 0.2 | 0.023 | **0.324** | 0.095 | extracted segment 3 |
 | supply current at code 128 (uA) | 200 (tt) | 127.0 | | | extracted segment 3 |
 | duty error, cold start to code steps (%) | 1.0 (tt) | **1.84** | | | extracted segment 3 |
 | first period after enable (ns) | 250 | 120.1 | 148.7 | 103.3 | extracted segment 3 |
@@ -49,7 +50,7 @@ Segment 3 is drawn and extracted, and every macro bench simulates the project's 
 | frequency error, trimmed (%) | within 3 | -0.18 (code 16) | **-4.09 (code 31)** | **-3.40 (code 7)** | extracted segment 3 |
 | frequency error, untrimmed (%) | printed | -0.01 (estimate) | -14.84 (estimate) | 19.83 (estimate) | block decks |
 | drift of a 27 C trim (%) | printed | -0.01 (estimate) | -3.79 (estimate) | 13.31 (estimate) | block decks |
-| segment 3 step through the mux tree (LSB) | 0.5 | **1.46** | **0.64** | **1.74** | extracted segment 3 alone |
+| segment 3 step through the mux tree (LSB) | 0.5 | **1.05** | 0.18 | **1.38** | extracted segment 3 alone |
 | coarse delay sigma over mean, 20 samples (%) | own, 1.4 | **2.34** | | | schematic |
 | coarse interval over four segment 2 cells (%) | own, 1.0 (stretch) | 0.40 | 2.97 | 0.95 | extracted segment 3 |
 | tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 1.50 | 0.53 | 2.43 | extracted segment 3 |
@@ -57,7 +58,7 @@ Segment 3 is drawn and extracted, and every macro bench simulates the project's 
 | trim DAC largest step (%) | own, 2 | 1.96 | 1.89 | **2.06** | schematic |
 | vfine settled to 0.1% after the supply (ns) | plan, 100 | **366** | **329** | **427** | schematic |
 
-The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. The ripple and the 127/128 carry held at every corner in that run, where at ss_cold the settling ran to its count of 16 periods, because the filter node there scatters by 0.03 to 0.08 mV a period at the benches' truncation tolerance. The 15/16 carry takes the step from tap 0 to tap 1 of segment 3, the sharp launch edge against the slow coarse edges. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. The three rows of those steps come from the CI run of commit f9c5e9e, and the step from 16 to 15 carries the static 15/16 carry. In that run the settling at ss_cold ended after 9 periods, vctrl wandered by about 0.2 mV over the ripple window, and the ripple came to 0.394 LSB and DNL 127/128 to -0.57 LSB there. Both stand in `signoff/pending`. In the same run the trim bench gave no figure at ss_cold, because its dead-time block deck, which starts from an operating point at the full supply, stopped at its first time point on the iref node. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The trimmed frequency also fails at ss, 1.08 V and 105 C, where even code 31 leaves the period long. No bench of the project runs that condition, so no figure is given for it. The three trim DAC rows come from signoff sims of the trim_dac bench on commit e4246c2, which widened the DAC's range. The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
+The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. Its rows in the table, the DNL rows, the first pulse rows, the locked duty error and the ripple, come from signoff sims of the locked bench at each corner on commit 09de89b. Tap 0 of segment 3 now leaves its own cell, fired with the launch and starved by vctrl, about 0.7 LSB behind the launch's tap, which brought the 15/16 carry at ss_cold within its row and shortened it at tt and ff_hot. The rest of that carry is the sharp launch edge against the slow coarse edges. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. At ss_cold the pulse at code 128 scattered by 0.15 ns and the period by 0.5 ns from one period to the next, at the benches' truncation tolerance, so the ripple, DNL 127/128 and DNL 191/192 missed there. The same bench without the tap 0 cell (commit 938cec1) gave 0.26 LSB, -0.22 LSB and -0.24 LSB for them, and all three stand in `signoff/pending`. The segment 3 step row comes from signoff sims of the seg3 bench on commit 09de89b. The trim bench gave no figure at ss_cold in the CI run of commit f9c5e9e, because its dead-time block deck, which starts from an operating point at the full supply, stopped at its first time point on the iref node. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The trimmed frequency also fails at ss, 1.08 V and 105 C, where even code 31 leaves the period long. No bench of the project runs that condition, so no figure is given for it. The three trim DAC rows come from signoff sims of the trim_dac bench on commit e4246c2, which widened the DAC's range. The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
 
 The cells of the revised plan, with an output stage in every cell and a coarse cell of four segment 2 cells in series, a trim DAC whose outputs settle in about 100 ns, and the study of the simulator's step and tolerance, were built on branches and are recorded in Design notes with their figures, each with the reason it is not in main. The corner crossings, review finding 11 and the capture window of the code register were run outside CI and are recorded in Corner crossings and review finding 11 and in Design notes.
 
@@ -85,7 +86,7 @@ make test    # measurement tests, then signoff run on both configurations at onc
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: mbasp_cell, mbasp_cell_x4, mbasp_mux4, mbasp_pfd, mbasp_cp, mbasp_trim |
+| `xschem/` | leaf cells: mbasp_cell, mbasp_cell_x4, mbasp_tap0, mbasp_mux4, mbasp_pfd, mbasp_cp, mbasp_trim |
 | `layout/` | the KLayout script that draws segment 3 |
 | `spice/` | hand-written levels: the four segments, the calibration loop, reset, output and mbasp_core |
 | `benches/` | ngspice decks, their post-processors, the trim search, and the corner crossings and the time step study that CI does not run |
