@@ -330,9 +330,9 @@ Two faults kept it out of main. Its cascodes put the iref pin at 0.71, 0.96 and 
 Trim DAC range
 --------------
 
-The DAC sets the fine current to iref x (34.5 + code) / 51. The NMOS stacks sum into a PMOS diode that carries a quarter of it, and the fine and preset outputs mirror that diode four times at L = 2 um. The base has 34 fingers and a half-LSB finger eight devices deep, and the reference diode 51 fingers, so that code 16 sits near the nominal current while the range exceeds 60% of its middle.
+The DAC of main sets the fine current to iref x (36 + code) / 52. The NMOS stacks sum into a PMOS diode that carries a quarter of it, and the fine and preset outputs mirror that diode four times at L = 1 um. Its fine current at code 31 less code 0 comes to 58.56%, 58.17% and 58.42% of their mean at tt, ss_cold and ff_hot (signoff sim of the trim_dac bench on commit b5ecf8b), against the 60% that plus and minus 30% need, and the trim_range row stays pending.
 
-With the ratio (36 + code) / 52 and a 1 um mirror, the fine current at code 31 less code 0 came to 58.56%, 58.17% and 58.42% of their mean at tt, ss_cold and ff_hot (signoff sim of the trim_dac bench on commit b5ecf8b), against 60%. The stacks were not the cause. On the operating point at tt, the base and bit stacks carried the same current per finger within 0.4%, and the summing diode's current at code 31 over code 0 was 1.863 against the 1.861 of the ratio. The mirror from that diode to vfine gave 4.042 at code 0 and 3.967 at code 31. vfine, which is the replica's gate, rises from 0.644 to 0.790 V over the codes, so the output's Vds falls by 0.146 V while the diode's own Vds rises by 0.047 V. At L = 1 um that took 1.9% off the top of the range, and the old ratio left only 0.2 points above 60% before any loss.
+The stacks are not the cause. On the operating point at tt, the base and bit stacks carry the same current per finger within 0.4%, and the summing diode's current at code 31 over code 0 is 1.863 against the 1.861 of the ratio. The mirror from that diode to vfine gives 4.042 at code 0 and 3.967 at code 31. vfine, which is the replica's gate, rises from 0.644 to 0.790 V over the codes, so the output's Vds falls by 0.146 V while the diode's own Vds rises by 0.047 V. At L = 1 um that takes 1.9% off the top of the range, and the ratio leaves only 0.2 points above 60% before any loss.
 
 .. list-table::
    :header-rows: 1
@@ -343,38 +343,51 @@ With the ratio (36 + code) / 52 and a 1 um mirror, the fine current at code 31 l
      - Range ff_hot (%)
      - Largest step tt (%)
      - vfine settled tt (ns)
-   * - (36 + code) / 52, L = 1 um
+     - vfine short at 340 ns, ss_cold (mV)
+   * - (36 + code) / 52, L = 1 um, main
      - 58.56
      - 58.17
      - 58.42
      - 1.92
      - 328
+     - 0.15
    * - (34.5 + code) / 51, L = 1 um
      - 60.34
      - 59.95
      - 60.20
      - 1.96
      - 338
+     -
    * - (34 + code) / 51, L = 1 um
      - 60.96
      - 60.57
      - 60.82
      - 1.96
      - 326
+     -
    * - (36 + code) / 52, L = 2 um, widths doubled
      - 59.18
      - 58.93
      - 58.98
      - 1.93
      - 400
+     -
    * - (34.5 + code) / 51, L = 2 um, widths kept
      - 60.92
      - 60.70
      - 60.66
      - 1.96
      - 366
+     - 0.53
+   * - (34.5 + code) / 51, L = 1.5 um, widths 0.75
+     - 60.69
+     - 60.44
+     - 60.45
+     - 1.96
+     - 345
+     - 0.26
 
-The ratio (34 + code) / 51 held the range at L = 1 um, but it cut the current at code 31 by 1.0% at ss_cold, where even code 31 leaves the trimmed period long. L = 3 um did not settle vfine within the bench's 500 ns. The DAC of main, the last row, gives 1.96%, 1.89% and 2.06% for its largest step and 329 and 427 ns for vfine at ss_cold and ff_hot (signoff sim of the trim_dac bench on commit e4246c2). Its longer mirror added about 40 ns to the start-up, and the half-LSB finger about 10 ns. With the trim bench's dead-time deck given a 1 TOhm shunt on every node so that its operating point converges at ss_cold, a scratch copy of the trim bench on commit 938cec1 gave a trimmed frequency of -3.97% with code 31 at ss_cold, against -4.09% before the range widened.
+The half LSB of the base was a single finger eight devices deep, and the ratio (34 + code) / 51 was dropped because it cut the current at code 31 by 1.0% at ss_cold, where even code 31 leaves the trimmed period long. The DAC with the 2 um mirror and the ratio (34.5 + code) / 51 was built (commit e4246c2) and run. It gave 1.96%, 1.89% and 2.06% for its largest step, and a scratch copy of the trim bench whose dead-time deck has a 1 TOhm shunt on every node gave -3.97% at ss_cold with code 31 on commit 938cec1. But its slower start left vfine 0.53 mV short at ss_cold when the benches raise en at 340 ns, against 0.15 mV, so the first period of the lock bench fell off the first-order trajectory. The lock bench at ss_cold then judged 81 periods on commit 938cec1 and in the CI run of commit 98abe1f, because the fit over the whole run put the settled error 0.06 ns from the last eight periods, and the same fit without the first period comes within 0.03 ns of them. The trim bench at ff_hot chose code 8, whose current is 0.4% under that of code 7 before, and gave -3.99% against -3.24% with code 7 in the CI run of commit f9c5e9e. So that DAC is not in main. The last row's faster start was not run on the macro benches.
 
 Trim bench on block decks
 -------------------------

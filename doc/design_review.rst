@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below names a failing case that was worked through by hand, the fix that the plan now carries, and the bench or run that covers it. A second reading of the plan added finding 15. Findings 16 to 25 come from a review of the first whole-macro run and its figures, and were fixed or left open as the table says. Findings 26 to 30 come from a second review of the plan after segment 3 was drawn and the corners were run, repairs 31 to 38 from the figures of that run, repairs 39 to 46 from the review of the loop and the CI time, repair 47 from a step of the code onto tap 0, repair 48 from the trim DAC's range, and repair 49 from the 15/16 carry at ss_cold. No limit of the specification was eased for any of them.
+The plan was read before any circuit was drawn, by reviewers who had only the specification and the plan. Each finding below names a failing case that was worked through by hand, the fix that the plan now carries, and the bench or run that covers it. A second reading of the plan added finding 15. Findings 16 to 25 come from a review of the first whole-macro run and its figures, and were fixed or left open as the table says. Findings 26 to 30 come from a second review of the plan after segment 3 was drawn and the corners were run, repairs 31 to 38 from the figures of that run, repairs 39 to 46 from the review of the loop and the CI time, repair 47 from a step of the code onto tap 0, finding 48 from the trim DAC's range, and repair 49 from the 15/16 carry at ss_cold. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +250,8 @@ The plan was read before any circuit was drawn, by reviewers who had only the sp
    * - 48
      - The trim DAC's range was 58.2 to 58.6% of its middle against 60%, because vfine's swing compressed the summing PMOS mirror.
      - medium
-     - The mirror runs at L = 2 um and the ratio is (34.5 + code) / 51.
-     - trim_dac bench trim_range row.
+     - Open. A 2 um mirror with the ratio (34.5 + code) / 51 met it but slowed the start-up and broke lock at ss_cold.
+     - trim_dac bench trim_range row, pending.
    * - 49
      - The stronger select drivers shortened every tap 0 code, and DNL 15/16 at ss_cold reached 0.51 LSB.
      - medium

@@ -15,20 +15,20 @@ C {devices/ipin.sym} -400 -320 0 0 {name=p8 lab=t4}
 C {devices/opin.sym} -400 -280 0 0 {name=p9 lab=vfine}
 C {devices/iopin.sym} -400 -240 0 0 {name=p10 lab=vpreset}
 C {devices/opin.sym} -400 -200 0 0 {name=p11 lab=icp}
-T {i_fine = iref x (34.5 + code) / 51, the sum diode carries a quarter of it} -420 -680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=Msum l=2u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {i_fine = iref x (36 + code) / 52, the sum diode carries a quarter of it} -420 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -560 0 0 {name=Msum l=1u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -590 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 180 -560 0 0 {name=l2 lab=sum}
 C {devices/lab_pin.sym} 220 -530 0 1 {name=l3 lab=sum}
 C {devices/lab_pin.sym} 220 -560 0 1 {name=l4 lab=vdd}
 T {i_fine / 4 here keeps idd low} 140 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=Mfine l=2u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=Mfine l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -590 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 480 -560 0 0 {name=l6 lab=sum}
 C {devices/lab_pin.sym} 520 -530 0 1 {name=l7 lab=vfine}
 C {devices/lab_pin.sym} 520 -560 0 1 {name=l8 lab=vdd}
-T {4 x sum, wide for vdsat near 0.15 v, l 2u holds the ratio as vfine swings} 440 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=Mpreset l=2u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 x sum, wide for vdsat near 0.15 v} 440 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -560 0 0 {name=Mpreset l=1u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -590 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 780 -560 0 0 {name=l10 lab=sum}
 C {devices/lab_pin.sym} 820 -530 0 1 {name=l11 lab=vpreset}
@@ -58,42 +58,42 @@ C {devices/lab_pin.sym} 780 -360 0 0 {name=l26 lab=vpreset}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 820 -360 0 1 {name=l28 lab=vss}
 T {segment 2 density at tt lock} 740 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=Mdiode l=5u w=7.65u ng=51 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 200 0 0 {name=Mdiode l=5u w=7.8u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 170 0 1 {name=l29 lab=iref}
 C {devices/lab_pin.sym} -420 200 0 0 {name=l30 lab=iref}
 C {devices/lab_pin.sym} -380 230 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} -380 200 0 1 {name=l32 lab=vss}
-T {51 fingers, one finger is 4 lsb} -460 240 0 0 0.2 0.2 {}
+T {52 fingers, one finger is 4 lsb} -460 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=Mbaseswitch l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 -30 0 1 {name=l33 lab=sum}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} -80 30 0 1 {name=l35 lab=base_drain}
 C {devices/lab_pin.sym} -80 0 0 1 {name=l36 lab=vss}
 T {always on, copies the bit switch} -160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 160 0 0 {name=Mbase_1 l=5u w=5.1u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 160 0 0 {name=Mbase_1 l=5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 130 0 1 {name=l37 lab=base_drain}
 C {devices/lab_pin.sym} -120 160 0 0 {name=l38 lab=iref}
 C {devices/lab_pin.sym} -80 190 0 1 {name=l39 lab=base_1}
 C {devices/lab_pin.sym} -80 160 0 1 {name=l40 lab=vss}
-T {34 fingers, 34 lsb, 1 of 4} -160 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 320 0 0 {name=Mbase_2 l=5u w=5.1u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {36 fingers, 36 lsb, 1 of 4} -160 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 320 0 0 {name=Mbase_2 l=5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 290 0 1 {name=l41 lab=base_1}
 C {devices/lab_pin.sym} -120 320 0 0 {name=l42 lab=iref}
 C {devices/lab_pin.sym} -80 350 0 1 {name=l43 lab=base_2}
 C {devices/lab_pin.sym} -80 320 0 1 {name=l44 lab=vss}
-T {34 fingers, 34 lsb, 2 of 4} -160 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 480 0 0 {name=Mbase_3 l=5u w=5.1u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {36 fingers, 36 lsb, 2 of 4} -160 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 480 0 0 {name=Mbase_3 l=5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 450 0 1 {name=l45 lab=base_2}
 C {devices/lab_pin.sym} -120 480 0 0 {name=l46 lab=iref}
 C {devices/lab_pin.sym} -80 510 0 1 {name=l47 lab=base_3}
 C {devices/lab_pin.sym} -80 480 0 1 {name=l48 lab=vss}
-T {34 fingers, 34 lsb, 3 of 4} -160 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 640 0 0 {name=Mbase_4 l=5u w=5.1u ng=34 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {36 fingers, 36 lsb, 3 of 4} -160 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 640 0 0 {name=Mbase_4 l=5u w=5.4u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -80 610 0 1 {name=l49 lab=base_3}
 C {devices/lab_pin.sym} -120 640 0 0 {name=l50 lab=iref}
 C {devices/lab_pin.sym} -80 670 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} -80 640 0 1 {name=l52 lab=vss}
-T {34 fingers, 34 lsb, 4 of 4} -160 680 0 0 0.2 0.2 {}
+T {36 fingers, 36 lsb, 4 of 4} -160 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mbit0switch l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l53 lab=sum}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l54 lab=t0}
@@ -249,71 +249,23 @@ C {devices/lab_pin.sym} 1720 130 0 1 {name=l153 lab=pump}
 C {devices/lab_pin.sym} 1680 160 0 0 {name=l154 lab=iref}
 C {devices/lab_pin.sym} 1720 190 0 1 {name=l155 lab=pump_1}
 C {devices/lab_pin.sym} 1720 160 0 1 {name=l156 lab=vss}
-T {13 fingers for 0.64 ua, 1 of 4} 1640 200 0 0 0.2 0.2 {}
+T {13 fingers for 0.63 ua, 1 of 4} 1640 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 320 0 0 {name=Mpump_2 l=5u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 290 0 1 {name=l157 lab=pump_1}
 C {devices/lab_pin.sym} 1680 320 0 0 {name=l158 lab=iref}
 C {devices/lab_pin.sym} 1720 350 0 1 {name=l159 lab=pump_2}
 C {devices/lab_pin.sym} 1720 320 0 1 {name=l160 lab=vss}
-T {13 fingers for 0.64 ua, 2 of 4} 1640 360 0 0 0.2 0.2 {}
+T {13 fingers for 0.63 ua, 2 of 4} 1640 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 480 0 0 {name=Mpump_3 l=5u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 450 0 1 {name=l161 lab=pump_2}
 C {devices/lab_pin.sym} 1680 480 0 0 {name=l162 lab=iref}
 C {devices/lab_pin.sym} 1720 510 0 1 {name=l163 lab=pump_3}
 C {devices/lab_pin.sym} 1720 480 0 1 {name=l164 lab=vss}
-T {13 fingers for 0.64 ua, 3 of 4} 1640 520 0 0 0.2 0.2 {}
+T {13 fingers for 0.63 ua, 3 of 4} 1640 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 640 0 0 {name=Mpump_4 l=5u w=1.95u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 610 0 1 {name=l165 lab=pump_3}
 C {devices/lab_pin.sym} 1680 640 0 0 {name=l166 lab=iref}
 C {devices/lab_pin.sym} 1720 670 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 1720 640 0 1 {name=l168 lab=vss}
-T {13 fingers for 0.64 ua, 4 of 4} 1640 680 0 0 0.2 0.2 {}
+T {13 fingers for 0.63 ua, 4 of 4} 1640 680 0 0 0.2 0.2 {}
 T {unit finger 0.15u x 5u, an lsb is four in series (3 um2 of gate, sigma about 2%)} -420 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 160 0 0 {name=Mbase_half_1 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 130 0 1 {name=l169 lab=base_drain}
-C {devices/lab_pin.sym} 1980 160 0 0 {name=l170 lab=iref}
-C {devices/lab_pin.sym} 2020 190 0 1 {name=l171 lab=base_half_1}
-C {devices/lab_pin.sym} 2020 160 0 1 {name=l172 lab=vss}
-T {1 finger, half an lsb, 1 of 8} 1940 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 320 0 0 {name=Mbase_half_2 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 290 0 1 {name=l173 lab=base_half_1}
-C {devices/lab_pin.sym} 1980 320 0 0 {name=l174 lab=iref}
-C {devices/lab_pin.sym} 2020 350 0 1 {name=l175 lab=base_half_2}
-C {devices/lab_pin.sym} 2020 320 0 1 {name=l176 lab=vss}
-T {1 finger, half an lsb, 2 of 8} 1940 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 480 0 0 {name=Mbase_half_3 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 450 0 1 {name=l177 lab=base_half_2}
-C {devices/lab_pin.sym} 1980 480 0 0 {name=l178 lab=iref}
-C {devices/lab_pin.sym} 2020 510 0 1 {name=l179 lab=base_half_3}
-C {devices/lab_pin.sym} 2020 480 0 1 {name=l180 lab=vss}
-T {1 finger, half an lsb, 3 of 8} 1940 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 640 0 0 {name=Mbase_half_4 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 610 0 1 {name=l181 lab=base_half_3}
-C {devices/lab_pin.sym} 1980 640 0 0 {name=l182 lab=iref}
-C {devices/lab_pin.sym} 2020 670 0 1 {name=l183 lab=base_half_4}
-C {devices/lab_pin.sym} 2020 640 0 1 {name=l184 lab=vss}
-T {1 finger, half an lsb, 4 of 8} 1940 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=Mbase_half_5 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 770 0 1 {name=l185 lab=base_half_4}
-C {devices/lab_pin.sym} 1980 800 0 0 {name=l186 lab=iref}
-C {devices/lab_pin.sym} 2020 830 0 1 {name=l187 lab=base_half_5}
-C {devices/lab_pin.sym} 2020 800 0 1 {name=l188 lab=vss}
-T {1 finger, half an lsb, 5 of 8} 1940 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 960 0 0 {name=Mbase_half_6 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 930 0 1 {name=l189 lab=base_half_5}
-C {devices/lab_pin.sym} 1980 960 0 0 {name=l190 lab=iref}
-C {devices/lab_pin.sym} 2020 990 0 1 {name=l191 lab=base_half_6}
-C {devices/lab_pin.sym} 2020 960 0 1 {name=l192 lab=vss}
-T {1 finger, half an lsb, 6 of 8} 1940 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1120 0 0 {name=Mbase_half_7 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1090 0 1 {name=l193 lab=base_half_6}
-C {devices/lab_pin.sym} 1980 1120 0 0 {name=l194 lab=iref}
-C {devices/lab_pin.sym} 2020 1150 0 1 {name=l195 lab=base_half_7}
-C {devices/lab_pin.sym} 2020 1120 0 1 {name=l196 lab=vss}
-T {1 finger, half an lsb, 7 of 8} 1940 1160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1280 0 0 {name=Mbase_half_8 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1250 0 1 {name=l197 lab=base_half_7}
-C {devices/lab_pin.sym} 1980 1280 0 0 {name=l198 lab=iref}
-C {devices/lab_pin.sym} 2020 1310 0 1 {name=l199 lab=vss}
-C {devices/lab_pin.sym} 2020 1280 0 1 {name=l200 lab=vss}
-T {1 finger, half an lsb, 8 of 8} 1940 1320 0 0 0.2 0.2 {}

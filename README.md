@@ -20,7 +20,7 @@ MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a har
 | iref | input | 10 uA reference current, sunk by the macro |
 | en | input | high runs the line; low holds the line in precharge, clears pwm and the code register, and presets vctrl. Raise en no sooner than 340 ns after the supply is up, as every macro bench does. With en high from power-up the first period is far longer than the start-up row allows, because vctrl is preset only while en is low |
 | d[7:0] | input | duty code, captured at the end of each period and used in the next; change it only after a sync edge |
-| t[4:0] | input | frequency trim, a fine current of iref x (34.5 + code) / 51, 0.69 to 1.29 of its value at code 16 at tt, in steps of 1.96% of 10 uA |
+| t[4:0] | input | frequency trim, a fine current of iref x (36 + code) / 52, 0.70 to 1.28 of its value at code 16 at tt, in steps of 1.92% of 10 uA |
 | pwm | output | pulse of d x T/256 plus a fixed offset |
 | sync | output | toggles once a period |
 
@@ -54,11 +54,11 @@ Segment 3 is drawn and extracted, and every macro bench simulates the project's 
 | coarse delay sigma over mean, 20 samples (%) | own, 1.4 | **2.34** | | | schematic |
 | coarse interval over four segment 2 cells (%) | own, 1.0 (stretch) | 0.40 | 2.97 | 0.95 | extracted segment 3 |
 | tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 1.50 | 0.53 | 2.43 | extracted segment 3 |
-| trim DAC range, code 31 less code 0 over their mean (%) | 60 | 60.92 | 60.70 | 60.66 | schematic |
-| trim DAC largest step (%) | own, 2 | 1.96 | 1.89 | **2.06** | schematic |
-| vfine settled to 0.1% after the supply (ns) | plan, 100 | **366** | **329** | **427** | schematic |
+| trim DAC range, code 31 less code 0 over their mean (%) | 60 | **58.56** | **58.17** | **58.42** | schematic |
+| trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** | schematic |
+| vfine settled to 0.1% after the supply (ns) | plan, 100 | **328** | **289** | **387** | schematic |
 
-The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. Its rows in the table, the DNL rows, the first pulse rows, the locked duty error and the ripple, come from signoff sims of the locked bench at each corner on commit 09de89b. Tap 0 of segment 3 now leaves its own cell, fired with the launch and starved by vctrl, about 0.7 LSB behind the launch's tap, which brought the 15/16 carry at ss_cold within its row and shortened it at tt and ff_hot. The rest of that carry is the sharp launch edge against the slow coarse edges. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. At ss_cold the pulse at code 128 scattered by 0.15 ns and the period by 0.5 ns from one period to the next, at the benches' truncation tolerance, so the ripple, DNL 127/128 and DNL 191/192 missed there. The same bench without the tap 0 cell (commit 938cec1) gave 0.26 LSB, -0.22 LSB and -0.24 LSB for them, and all three stand in `signoff/pending`. The segment 3 step row comes from signoff sims of the seg3 bench on commit 09de89b. The trim bench gave no figure at ss_cold in the CI run of commit f9c5e9e, because its dead-time block deck, which starts from an operating point at the full supply, stopped at its first time point on the iref node. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The trimmed frequency also fails at ss, 1.08 V and 105 C, where even code 31 leaves the period long. No bench of the project runs that condition, so no figure is given for it. The three trim DAC rows come from signoff sims of the trim_dac bench on commit e4246c2, which widened the DAC's range. The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
+The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. Its rows in the table, the DNL rows, the first pulse rows, the locked duty error and the ripple, come from signoff sims of the locked bench at each corner on commit 09de89b. Tap 0 of segment 3 now leaves its own cell, fired with the launch and starved by vctrl, about 0.7 LSB behind the launch's tap, which brought the 15/16 carry at ss_cold within its row and shortened it at tt and ff_hot. The rest of that carry is the sharp launch edge against the slow coarse edges. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. At ss_cold the pulse at code 128 scattered by 0.15 ns and the period by 0.5 ns from one period to the next, at the benches' truncation tolerance, so the ripple, DNL 127/128 and DNL 191/192 missed there. The same bench without the tap 0 cell (commit 938cec1) gave 0.26 LSB, -0.22 LSB and -0.24 LSB for them, and all three stand in `signoff/pending`. The segment 3 step row comes from signoff sims of the seg3 bench on commit 09de89b. The trim bench gave no figure at ss_cold in the CI run of commit f9c5e9e, because its dead-time block deck, which starts from an operating point at the full supply, stopped at its first time point on the iref node. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The trimmed frequency also fails at ss, 1.08 V and 105 C, where even code 31 leaves the period long. No bench of the project runs that condition, so no figure is given for it. The three trim DAC rows come from signoff sims of the trim_dac bench on commit b5ecf8b, whose DAC is that of main. A DAC with a 2 um summing mirror and the ratio (34.5 + code) / 51 met the range at every corner, but it slowed the bias start-up enough to break the lock row at ss_cold and moved the trimmed frequency at ff_hot from -3.24% to -3.99%, so it is not in main (Design notes, section "Trim DAC range"). The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
 
 The cells of the revised plan, with an output stage in every cell and a coarse cell of four segment 2 cells in series, a trim DAC whose outputs settle in about 100 ns, and the study of the simulator's step and tolerance, were built on branches and are recorded in Design notes with their figures, each with the reason it is not in main. The corner crossings, review finding 11 and the capture window of the code register were run outside CI and are recorded in Corner crossings and review finding 11 and in Design notes.
 
