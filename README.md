@@ -30,17 +30,17 @@ Segment 3 is drawn and extracted, and every macro bench simulates the project's 
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| DNL 3/4 (LSB) | within 0.5 | 0.25 | 0.29 | 0.12 | extracted segment 3 |
-| DNL 15/16 (LSB) | within 0.5 | **1.43** | -0.08 | **2.28** | extracted segment 3 |
+| DNL 3/4 (LSB) | within 0.5 | 0.26 | 0.27 | 0.13 | extracted segment 3 |
+| DNL 15/16 (LSB) | within 0.5 | **1.42** | -0.08 | **2.30** | extracted segment 3 |
 | DNL 15/16 at ss_cold (LSB) | own, within 0.5 | | -0.08 | | extracted segment 3 |
-| DNL 63/64 (LSB) | within 0.5 | 0.00 | -0.43 | -0.01 | extracted segment 3 |
-| DNL 127/128 (LSB) | within 0.5 | -0.06 | **-0.67** | -0.32 | extracted segment 3 |
-| DNL 191/192 (LSB) | within 0.5 | -0.03 | **-0.64** | -0.08 | extracted segment 3 |
-| first pulse at 15 after 16 less the held pulse (LSB) | own, within 0.5 | 0.012 | -0.011 | -0.006 | extracted segment 3 |
-| step from 16 to 15 in its first period less one LSB (LSB) | own, within 0.5 | **-1.43** | 0.06 | **-2.29** | extracted segment 3 |
-| first pulse at 3 after 127 less the held pulse (LSB) | own, within 0.5 | 0.008 | 0.003 | 0.003 | extracted segment 3 |
-| duty error, locked (%) | 1.5 | **2.37** | **2.79** | **2.25** | extracted segment 3 |
-| pulse width ripple at code 128 (LSB) | 0.2 | 0.023 | **0.324** | 0.095 | extracted segment 3 |
+| DNL 63/64 (LSB) | within 0.5 | 0.00 | -0.47 | -0.02 | extracted segment 3 |
+| DNL 127/128 (LSB) | within 0.5 | 0.20 | -0.43 | -0.14 | extracted segment 3 |
+| DNL 191/192 (LSB) | within 0.5 | 0.10 | -0.32 | -0.09 | extracted segment 3 |
+| first pulse at 15 after 16 less the held pulse (LSB) | own, within 0.5 | 0.020 | 0.009 | 0.019 | extracted segment 3 |
+| step from 16 to 15 in its first period less one LSB (LSB) | own, within 0.5 | **-1.43** | 0.04 | **-2.30** | extracted segment 3 |
+| first pulse at 3 after 127 less the held pulse (LSB) | own, within 0.5 | 0.010 | 0.003 | -0.004 | extracted segment 3 |
+| duty error, locked (%) | 1.5 | **2.38** | **2.80** | **2.29** | extracted segment 3 |
+| pulse width ripple at code 128 (LSB) | 0.2 | 0.027 | **0.324** | 0.090 | extracted segment 3 |
 | supply current at code 128 (uA) | 200 (tt) | 127.0 | | | extracted segment 3 |
 | duty error, cold start to code steps (%) | 1.0 (tt) | **1.84** | | | extracted segment 3 |
 | first period after enable (ns) | 250 | 120.1 | 148.7 | 103.3 | extracted segment 3 |
@@ -58,7 +58,7 @@ Segment 3 is drawn and extracted, and every macro bench simulates the project's 
 | trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** | schematic |
 | vfine settled to 0.1% after the supply (ns) | plan, 100 | **328** | **289** | **387** | schematic |
 
-The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. Its rows in the table, the DNL rows, the first pulse rows, the locked duty error and the ripple, come from signoff sims of the locked bench at each corner on commit 09de89b. Tap 0 of segment 3 now leaves its own cell, fired with the launch and starved by vctrl, about 0.7 LSB behind the launch's tap, which brought the 15/16 carry at ss_cold within its row and shortened it at tt and ff_hot. The rest of that carry is the sharp launch edge against the slow coarse edges. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. At ss_cold the pulse at code 128 scattered by 0.15 ns and the period by 0.5 ns from one period to the next, at the benches' truncation tolerance, so the ripple, DNL 127/128 and DNL 191/192 missed there. The same bench without the tap 0 cell (commit 938cec1) gave 0.26 LSB, -0.22 LSB and -0.24 LSB for them, and all three stand in `signoff/pending`. The segment 3 step row comes from signoff sims of the seg3 bench on commit 09de89b. The trim bench gave no figure at ss_cold in the CI run of commit f9c5e9e, because its dead-time block deck, which starts from an operating point at the full supply, stopped at its first time point on the iref node. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The trimmed frequency also fails at ss, 1.08 V and 105 C, where even code 31 leaves the period long. No bench of the project runs that condition, so no figure is given for it. The three trim DAC rows come from signoff sims of the trim_dac bench on commit b5ecf8b, whose DAC is that of main. A DAC with a 2 um summing mirror and the ratio (34.5 + code) / 51 met the range at every corner, but it slowed the bias start-up enough to break the lock row at ss_cold and moved the trimmed frequency at ff_hot from -3.24% to -3.99%, so it is not in main (Design notes, section "Trim DAC range"). The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
+The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. Its rows in the table, the DNL rows, the first pulse rows, the locked duty error and the ripple, come from the CI run of commit 06d6434. Tap 0 of segment 3 now leaves its own cell, fired with the launch and starved by vctrl, about 0.7 LSB behind the launch's tap, which brought the 15/16 carry at ss_cold within its row and shortened it at tt and ff_hot. The rest of that carry is the sharp launch edge against the slow coarse edges. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. At ss_cold the pulse at code 128 scattered by 0.15 ns and the period by 0.5 ns from one period to the next, at the benches' truncation tolerance, so the ripple missed there and stands in `signoff/pending`. The segment 3 step row comes from signoff sims of the seg3 bench on commit 09de89b. The trim bench gave no figure at ss_cold in the CI run of commit f9c5e9e, because its dead-time block deck, which starts from an operating point at the full supply, stopped at its first time point on the iref node. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The trimmed frequency also fails at ss, 1.08 V and 105 C, where even code 31 leaves the period long. No bench of the project runs that condition, so no figure is given for it. The three trim DAC rows come from signoff sims of the trim_dac bench on commit b5ecf8b, whose DAC is that of main. A DAC with a 2 um summing mirror and the ratio (34.5 + code) / 51 met the range at every corner, but it slowed the bias start-up enough to break the lock row at ss_cold and moved the trimmed frequency at ff_hot from -3.24% to -3.99%, so it is not in main (Design notes, section "Trim DAC range"). The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
 
 The cells of the revised plan, with an output stage in every cell and a coarse cell of four segment 2 cells in series, a trim DAC whose outputs settle in about 100 ns, and the study of the simulator's step and tolerance, were built on branches and are recorded in Design notes with their figures, each with the reason it is not in main. The corner crossings, review finding 11 and the capture window of the code register were run outside CI and are recorded in Corner crossings and review finding 11 and in Design notes.
 
