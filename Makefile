@@ -66,3 +66,19 @@ build/extracted/mbasp_seg3.spice: build/gds/mbasp_seg3.gds $(SEG3_SCHEMATIC) sig
 build/pex/mbasp_seg3.spice: build/extracted/mbasp_seg3.spice python/mbasp/junctions.py
 	@mkdir -p build/pex
 	PYTHONPATH=python python3 -m mbasp.junctions $< $@
+
+# the locked model over 256 codes at three corners, each from its own block decks; the plot in doc/
+# is committed, so it is remade only here
+SWEEP_CORNERS := tt ss_cold ff_hot
+PLOT_PYTHON ?= $(firstword $(foreach python,python3 $(PYTHON_EXE),$(shell $(python) -c 'import matplotlib' 2>/dev/null && echo $(python))))
+.PHONY: sweep
+sweep: netlist layout extract
+	@mkdir -p build/sweep
+	@for corner in $(SWEEP_CORNERS); do \
+		rm -f build/sweep/$$corner.csv; \
+		signoff sim model/sweep.toml sweep --corner $$corner --out build/runs/sweep_$$corner > build/sweep/$$corner.log 2>&1; \
+		status=$$?; cat build/sweep/$$corner.log; \
+		test $$status -eq 0 && test -s build/sweep/$$corner.csv || exit 1; \
+	done
+	@test -n "$(PLOT_PYTHON)" || { echo "no python with matplotlib; give PLOT_PYTHON"; exit 1; }
+	$(PLOT_PYTHON) benches/sweep.py --plot doc/model_sweep.png

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import functools
 import os
 import subprocess
 import sys
@@ -7,13 +6,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np
 
 from mbasp import MeasureError
 from mbasp.edges import crossings, first_in_periods, launches
 from mbasp.metrics import first_order_fit
+from mbasp.model import run_model
 from mbasp.waves import read_wrdata
+# model_params imports this file, so its names are taken at call time
+import model_params
+import trim_logic
 
 PERIOD_NS = 100.0
 SETTLE = 6
@@ -25,8 +29,11 @@ MIN_FIT_GAIN = 0.05
 UNTRIMMED = 16
 # the macro idles with en low until the trim dac's bias is up; shorten it once the dac starts faster
 EN_RISE_NS = 340
-# each new block estimate of the coarse ratio may move the code again, and each costs a segment 3 run
-RATIO_RUNS = 3
+# the search counts 50 MHz tester cycles over 256 sync periods, 1280 at 100 ns
+TESTER_NS = 20.0
+WINDOW_PERIODS = 256
+TARGET = round(WINDOW_PERIODS * PERIOD_NS / TESTER_NS)
+SEARCH = [ROOT / "model/mbasp_model.sv", ROOT / "rtl/mbasp_trim_search.sv", ROOT / "tb/mbasp_trim_search_corner_tb.sv"]
 # bisection on vctrl from 0.25 V to vdd - 0.25 V, to about 0.05 mV
 LOCK_STEPS = 14
 # segment 3 is not a level here, signoff's netlist holds its extracted cell as in the macro benches
@@ -97,30 +104,6 @@ xphib phib clk vdd 0 sg13g2_inv_8
 """
 
 
-# the search asks for the same code twice at its last step
-@functools.cache
-def row_time_ns(folder, code, temp, vdd):
-    """sixteen fine cells from the segment 3 mux output, the reference row's own delay"""
-    deck = f"""mbasp fine row at trim code {code}
-{header(temp)}{includes("mbasp_seg1")}{bias(code, vdd)}{CLOCK.format(vdd=vdd)}
-xlaunch vdd 0 phib phib vfine start tap0 mbasp_cell
-xgroup vdd 0 tap0 0 0 0 vdd 0 0 0 0 vdd vdd vdd phi group0 mbasp_mux4
-xtop vdd 0 group0 0 0 0 vdd 0 0 0 0 vdd vdd vdd phi m3 mbasp_mux4
-xseg1 vdd 0 m3 phib vfine row mbasp_seg1
-.control
-save v(m3) v(row)
-tran 50p 16n
-meas tran tm3 when v(m3)={vdd / 2} rise=1
-meas tran trow when v(row)={vdd / 2} rise=1
-let span = (trow - tm3) * 1e9
-echo "row_ns = $&span"
-.endc
-.end
-"""
-    return printed(simulate(folder, f"row_{temp:g}_{code}", deck), "row_ns", f"row at code {code}, {temp:g} C")
-
-
-@functools.cache
 def locked_vctrl(folder, code, temp, vdd):
     """vctrl at which four segment 2 cells take the row's time from the same m3 edge, as the loop locks"""
     high = 0.8 * vdd
@@ -172,160 +155,8 @@ echo "vctrl_v = $&m"
     return vctrl
 
 
-@functools.cache
-def seg3_ns(folder, code, temp, vdd):
-    """launch to end of the sixteen extracted coarse cells at the locked vctrl of this code"""
-    vctrl = locked_vctrl(folder, code, temp, vdd)
-    deck = f"""mbasp segment 3 at the locked vctrl of trim code {code}
-{header(temp)}vdd vdd 0 {vdd}
-{CLOCK.format(vdd=vdd)}vctrl vctrl 0 {vctrl}
-xlaunch vdd 0 phib phib vdd start tap0 mbasp_cell
-xseg3 vdd 0 start tap0 phi phib vctrl vdd 0 0 0 0 vdd vdd vdd vdd 0 0 0 0 vdd vdd vdd end m3 mbasp_seg3
-xwirem3 m3 0 cparasitic c=4f
-xrep vdd 0 end 0 0 0 vdd 0 0 0 0 vdd vdd vdd phi rep mbasp_mux4
-.control
-save v(start) v(end)
-stop when time > 10n
-tran 50p 600n
-delete all
-stop when v(end) > {0.8 * vdd}
-resume
-let tstart = -1
-let tend = -1
-meas tran tstart when v(start)={vdd / 2} rise=1
-meas tran tend when v(end)={vdd / 2} rise=1
-if tend > tstart
-  if tstart > 0
-    let span = (tend - tstart) * 1e9
-    echo "seg3_ns = $&span"
-  end
-end
-.endc
-.end
-"""
-    return printed(simulate(folder, f"seg3_{temp:g}_{code}", deck), "seg3_ns", f"segment 3 at code {code}, {temp:g} C")
-
-
-@functools.cache
-def dead_ns(folder, code, temp, vdd):
-    """end of segment 3 to the next start, through the reset block with every phi and phib load of the core.
-
-    The end edge comes from three schematic coarse cells behind a copy of the launch, so that the
-    period is short, and the code register stays at 0 so that no select moves.
-    """
-    vctrl = locked_vctrl(folder, code, temp, vdd)
-    deck = f"""mbasp dead time at the locked vctrl of trim code {code}
-{header(temp)}{includes("mbasp_seg2", "mbasp_seg1", "mbasp_seg0", "mbasp_reset", "mbasp_out")}{bias(code, vdd)}
-vctrl vctrl 0 {vctrl}
-ven en 0 pwl(0 0 2n 0 2.1n {vdd})
-vdlow dlow 0 0
-xseg3 vdd 0 start tap0 phi phib vctrl c0 c1 c2 c3 cb0 cb1 cb2 cb3 e0 e1 e2 e3 eb0 eb1 eb2 eb3 end3 m3 mbasp_seg3
-xseg2 vdd 0 m3 phi phib vctrl b0 b1 b2 b3 bb0 bb1 bb2 bb3 cal m2 mbasp_seg2
-xseg1 vdd 0 m3 phib vfine row mbasp_seg1
-xpfd vdd 0 row cal phi up upb dn dnb mbasp_pfd
-xseg0 vdd 0 m2 phi phib vfine a0 a1 a2 a3 ab0 ab1 ab2 ab3 m0 mbasp_seg0
-xreset vdd 0 en end row cal m0 phi phib vctrl enb start tap0 mbasp_reset
-xout vdd 0 en enb phi phib m0 dlow dlow dlow dlow dlow dlow dlow dlow
-+ a0 a1 a2 a3 ab0 ab1 ab2 ab3 b0 b1 b2 b3 bb0 bb1 bb2 bb3
-+ c0 c1 c2 c3 cb0 cb1 cb2 cb3 e0 e1 e2 e3 eb0 eb1 eb2 eb3 pwm sync mbasp_out
-xwirevctrl vctrl 0 cparasitic c=20f
-xwirevfine vfine 0 cparasitic c=30f
-xwirem3 m3 0 cparasitic c=4f
-xpwmload pwm_load pwm vdd 0 sg13g2_inv_1
-xsyncload sync_load sync vdd 0 sg13g2_inv_1
-xearly vdd 0 phib phib vdd early early_tap mbasp_cell
-xlast0 vdd 0 early phib vctrl last1 last1_tap mbasp_cell_x4
-xlast1 vdd 0 last1 phib vctrl last2 last2_tap mbasp_cell_x4
-xlast2 vdd 0 last2 phib vctrl end end_tap mbasp_cell_x4
-.control
-save v(start) v(end) v(row) v(cal) v(m0) v(xreset.endrep)
-stop when time > 4n
-tran 50p 300n
-delete all
-stop when v(end) > {0.8 * vdd}
-resume
-delete all
-stop when v(start) < {0.2 * vdd}
-resume
-delete all
-stop when v(start) > {0.8 * vdd}
-resume
-let tend = -1
-let tstart = -1
-let trow = -1
-let tcal = -1
-let tm0 = -1
-let trep = -1
-meas tran tend when v(end)={vdd / 2} rise=1
-meas tran tstart when v(start)={vdd / 2} rise=2
-meas tran trow when v(row)={vdd / 2} rise=1
-meas tran tcal when v(cal)={vdd / 2} rise=1
-meas tran tm0 when v(m0)={vdd / 2} rise=1
-meas tran trep when v(xreset.endrep)={vdd / 2} rise=1
-echo "edges_ns = $&tend $&tstart $&trow $&tcal $&tm0 $&trep"
-.endc
-.end
-"""
-    out = simulate(folder, f"dead_{temp:g}_{code}", deck)
-    what = f"dead time at code {code}, {temp:g} C, see dead_{temp:g}_{code}.log"
-    line = [line for line in out.splitlines() if line.startswith("edges_ns = ")]
-    if not line:
-        raise MeasureError(f"{what}: no edges printed")
-    end, start, row, cal, m0, replica = (float(value) for value in line[0].split("=")[1].split())
-    if min(end, start, row, cal, m0, replica) <= 0:
-        raise MeasureError(f"{what}: an edge is missing")
-    # in lock the replica end is the last edge into the reset's and, as the plan asks
-    if replica <= max(row, cal, m0):
-        raise MeasureError(f"{what}: row, cal or m0 came after the replica end")
-    if start <= end:
-        raise MeasureError(f"{what}: the second start is not after the end")
-    return (start - end) * 1e9
-
-
-class Blocks:
-    """the locked period at a temperature from block decks, T = 16 coarse cells + dead time"""
-
-    def __init__(self, folder, temp, vdd):
-        self.folder, self.temp, self.vdd = folder, temp, vdd
-        self.dead = dead_ns(folder, UNTRIMMED, temp, vdd)
-
-    def row(self, code):
-        return row_time_ns(self.folder, code, self.temp, self.vdd)
-
-    def ratio(self, code):
-        """segment 3 over the fine row at the same code, which moves with the bias"""
-        return seg3_ns(self.folder, code, self.temp, self.vdd) / self.row(code)
-
-    def period(self, code):
-        return self.dead + self.row(code) * self.ratio(code)
-
-    def search(self, ratio_code):
-        """binary search, most significant bit first, for the row time that gives a 100 ns period"""
-        target = (PERIOD_NS - self.dead) / self.ratio(ratio_code)
-        code = 0
-        for bit in reversed(range(5)):
-            trial = code | (1 << bit)
-            if self.row(trial) > target:
-                code = trial
-        if code < 31 and abs(self.row(code + 1) - target) < abs(self.row(code) - target):
-            code += 1
-        return code
-
-    def trim(self):
-        """search from the untrimmed ratio, again from each new code's own ratio while the code moves,
-        and the measured code nearest 100 ns stands"""
-        measured = [UNTRIMMED]
-        code = self.search(UNTRIMMED)
-        while code not in measured and len(measured) < RATIO_RUNS:
-            measured.append(code)
-            code = self.search(code)
-        if code not in measured:
-            raise MeasureError(f"{self.temp:g} C: the code still moved after {RATIO_RUNS} segment 3 runs ({measured}, then {code})")
-        return min(measured, key=lambda code: abs(self.period(code) - PERIOD_NS))
-
-
 def macro_period_ns(folder, code, vdd, vctrl):
-    """the whole macro at this trim code, from vctrl held at the block estimate of its lock until en rises.
+    """the whole macro at this trim code, from vctrl held at the model's estimate of its lock until en rises.
 
     Gives the settled period of the fit, the mean dead time of the measured periods, every period,
     vctrl at each measured launch and the fitted gain.
@@ -333,7 +164,7 @@ def macro_period_ns(folder, code, vdd, vctrl):
     name = f"macro_{code}"
     # a supply ramp with uic, because the whole macro has no operating point at ss_cold. From
     # the pump's preset the period at tt still fell by 0.8 ns a period over the measured periods,
-    # so the filter is held at the block estimate instead and opened before the first launch
+    # so the filter is held at the model's estimate instead and opened before the first launch
     deck = f"""mbasp whole macro at trim code {code}
 {header()}{includes(*LEVELS)}.param code=128 trim={code} enable=0 supply0=0 tramp=5n rise=1 ten={EN_RISE_NS}n
 .include {ROOT}/benches/macro.sp
@@ -391,21 +222,58 @@ def error_pct(period_ns):
     return (PERIOD_NS / period_ns - 1) * 100
 
 
+def found_code(out, what):
+    """the one trim code that the corner bench prints as 'trim_code = N'"""
+    code = trim_logic.figure(out, "trim_code", what)
+    if code > 31:
+        raise MeasureError(f"{what}: trim code {code} is out of range")
+    return code
+
+
+def search(folder, params, name):
+    """the trim search logic against the model with these parameters, for a 100 ns period"""
+    plusargs = [f"+params={Path(params).resolve()}", f"+target={TARGET}"]
+    out = trim_logic.simulate(folder, name, "mbasp_trim_search_corner_tb", SEARCH, plusargs)
+    return found_code(out, f"{name}, see {folder / name}.log")
+
+
+def model_locked(folder, params, code):
+    """the model's locked period and vctrl at this trim code"""
+    return run_model(folder / f"model_trim_{code}", params, [128], trim=code)
+
+
+def params_at(folder, temp):
+    """the model's parameters at the corner's process and supply and another temperature"""
+    saved = os.environ["SIGNOFF_TEMP"]
+    os.environ["SIGNOFF_TEMP"] = f"{temp:g}"
+    try:
+        return model_params.block_params(folder)
+    finally:
+        os.environ["SIGNOFF_TEMP"] = saved
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     spiceinit(folder)
 
-    # search on blocks at the corner, then the code that a 27 C trim gives, on blocks at 27 C
-    corner = Blocks(folder, temp, vdd)
-    found = corner.trim()
-    found_27 = found if temp == 27 else Blocks(folder, 27, vdd).trim()
+    # the search on the model at the corner, then on the model at 27 C for the drift
+    params = model_params.block_params(folder / "model")
+    found = search(folder, params, "search")
+    found_27 = found if temp == 27 else search(folder, params_at(folder / "model_27c", 27), "search_27c")
 
-    # the one macro run of the bench confirms the found code
-    vctrl = locked_vctrl(folder, found, temp, vdd)
+    # the model at the corner, locked at the found code, the untrimmed code and the 27 C code
+    estimates = folder / "estimates"
+    trimmed = model_locked(estimates, params, found)
+    untrimmed = model_locked(estimates, params, UNTRIMMED)
+    drifted = model_locked(estimates, params, found_27)
+
+    # the one macro run of the bench confirms the found code, from the model's lock at that code
+    vctrl = trimmed.vctrl_v
     period, dead, periods, held, gain = macro_period_ns(folder, found, vdd, vctrl)
 
+    # the figures named _est_ are the model's, the rest the macro's
     print(f"trim_code = {found}")
     print(f"trim_code_27c = {found_27}")
     print(f"period_ns = {period:.4f}")
@@ -413,11 +281,10 @@ def main():
     print(f"period_fit_gain = {gain:.4f}")
     print(f"t_dead_ns = {dead:.4f}")
     print(f"freq_error_pct = {error_pct(period):.4f}")
-    print(f"period_est_ns = {corner.period(found):.4f}")
-    print(f"t_dead_est_ns = {corner.dead:.4f}")
+    print(f"period_est_ns = {trimmed.period_ns:.4f}")
     print(f"vctrl_est_v = {vctrl:.5f}")
-    print(f"untrimmed_error_est_pct = {error_pct(corner.period(UNTRIMMED)):.4f}")
-    print(f"drift_27c_est_pct = {error_pct(corner.period(found_27)):.4f}")
+    print(f"untrimmed_error_est_pct = {error_pct(untrimmed.period_ns):.4f}")
+    print(f"drift_27c_est_pct = {error_pct(drifted.period_ns):.4f}")
     print("macro_runs = 1")
     print("macro periods, ns: " + " ".join(f"{value:.3f}" for value in periods))
     print("vctrl at their launches, V: " + " ".join(f"{value:.5f}" for value in held))

@@ -392,7 +392,7 @@ The half LSB of the base was a single finger eight devices deep, and the ratio (
 Trim bench on block decks
 -------------------------
 
-The trim bench ran the whole macro up to three times a corner and once more at 27 C, about 22 CPU-minutes at tt (unchanged script on commit ee5a606, code 18 and -0.52%). It now predicts the locked period from block decks run in the same command, sixteen coarse cells of the extracted segment 3 at the vctrl where four segment 2 cells match the fine row plus the dead time through the reset level with the core's loads, and confirms the found code in one macro run started from vctrl held at that block lock. That run took 8.3, 13.0 and 12.3 CPU-minutes at tt, ss_cold and ff_hot (signoff sim of the trim bench on branch helper-trim, commit c78d15b).
+The trim bench ran the whole macro up to three times a corner and once more at 27 C, about 22 CPU-minutes at tt (unchanged script on commit ee5a606, code 18 and -0.52%). It then predicted the locked period from block decks run in the same command, sixteen coarse cells of the extracted segment 3 at the vctrl where four segment 2 cells match the fine row plus the dead time through the reset level with the core's loads, and confirmed the found code in one macro run started from vctrl held at that block lock. The trim search logic on the timed model has since taken the place of that block search (section "Trim search on the model"). That run took 8.3, 13.0 and 12.3 CPU-minutes at tt, ss_cold and ff_hot (signoff sim of the trim bench on branch helper-trim, commit c78d15b).
 
 Its period was still moving by 0.3 to 0.4 ns a period at the end of the run, at every corner. From the pump's preset the old bench read the period at tt 3.4 ns above the settled value and chose code 18 where code 16 is right. The bench therefore takes the settled value of a first-order fit over every whole period after en rises, as lock is judged. On the periods of those runs the fit gives 100.18, 104.27 and 103.52 ns with a fitted gain of 0.18 to 0.21 a period. The fit's settled value from the preset and from the held start at ss_cold differ by 1.1 ns, so the figure carries about 1% of uncertainty from the fit. At ss_cold the code is 31, the top of the range, and the block estimate of segment 3 is off from the macro by about 1.7% at ss_cold and 3.4% at ff_hot, likely because the macro's vctrl sits on a kicked filter where the block decks hold it. This has not been confirmed.
 
@@ -676,4 +676,43 @@ The cell's delay behind the launch's tap holds within 0.08 LSB over the corners 
      - 0.003
 
 In the extracted macro the cell moved the codes on tap 0 by 0.23 to 0.26 ns at ss_cold, about 0.55 LSB, less than on the block deck. The seg3 bench's worst step fell to 1.05, 0.18 and 1.38 LSB at tt, ss_cold and ff_hot (signoff sim on commit 09de89b). At ss_cold the same locked runs scattered by 0.15 ns in the pulse at code 128 and by 0.5 ns in the period from one period to the next, with and without the cell, and DNL 127/128 and 191/192 came to -0.67 and -0.64 LSB with it and -0.22 and -0.24 LSB without it. Neither pair of codes passes tap 0, the pulse at 192 was the same in both runs to 1 ps, and vctrl at the launches of 191 and 192 agreed within 0.02 mV, so these are read as the closed-loop scatter of section "Truncation tolerance and the closed-loop floor", though no run has separated the two.
+
+Model against the transistors
+-----------------------------
+
+The model bench compares the model's pulse widths with a transistor run of the selected path at the vctrl where four segment 2 cells match the fine row on a block deck. The first comparison ran the model with its own loop closed, and gave 1.28 LSB at tt and 1.93 LSB at ff_hot, growing with the code. The model locks 0.61 mV (tt) and 0.78 mV (ff_hot) above the block deck's lock, because its parameters leave segment 2 about 50 ps behind the row at that vctrl, and each coarse interval then came out about 30 ps short. The bench now holds the model's vctrl at the reference's own and prints the model's lock beside it.
+
+The codes from 16 up were then still 0.26 LSB short at tt and 0.88 LSB short at ff_hot, from the first coarse interval alone. The model's core deck ran its first period with vctrl at the supply and stepped it to the lock 2 ns before the measured launch, while the reference steps it back two coarse intervals earlier, at the input of segment 3's second to last cell. The first coarse cell is sensitive to how long its stack has sat at the lock. With the core deck stepping back at the same point, the model bench gave these errors (signoff sims of the model bench on the tree of this commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - worst error (LSB)
+     - 0.196
+     - 0.159
+     - 0.252
+   * - code 16 (LSB)
+     - -0.10
+     - -0.08
+     - -0.07
+   * - code 191 (LSB)
+     - 0.20
+     - 0.16
+     - 0.25
+
+The codes whose segment 2 and segment 0 cells fire late in the period (63, 127 and 191) are the ones left over. The model takes the delays of segments 2 and 0 from a period at code 0, where m3 comes early, and at 105 C those cells are about 17 and 10 ps faster when they fire 70 ns after the precharge. A delay that depends on the time since the precharge is the next term the model needs. This is open.
+
+Trim search on the model
+------------------------
+
+The trim bench now runs the trim search logic against the model with the parameters of that corner's block decks, with the target count for 100 ns, and confirms the code in one macro run. The search keeps the fastest code whose period is still at least 100 ns. In signoff sims of the trim bench before the last change to the model's core deck it found code 15 at tt (-1.87%), code 31 at ss_cold (-3.68%) and code 6 at ff_hot (-5.60%). The model's period at the found code was 0.8%, 2.8% and 3.3% short of the macro's settled period, so the search lands one step or more on the fast side. The block search that it replaced had the same shortfall at ff_hot and chose code 7 there (-3.66% in the CI run of commit 06d6434). The model's own lock and the first coarse cell above account for part of the gap at tt. At ff_hot and ss_cold most of it is not explained yet, and a whole-macro period against the model's at a held vctrl is the next comparison to make.
+
+INL of the model
+----------------
+
+The model without mismatch gives an endpoint INL of 2.32 LSB at tt, 1.09 LSB at ss_cold and 3.31 LSB at ff_hot over the 256 codes (make sweep on the tree of this commit). Codes 0 to 15 take tap 0 of segment 3, whose interval to tap 1 is 1.72 LSB long in the model at tt and 2.62 LSB at ff_hot (the DNL 15/16 row), so the endpoint line through code 0 leaves every code from 16 up well above it. With the cell delays of 20 Monte Carlo samples the worst INL is 1.67 to 3.15 LSB at tt against the row's 1.5 LSB. The coarse delay spread of 2.34% (the coarse_sigma row) adds about 0.5 LSB. The INL row follows the 15/16 carry and the coarse spread, and is open.
 

@@ -72,11 +72,12 @@ The extraction that signoff runs writes the metal1 area and perimeter of each ne
 
 ## Use
 
-A fresh clone needs ngspice 45, xschem, KLayout with its Python module in `$PYTHON_EXE`, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool.
+A fresh clone needs ngspice 45, xschem, KLayout with its Python module in `$PYTHON_EXE`, Magic and Netgen, Icarus Verilog 13 or later, Yosys and OpenROAD with the stock OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. The plots in `doc/` also need matplotlib.
 
 ```
 make layout  # segment 3's GDS in build/gds, and its extracted netlist in build/pex
 make sim     # the locked bench at typical, with the pulse width of every period
+make sweep   # the model over 256 codes at the three corners, and its plot
 make test    # measurement tests, then signoff run on both configurations at once
 ```
 
@@ -90,9 +91,12 @@ make test    # measurement tests, then signoff run on both configurations at onc
 | `layout/` | the KLayout script that draws segment 3 |
 | `spice/` | hand-written levels: the four segments, the calibration loop, reset, output and mbasp_core |
 | `benches/` | ngspice decks, their post-processors, the trim search, and the corner crossings and the time step study that CI does not run |
-| `python/mbasp/`, `tests/` | waveform measurements and their tests |
+| `model/` | the timed real-number SystemVerilog model of the macro |
+| `rtl/`, `tb/` | the trim search, its bench around the model and its reset test |
+| `flow/` | the stock OpenROAD flow settings for the trim search |
+| `python/mbasp/`, `tests/` | waveform measurements, the model runner and their tests |
 | `signoff/` | the locked limits, the two configurations and the pending list |
-| `doc/` | design review, design notes, corner crossings and the layout picture |
+| `doc/` | datasheet, design review, design notes, corner crossings and the plots |
 
 ## Benches and CPU time
 

@@ -12,6 +12,7 @@ A period starts at a falling edge of `phi` (the launch) and ends at the next one
 | `edges` | `crossings`, `launches`, `pulses`, `codes`, `first_in_periods`, `count_in_periods` and the interval helpers for the time when a signal is high or low. |
 | `metrics` | `lsb`, `dnl`, `inl_endpoint`, `duty_error_pct`, `max_abs`, `pp_lsb`, `mean_current_ua`, `first_order_fit`, `lock_by_fit`, `loop_gain` and `period_on_line`. |
 | `report` | The `name = value` lines, the table lines and the notes, printed only when the whole measurement succeeded. |
+| `model` | `run_model` and `sweep` compile the timed SystemVerilog model in `model/` with a small driver, run it in Icarus from a parameter file of `benches/model_params.py`, and give the locked pulse width of each code, the period and vctrl, and over 256 codes the DNL and the endpoint INL. |
 | `junctions` | Sets each lumped or zero source and drain junction of signoff's extracted netlist back to its drawn diffusion, run as `python3 -m mbasp.junctions EXTRACTED OUT` by `make extract`. |
 
 ## Post-processors
