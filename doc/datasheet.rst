@@ -65,7 +65,7 @@ The hold time is negative, so a code that changes with the sync edge or after it
 Results
 -------
 
-The figures come from the CI run of commit 06d6434 (``.ci/run`` on a clean clone, 8 cores) unless the table names another run. Segment 3 is drawn and extracted, and every macro bench simulates the extraction. The other blocks are transistor schematics with estimated wire loads. A figure in bold misses the specification's limit, and each such row is listed under Limitations. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with the matching resistor and capacitor corners.
+The figures come from the CI run of commit 7cc831c (``.ci/run`` on a clean clone, 8 cores) unless the text names another run. Segment 3 is drawn and extracted, and every macro bench simulates the extraction. The other blocks are transistor schematics with estimated wire loads. A figure in bold misses the specification's limit, and each such row is listed under Limitations. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C), with the matching resistor and capacitor corners.
 
 .. list-table::
    :header-rows: 1
@@ -145,22 +145,22 @@ The figures come from the CI run of commit 06d6434 (``.ci/run`` on a clean clone
      - extracted
    * - frequency error with the code the search finds (%)
      - within 3
-     - 0.08 (code 16)
-     - **-4.72 (code 31)**
-     - **-3.66 (code 7)**
+     - -1.46 (code 15)
+     - **-4.32 (code 31)**
+     - **-3.48 (code 7)**
      - extracted
    * - frequency error at code 16 (%)
      - printed
-     - -0.03
+     - 0.43
      - -14.85
-     - 19.84
-     - block decks, estimate
+     - 20.28
+     - model, estimate
    * - drift of a trim made at 27 C (%)
      - printed
-     - -0.03
-     - -3.80
-     - 13.32
-     - block decks, estimate
+     - -1.12
+     - -0.94
+     - 11.25
+     - model, estimate
    * - supply current at code 128 (uA)
      - 200 (tt)
      - 127.3
@@ -169,7 +169,7 @@ The figures come from the CI run of commit 06d6434 (``.ci/run`` on a clean clone
      - extracted
    * - INL over 256 codes, worst of 20 mismatch sets (LSB)
      - 1.5 (tt)
-     - **3.15**
+     - **3.27**
      -
      -
      - model
@@ -182,7 +182,7 @@ The figures come from the CI run of commit 06d6434 (``.ci/run`` on a clean clone
 
 The locked bench runs at trim code 16 at every corner, so its period is 100.1 ns at tt, 117.8 ns at ss_cold and 85.4 ns at ff_hot, and its LSB is a 256th of that period. The dead time between the end of the line and the next launch is 2.45, 3.97 and 1.67 ns, and the pulse offset is 1.96, 3.20 and 1.33 ns. The supply current at ss_cold and ff_hot is printed by the same bench and is not a limit there.
 
-Over the 256 codes the timed model gives the pulse width, the DNL and the INL in the figure below, from ``make sweep`` on the tree of this revision, where the maximum INL is 2.32, 1.09 and 3.31 LSB at tt, ss_cold and ff_hot. The lock transient is that of the lock bench in the CI run of commit 06d6434.
+Over the 256 codes the timed model gives the pulse width, the DNL and the INL in the figure below, from ``make sweep`` on commit 7cc831c, where the maximum INL is 2.32, 1.09 and 3.31 LSB at tt, ss_cold and ff_hot. The lock transient is that of the lock bench in the CI run of commit 06d6434.
 
 .. image:: model_sweep.png
 
@@ -231,9 +231,9 @@ One count is 0.08% of the period, far finer than the trim step of 1.5 to 2.8%. T
      - output
      - done rises when the search ends, busy is high while it runs
 
-The logic goes through the stock OpenROAD flow of the kit with its slow and fast corners and a 5% derate and is routed with no violation, a worst setup slack of 14.25 ns and a worst hold slack of 0.090 ns (flow bench, signoff sim on the tree of this revision).
+The logic goes through the stock OpenROAD flow of the kit with its slow and fast corners and a 5% derate and is routed with no violation, a worst setup slack of 14.25 ns and a worst hold slack of 0.090 ns (flow bench, CI run of commit 7cc831c).
 
-A trim made at 27 C drifts with temperature and supply by the amounts in the results table, so a part trimmed at room temperature is off by several percent at the ends of the range. The estimates come from block decks and not from whole-macro runs.
+A trim made at 27 C drifts with temperature and supply by the amounts in the results table, so a part trimmed at room temperature is off by several percent at the ends of the range. The estimates come from the model, whose parameters come from block decks, and not from whole-macro runs.
 
 Limitations
 -----------
@@ -251,14 +251,18 @@ The rows below miss the specification's limit, and each stands in the project's 
    * - locked duty error
      - 2.38, 2.80 and 2.29%. The dead time is 2.45 ns at tt and the pulse offset 0.80 of it, where half is wanted.
    * - cold start duty error
-     - 1.96% at tt, from the same offset at codes 254 and 255.
+     - 1.96% at tt, from the same offset at codes 0 and 1.
    * - ripple at code 128
      - 0.324 LSB at ss_cold, where the pulse scatters by about 0.15 ns from one period to the next at the simulator's tolerance.
    * - trimmed frequency
-     - -4.72% at ss_cold with code 31 and -3.66% at ff_hot with code 7. At ss_cold even the fastest code leaves the period long, and at ff_hot the block estimate that chose the code is short of the macro.
+     - -4.32% at ss_cold with code 31 and -3.48% at ff_hot with code 7. At ss_cold even the fastest code leaves the period long, and at ff_hot the model's period at the found code is 3.4% short of the macro's, so the search picks one code too fast.
    * - trim DAC
      - The range is 58.2 to 58.6% of its middle current against 60%, and the largest step 2.03% at ff_hot against 2%.
    * - segment 3 step
      - 1.05 LSB at tt and 1.38 at ff_hot on segment 3 alone, from the same first interval as DNL 15/16.
    * - coarse delay spread
      - 2.34% sigma over mean at tt against the 1.4% that the plan's INL budget assumed.
+   * - INL
+     - 3.27 LSB, the worst of 20 mismatch samples on the model at tt, against 1.5. The 15/16 carry leaves every code from 16 up above the endpoint line, and the coarse spread adds to it.
+   * - model agreement
+     - 0.252 LSB at ff_hot against 0.25. The model takes the delays of segments 2 and 0 from a period where they fire early, and at 105 C they are faster when they fire late.

@@ -682,7 +682,7 @@ Model against the transistors
 
 The model bench compares the model's pulse widths with a transistor run of the selected path at the vctrl where four segment 2 cells match the fine row on a block deck. The first comparison ran the model with its own loop closed, and gave 1.28 LSB at tt and 1.93 LSB at ff_hot, growing with the code. The model locks 0.61 mV (tt) and 0.78 mV (ff_hot) above the block deck's lock, because its parameters leave segment 2 about 50 ps behind the row at that vctrl, and each coarse interval then came out about 30 ps short. The bench now holds the model's vctrl at the reference's own and prints the model's lock beside it.
 
-The codes from 16 up were then still 0.26 LSB short at tt and 0.88 LSB short at ff_hot, from the first coarse interval alone. The model's core deck ran its first period with vctrl at the supply and stepped it to the lock 2 ns before the measured launch, while the reference steps it back two coarse intervals earlier, at the input of segment 3's second to last cell. The first coarse cell is sensitive to how long its stack has sat at the lock. With the core deck stepping back at the same point, the model bench gave these errors (signoff sims of the model bench on the tree of this commit).
+The codes from 16 up were then still 0.26 LSB short at tt and 0.88 LSB short at ff_hot, from the first coarse interval alone. The model's core deck ran its first period with vctrl at the supply and stepped it to the lock 2 ns before the measured launch, while the reference steps it back two coarse intervals earlier, at the input of segment 3's second to last cell. The first coarse cell is sensitive to how long its stack has sat at the lock. With the core deck stepping back at the same point, the model bench gave these errors (CI run of commit 7cc831c).
 
 .. list-table::
    :header-rows: 1
@@ -709,10 +709,10 @@ The codes whose segment 2 and segment 0 cells fire late in the period (63, 127 a
 Trim search on the model
 ------------------------
 
-The trim bench now runs the trim search logic against the model with the parameters of that corner's block decks, with the target count for 100 ns, and confirms the code in one macro run. The search keeps the fastest code whose period is still at least 100 ns. In signoff sims of the trim bench before the last change to the model's core deck it found code 15 at tt (-1.87%), code 31 at ss_cold (-3.68%) and code 6 at ff_hot (-5.60%). The model's period at the found code was 0.8%, 2.8% and 3.3% short of the macro's settled period, so the search lands one step or more on the fast side. The block search that it replaced had the same shortfall at ff_hot and chose code 7 there (-3.66% in the CI run of commit 06d6434). The model's own lock and the first coarse cell above account for part of the gap at tt. At ff_hot and ss_cold most of it is not explained yet, and a whole-macro period against the model's at a held vctrl is the next comparison to make.
+The trim bench now runs the trim search logic against the model with the parameters of that corner's block decks, with the target count for 100 ns, and confirms the code in one macro run. The search keeps the fastest code whose period is still at least 100 ns. In the CI run of commit 7cc831c it found code 15 at tt (-1.46%), code 31 at ss_cold (-4.32%) and code 7 at ff_hot (-3.48%). The model's period at the found code was 0.35%, 3.4% and 3.4% short of the macro's settled period, so the search lands on the fast side, by one step at ff_hot. Signoff sims before the last change to the model's core deck had found code 6 at ff_hot (-5.60%). The block search that the model replaced had the same shortfall at ff_hot and chose code 7 there (-3.66% in the CI run of commit 06d6434). At ff_hot and ss_cold the gap between the model and the macro is not explained yet, and a whole-macro period against the model's at a held vctrl is the next comparison to make.
 
 INL of the model
 ----------------
 
-The model without mismatch gives an endpoint INL of 2.32 LSB at tt, 1.09 LSB at ss_cold and 3.31 LSB at ff_hot over the 256 codes (make sweep on the tree of this commit). Codes 0 to 15 take tap 0 of segment 3, whose interval to tap 1 is 1.72 LSB long in the model at tt and 2.62 LSB at ff_hot (the DNL 15/16 row), so the endpoint line through code 0 leaves every code from 16 up well above it. With the cell delays of 20 Monte Carlo samples the worst INL is 1.67 to 3.15 LSB at tt against the row's 1.5 LSB. The coarse delay spread of 2.34% (the coarse_sigma row) adds about 0.5 LSB. The INL row follows the 15/16 carry and the coarse spread, and is open.
+The model without mismatch gives an endpoint INL of 2.32 LSB at tt, 1.09 LSB at ss_cold and 3.31 LSB at ff_hot over the 256 codes (make sweep on commit 7cc831c). Codes 0 to 15 take tap 0 of segment 3, whose interval to tap 1 is 1.72 LSB long in the model at tt and 2.62 LSB at ff_hot (the DNL 15/16 row), so the endpoint line through code 0 leaves every code from 16 up well above it. With the cell delays of 20 Monte Carlo samples the worst INL is 1.81 to 3.27 LSB at tt against the row's 1.5 LSB (CI run of commit 7cc831c). The coarse delay spread of 2.34% (the coarse_sigma row) adds about 0.5 LSB. The INL row follows the 15/16 carry and the coarse spread, and is open.
 

@@ -26,7 +26,7 @@ MBASP is an 8-bit self-calibrated segmented digital pulse-width modulator, a har
 
 ## Results
 
-Segment 3 is drawn and extracted, and every macro bench simulates the project's extraction of it. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit ba4fd31 (`.ci/run` on a clean clone, 2026-12-24, 8 cores), which ended SIGNOFF OPEN for both configurations, except the rows that the text below the table names with their runs. A figure in bold misses its limit, and every such row stands in `signoff/pending` with its reason.
+Segment 3 is drawn and extracted, and every macro bench simulates the project's extraction of it. The other blocks are transistor schematics with estimated wire loads. The table gives the figures of the CI run of commit 7cc831c (`.ci/run` on a clean clone, 2026-12-25, 8 cores), which ended SIGNOFF OPEN for both configurations, except the one row whose run the text below names. A figure in bold misses its limit, and every such row stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -41,24 +41,33 @@ Segment 3 is drawn and extracted, and every macro bench simulates the project's 
 | first pulse at 3 after 127 less the held pulse (LSB) | own, within 0.5 | 0.010 | 0.003 | -0.004 | extracted segment 3 |
 | duty error, locked (%) | 1.5 | **2.38** | **2.80** | **2.29** | extracted segment 3 |
 | pulse width ripple at code 128 (LSB) | 0.2 | 0.027 | **0.324** | 0.090 | extracted segment 3 |
-| supply current at code 128 (uA) | 200 (tt) | 127.0 | | | extracted segment 3 |
-| duty error, cold start to code steps (%) | 1.0 (tt) | **1.84** | | | extracted segment 3 |
-| first period after enable (ns) | 250 | 120.1 | 148.7 | 103.3 | extracted segment 3 |
-| lock, t_cal - t_row within 0.1 LSB of its settled value (periods) | 80 | 13 | 11 | 14 | extracted segment 3 |
+| supply current at code 128 (uA) | 200 (tt) | 127.3 | | | extracted segment 3 |
+| duty error, cold start to code steps (%) | 1.0 (tt) | **1.96** | | | extracted segment 3 |
+| first period after enable (ns) | 250 | 122.0 | 150.6 | 104.8 | extracted segment 3 |
+| lock, t_cal - t_row within 0.1 LSB of its settled value (periods) | 80 | 14 | 11 | 14 | extracted segment 3 |
 | loop gain per period | 0.02 to 1 | 0.29 | 0.42 | 0.33 | extracted segment 3 |
 | pump charge per ps of skew (fC/ps) | own, 0.005 | 0.0132 | 0.0132 | 0.0135 | schematic |
-| frequency error, trimmed (%) | within 3 | -0.18 (code 16) | **-4.09 (code 31)** | **-3.40 (code 7)** | extracted segment 3 |
-| frequency error, untrimmed (%) | printed | -0.01 (estimate) | -14.84 (estimate) | 19.83 (estimate) | block decks |
-| drift of a 27 C trim (%) | printed | -0.01 (estimate) | -3.79 (estimate) | 13.31 (estimate) | block decks |
+| frequency error with the code of the trim search (%) | within 3 | -1.46 (code 15) | **-4.32 (code 31)** | **-3.48 (code 7)** | extracted segment 3 |
+| frequency error at code 16 (%) | printed | 0.43 (estimate) | -14.85 (estimate) | 20.28 (estimate) | model |
+| drift of a 27 C trim (%) | printed | -1.12 (estimate) | -0.94 (estimate) | 11.25 (estimate) | model |
+| model against transistors, worst pulse width error at ten codes (LSB) | 0.25 | 0.196 | 0.159 | **0.252** | model and extracted segment 3 |
+| INL over 256 codes, worst of 20 mismatch samples (LSB) | 1.5 (tt) | **3.27** | | | model |
+| trim search against the model, wrong codes | 0 | 0 | | | logic and model |
+| trim search outputs unknown after reset | 0 | 0 | | | logic |
+| trim search flow, routing, DRC and antenna violations | 0 | 0 | | | stock flow |
+| trim search flow, worst setup slack, slow and fast (ns) | 0 or more | 14.25 | | | stock flow |
+| trim search flow, worst hold slack, slow and fast (ns) | 0 or more | 0.090 | | | stock flow |
 | segment 3 step through the mux tree (LSB) | 0.5 | **1.05** | 0.18 | **1.38** | extracted segment 3 alone |
 | coarse delay sigma over mean, 20 samples (%) | own, 1.4 | **2.34** | | | schematic |
-| coarse interval over four segment 2 cells (%) | own, 1.0 (stretch) | 0.40 | 2.97 | 0.95 | extracted segment 3 |
-| tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 1.50 | 0.53 | 2.43 | extracted segment 3 |
+| coarse interval over four segment 2 cells (%) | own, 1.0 (stretch) | 0.39 | 2.97 | 0.96 | extracted segment 3 |
+| tap 0 step of segment 3 (LSB) | own, 0.25 (stretch) | 0.91 | -0.06 | 1.85 | extracted segment 3 |
 | trim DAC range, code 31 less code 0 over their mean (%) | 60 | **58.56** | **58.17** | **58.42** | schematic |
 | trim DAC largest step (%) | own, 2 | 1.92 | 1.83 | **2.03** | schematic |
 | vfine settled to 0.1% after the supply (ns) | plan, 100 | **328** | **289** | **387** | schematic |
 
-The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window, from the mean move of the last two periods, is under 0.02 LSB before it measures. Its rows in the table, the DNL rows, the first pulse rows, the locked duty error and the ripple, come from the CI run of commit 06d6434. Tap 0 of segment 3 now leaves its own cell, fired with the launch and starved by vctrl, about 0.7 LSB behind the launch's tap, which brought the 15/16 carry at ss_cold within its row and shortened it at tt and ff_hot. The rest of that carry is the sharp launch edge against the slow coarse edges. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. At ss_cold the pulse at code 128 scattered by 0.15 ns and the period by 0.5 ns from one period to the next, at the benches' truncation tolerance, so the ripple missed there and stands in `signoff/pending`. The segment 3 step row comes from signoff sims of the seg3 bench on commit 09de89b. The trim bench gave no figure at ss_cold in the CI run of commit f9c5e9e, because its dead-time block deck, which starts from an operating point at the full supply, stopped at its first time point on the iref node. Lock is judged against the settled value of a first-order fit over the run and holds at every corner. The trim bench searches on block decks and confirms its code in one macro run. At ss_cold even code 31 leaves the period long, and at ff_hot the block estimate that chose code 7 was 3.4% short of the macro. The trimmed frequency also fails at ss, 1.08 V and 105 C, where even code 31 leaves the period long. No bench of the project runs that condition, so no figure is given for it. The three trim DAC rows come from signoff sims of the trim_dac bench on commit b5ecf8b, whose DAC is that of main. A DAC with a 2 um summing mirror and the ratio (34.5 + code) / 51 met the range at every corner, but it slowed the bias start-up enough to break the lock row at ss_cold and moved the trimmed frequency at ff_hot from -3.24% to -3.99%, so it is not in main (Design notes, section "Trim DAC range"). The untrimmed error and the drift of a 27 C trim are estimates from the block decks, not macro runs. The reversed detector now fails the pump gain row of the pfd_cp bench at every corner, and the long tap wire cannot be caught while the segment 3 row fails without it.
+The locked bench starts from a supply ramp, finds its locked vctrl by a secant on the whole macro with segment 3's load and charge, and settles at code 128 until the drift left over the ripple window is under 0.02 LSB before it measures. The bench also steps from 16 to 15 and from 127 to 3, which move segment 3's first level onto tap 0, and compares the first pulse at the new code with the held one. The 15/16 carry is the sharp launch edge against the slow coarse edges, of which the tap 0 cell, fired with the launch and starved by vctrl, takes about 0.7 LSB. At ss_cold the pulse at code 128 scatters by 0.15 ns and the period by 0.5 ns from one period to the next, at the benches' truncation tolerance, so the ripple misses there. Lock is judged against the settled value of a first-order fit over the run.
+
+The timed model in `model/` takes every cell delay against its bias, each mux input, the reset path, the pulse offset and the loop gain from block decks at the same corner (`benches/model_params.py`), and closes the loop itself. The model bench compares it with a transistor run of the selected path at a held vctrl, with the model held at the same vctrl. Its codes whose segment 2 and segment 0 cells fire late miss by 0.25 LSB at ff_hot, because the model takes those delays from a period where they fire early. The inl bench runs the same block decks under each Monte Carlo sample and the model over 256 codes. Its INL follows the 15/16 carry, which leaves every code from 16 up about 1.7 LSB above the endpoint line in the model at tt, and the coarse delay spread. The trim bench runs the trim search logic on the model with that corner's parameters and the count for 100 ns, and confirms the code in one macro run. The model's period at the found code was 0.35%, 3.4% and 3.4% short of the macro at tt, ss_cold and ff_hot. At ss_cold even code 31 leaves the period long. The trimmed frequency also fails at ss, 1.08 V and 105 C, where even code 31 leaves the period long, but no bench of the project runs that condition. The untrimmed error and the drift of a 27 C trim are model estimates. The trim DAC's range misses by 1.4 to 1.8 points, and a wider DAC that met it slowed the bias start-up enough to break the lock row at ss_cold (Design notes, section "Trim DAC range"). The vfine start-up row comes from a signoff sim of the trim_dac bench on commit 34d85a3. The reversed detector fails the pump gain row and the inverted compare of the search fails its bench. The long tap wire and the extra coarse load cannot be caught while the segment 3 row and the INL row fail without them.
 
 The cells of the revised plan, with an output stage in every cell and a coarse cell of four segment 2 cells in series, a trim DAC whose outputs settle in about 100 ns, and the study of the simulator's step and tolerance, were built on branches and are recorded in Design notes with their figures, each with the reason it is not in main. The corner crossings, review finding 11 and the capture window of the code register were run outside CI and are recorded in Corner crossings and review finding 11 and in Design notes.
 
@@ -100,23 +109,27 @@ make test    # measurement tests, then signoff run on both configurations at onc
 
 ## Benches and CPU time
 
-Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit ba4fd31 took 53.7 minutes of wall time and 321.4 minutes of CPU (user time) on 8 cores, against 59.4 and 327.8 minutes for commit 4b5abd2. That is over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The table gives each run's CPU time in minutes, from ngspice's total analysis time, or from the times of its run folder where ngspice printed none (ratio, mismatch, pfd_cp, trim_dac, the block decks of trim and the pfd_swap fault).
+Every bench runs one ngspice thread a run. `make test` runs the models configuration on three quarters of the cores and the segment 3 configuration on the rest. The whole `.ci/run` of commit 7cc831c took 79.2 minutes of wall time and 393.5 minutes of CPU (user time) on 8 cores, against 66.2 and 385 minutes for commit 06d6434 before the model, the logic and their benches. That is over the 150 CPU-minutes that a 2-core machine allows, and it stands in `signoff/pending`. The table gives each run's CPU time in minutes. The locked, lock, function, loop and trim rows come from ngspice's total analysis time in the CI run of commit 7cc831c (for trim, its macro run alone), the model and inl rows from the CPU time that those benches print in the same run, and the trim_logic and flow rows from signoff sims on the tree of that commit. The other rows come from the CI run of commit ba4fd31, from the times of the run folders.
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| locked | supply ramp, three search tries, settling at code 128 for 3 to 16 periods, then 23 whole-macro periods at 50 ps | 37.2 | 51.8 | 32.2 |
-| lock | supply ramp, then 24 whole-macro periods from enable at 50 ps | 29.6 | 31.8 | 25.4 |
-| function | supply ramp, 100 ns disable, about 25 periods | 26.1 | | |
-| trim | block search, then one macro run of ten periods at 100 ps | 10.3 | 15.8 | 15.6 |
+| locked | supply ramp, three search tries, settling at code 128 for 3 to 16 periods, then 23 whole-macro periods at 50 ps | 37.4 | 46.2 | 30.1 |
+| lock | supply ramp, then 24 whole-macro periods from enable at 50 ps | 26.0 | 28.3 | 23.0 |
+| function | supply ramp, 100 ns disable, about 25 periods | 23.1 | | |
+| trim | the model's block decks, the trim search on the model, then one macro run of ten periods at 100 ps (macro run only) | 7.9 | 7.6 | 8.4 |
+| model | the selected path at a held vctrl through ten codes, the model's block decks and the model | 8.9 | 11.8 | 7.8 |
+| inl | the model's block decks under each of 20 samples, and the model over 256 codes | 35.0 in all | | |
 | ratio | segments 2 and 3 at the locked vctrl | 2.0 | 3.0 | 2.3 |
-| loop | supply ramp, then three calibration events of 200 ns | 3.9 | 4.5 | 4.2 |
+| loop | supply ramp, then three calibration events of 200 ns | 4.1 | 4.1 | 4.2 |
 | mismatch | 20 samples of two segment 2 and four coarse cells | 2.9 in all | | |
 | pfd_cp | detector and pump, currents, charge against skew and offset | 0.8 | 0.8 | 1.0 |
 | trim_dac | 32 operating points and a 500 ns start-up transient | under 0.1 | under 0.1 | under 0.1 |
+| trim_logic | the search against the model for 32 targets, and the reset test, in Icarus | 0.4 | | |
+| flow | the stock OpenROAD flow of the trim search, with its DRC | 2.4 | | |
 | seg3 | segment 3 alone, sixteen codes through the mux tree | 3.5 | 3.3 | 2.6 |
 | pfd_swap fault | the pfd_cp bench with cal and row swapped at the detector | 1.0 | 0.9 | 1.0 |
 | long_tap_wire fault | the seg3 bench with one tap wire drawn long | 3.3 | 3.4 | 2.6 |
 
-The locked bench at ss_cold settled for its full 16 periods, which costs about 14 CPU-minutes more than the five it took before. Moving the reversed detector fault from the loop bench to the pfd_cp bench saved about 9 CPU-minutes, the pfd_cp bench itself counted. The time step study, the corner crossings and the lock run of review finding 11 run outside CI. The CI run of commit f9c5e9e ran on a machine of eight 2.0 GHz cores, about twice as slow a core, and took 105.9 minutes of wall time and 608.1 CPU-minutes. By ngspice's total analysis time in that run the locked bench took 87.6, 87.0 and 84.9 CPU-minutes at tt, ss_cold and ff_hot, the lock bench 53.6, 58.1 and 47.3, the loop bench 9.4, 8.6 and 8.1, and the function bench 47.1 at tt. The other benches of that run were not read.
+The coarse_load fault rebuilds the layout and reruns the inl bench's 20 samples, and the search_compare fault reruns the trim_logic bench. The three faults of the models configuration took 17.4 minutes of wall time together in the CI run of commit 7cc831c. The time step study, the corner crossings and the lock run of review finding 11 run outside CI.
 
 In the same CI run segment 3 passed DRC with no violation in 12 s, matched its schematic in LVS in 7 s, and was extracted in 7 s.
