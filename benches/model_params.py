@@ -419,8 +419,9 @@ def fit_row(codes, rows):
     return float(fixed), float(scaled)
 
 
-def block_params(folder, trim=16, quick=False):
-    """the model's parameters from block decks at the environment's corner, written to folder/model_<trim>.params.
+def block_params(folder, trim=16, quick=False, temp=None):
+    """the model's parameters from block decks at the environment's corner, or at its process and supply
+    and temp where temp is given, written to folder/model_<trim>.params.
 
     quick leaves out what moves no code against another by more than a few ps, for the Monte Carlo
     samples: the other selects of segment 3's mux tree, the grid runs off the lock and the row at
@@ -429,7 +430,7 @@ def block_params(folder, trim=16, quick=False):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    temp = float(os.environ["SIGNOFF_TEMP"]) if temp is None else temp
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     trim_search.spiceinit(folder)
     grid = (0.0,) if quick else GRID_OFFSETS_V

@@ -242,16 +242,6 @@ def model_locked(folder, params, code):
     return run_model(folder / f"model_trim_{code}", params, [128], trim=code)
 
 
-def params_at(folder, temp):
-    """the model's parameters at the corner's process and supply and another temperature"""
-    saved = os.environ["SIGNOFF_TEMP"]
-    os.environ["SIGNOFF_TEMP"] = f"{temp:g}"
-    try:
-        return model_params.block_params(folder)
-    finally:
-        os.environ["SIGNOFF_TEMP"] = saved
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -261,7 +251,7 @@ def main():
     # the search on the model at the corner, then on the model at 27 C for the drift
     params = model_params.block_params(folder / "model")
     found = search(folder, params, "search")
-    found_27 = found if temp == 27 else search(folder, params_at(folder / "model_27c", 27), "search_27c")
+    found_27 = found if temp == 27 else search(folder, model_params.block_params(folder / "model_27c", temp=27), "search_27c")
 
     # the model at the corner, locked at the found code, the untrimmed code and the 27 C code
     estimates = folder / "estimates"
