@@ -255,7 +255,7 @@ The rows below miss the specification's limit, and each stands in the project's 
    * - ripple at code 128
      - 0.324 LSB at ss_cold, where the pulse scatters by about 0.15 ns from one period to the next at the simulator's tolerance.
    * - trimmed frequency
-     - -4.32% at ss_cold with code 31 and -3.48% at ff_hot with code 7. At ss_cold even the fastest code leaves the period long, and at ff_hot the model's period at the found code is 3.4% short of the macro's, so the search picks one code too fast.
+     - -4.32% at ss_cold with code 31 and -3.48% at ff_hot with code 7. At ss_cold even the fastest code leaves the period long, and at ff_hot the model's period at the found code is 3.4% short of the macro's, so the search picks one code too fast. It also fails at ss, 1.08 V and 105 C, where even code 31 leaves the period long.
    * - trim DAC
      - The range is 58.2 to 58.6% of its middle current against 60%, and the largest step 2.03% at ff_hot against 2%.
    * - segment 3 step
