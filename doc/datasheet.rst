@@ -238,7 +238,7 @@ A trim made at 27 C drifts with temperature and supply by the amounts in the res
 Limitations
 -----------
 
-The rows below miss the specification's limit, and each stands in the project's pending list with its reason.
+The rows below miss the specification's limit, with the figures of the CI run of commit f465ca9, and each stands in the project's pending list with its reason.
 
 .. list-table::
    :header-rows: 1
